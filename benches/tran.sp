@@ -1,0 +1,84 @@
+Foslar tone gain from power-up with trim_ctrl co-simulated
+* ==============================================================================
+* tran.sp   Whole-macro tone gain from a supply ramp
+* ==============================================================================
+
+.include benches/lib/coil.spice
+.include benches/lib/board.spice
+.include cells/foslar.spice
+
+.param   a_tone  = 6.325e-3
+.csparam a_tone  = {a_tone}
+
+* ------------------------------------------------------------------------------
+* Supply, reference and ports
+* ------------------------------------------------------------------------------
+
+Vsup    supply 0  pwl(0 0 100n {vdd})
+Rsup    supply vdd 0.1
+Iref    vdd iref  200u
+
+* -40 dBm available from 50 ohm at 2.45 GHz
+Vport1  p1 0     dc 0 sin(0 {a_tone} {f_rf}) portnum 1 z0 50
+XLg     p1 rf_in  coil l={lg}
+XLs     src 0     coil l={ls}
+XLd     vdd ld    coil l={ld}
+Vport2  rf_out 0  dc 0 portnum 2 z0 50
+
+* ------------------------------------------------------------------------------
+* SoC side, test mode off
+* ------------------------------------------------------------------------------
+
+Vclk    clk 0      0
+Vrst    rst_src 0  pwl(0 0 150n 0 151n {vdd})
+Rrst    rst_src rst_n 1k
+Vtest   test_en 0  0
+Vstart  start 0    0
+Vlevel  level 0    0.5
+Vbc0    bc0 0  {bank_fused_b0*vdd}
+Vbc1    bc1 0  {bank_fused_b1*vdd}
+Vbc2    bc2 0  {bank_fused_b2*vdd}
+Vbc3    bc3 0  {bank_fused_b3*vdd}
+Vbt0    bt0 0  0
+Vbt1    bt1 0  0
+Vbt2    bt2 0  0
+Vbt3    bt3 0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+
+Actl_in  [clk rst_n test_en start cmp bc3 bc2 bc1 bc0]
++        [d_clk d_rst d_test d_start d_cmp d_bc3 d_bc2 d_bc1 d_bc0] to_logic
+Actl     [d_clk d_rst d_test d_start d_cmp d_bc3 d_bc2 d_bc1 d_bc0]
++        [d_bk3 d_bk2 d_bk1 d_bk0 d_kp3 d_kp2 d_kp1 d_kp0 d_done d_wide d_empty] trim_ctrl
+Actl_out [d_bk3 d_bk2 d_bk1 d_bk0 d_kp3 d_kp2 d_kp1 d_kp0 d_done d_wide d_empty]
++        [bk3 bk2 bk1 bk0 kp3 kp2 kp1 kp0 done wide empty] from_logic
+.model to_logic   adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
+.model trim_ctrl  d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl_cosim.vvp"]
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
++       test_en clk level cmp vdd 0 foslar
+
+.control
+set noaskquit
+save v(rf_out) v(bk0) v(bk1) v(bk2) v(bk3) i(vsup)
+tran 50p 500n 0 20p
+meas tran out_pp pp v(rf_out) from=400n to=500n
+meas tran bank0 find v(bk0) at=450n
+meas tran bank1 find v(bk1) at=450n
+meas tran bank2 find v(bk2) at=450n
+meas tran bank3 find v(bk3) at=450n
+meas tran supply_ma avg i(vsup) from=400n to=500n
+let gain_db = 20 * log10(out_pp / a_tone)
+let supply_ma = -1000 * supply_ma
+echo "gain_db = $&gain_db"
+echo "supply_ma = $&supply_ma"
+.endc
+
+.end

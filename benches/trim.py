@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# trim.py   Exhaustive S11 sweep and co-simulated trim
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+VVP = ROOT / "build/rtl/trim_ctrl_cosim.vvp"
+CODES = 16
+MISSED = 16
+TMAX = "30p"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# ------------------------------------------------------------------------------
+# Reading results
+# ------------------------------------------------------------------------------
+
+def read_figures(text):
+    """Every 'name = number' line of an ngspice log, by name."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unreadable figure line: {line.strip()}")
+    return figures
+
+
+def s11_by_code(figures):
+    values = []
+    for code in range(CODES):
+        name = f"s11_code{code}"
+        if name not in figures:
+            raise ValueError(f"the S11 sweep printed no {name}")
+        values.append(figures[name])
+    return values
+
+
+def best_code(s11_worst):
+    """Code with the lowest worst in-band S11; the lower code wins a tie."""
+    if len(s11_worst) != CODES:
+        raise ValueError(f"expected {CODES} codes, got {len(s11_worst)}")
+    return min(range(CODES), key=lambda code: (s11_worst[code], code))
+
+
+def code_error(kept, best, done, wide, empty):
+    """Distance of the kept code from the best, or MISSED without a clean trim."""
+    if not done or wide or empty:
+        return MISSED
+    return abs(kept - best)
+
+
+def logic_level(value, supply):
+    if not 0.0 - 0.05 * supply <= value <= 1.05 * supply:
+        raise ValueError(f"logic output at {value} V with a {supply} V supply")
+    if 0.2 * supply < value < 0.8 * supply:
+        raise ValueError(f"logic output at {value} V is neither 0 nor 1")
+    return value > supply / 2
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def kit_cells(netlist, names):
+    """The kit's standard cells among names that the netlist does not define."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
+    text = KIT_CELLS.read_text()
+    cells = []
+    for name in names:
+        if name in defined:
+            continue
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise ValueError(f"no kit cell {name}")
+        cells.append(match.group(0))
+    return "\n".join(cells)
+
+
+def deck(template, header, netlist, extra=""):
+    body = (ROOT / template).read_text()
+    return body.replace("@HEADER@", f".include {header}\n.include {netlist}\n{extra}").replace(
+        "@VVP@", str(VVP)).replace("@TMAX@", TMAX)
+
+
+def run(deck_text, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        raise RuntimeError(f"ngspice failed on {name}; see {log}")
+    return read_figures(text)
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    if not VVP.exists():
+        raise FileNotFoundError(f"{VVP} is not built; run make rtl")
+    write_spiceinit(folder)
+
+    top = (ROOT / "cells/foslar.spice").read_text()
+    buffers = sorted(set(re.findall(r"\b(sg13g2_\w+)", top)))
+    extra = f"* kit cells of the macro\n{kit_cells(Path(netlist).read_text(), buffers)}\n"
+
+    sweep = run(deck("benches/trim_s11.sp", header, netlist, extra), "s11", folder)
+    s11 = s11_by_code(sweep)
+    best = best_code(s11)
+
+    trim = run(deck("benches/trim_cosim.sp", header, netlist, extra), "cosim", folder)
+    for name in ("done_flag", "wide_flag", "empty_flag", "kept_code", "kept_gain_db"):
+        if name not in trim:
+            raise ValueError(f"the co-simulated trim printed no {name}")
+    done = logic_level(trim["done_flag"], supply)
+    wide = logic_level(trim["wide_flag"], supply)
+    empty = logic_level(trim["empty_flag"], supply)
+    kept = int(trim["kept_code"])
+
+    for code, value in enumerate(s11):
+        print(f"s11_code{code} = {value:.3f}")
+    for code in range(CODES):
+        name = f"reading_code{code}"
+        if name in trim:
+            print(f"{name} = {trim[name]:.6f}")
+    for name in ("level_v", "run_length", "bank_after_trim", "kept_code"):
+        if name in trim:
+            print(f"{name} = {trim[name]:g}")
+    print(f"best_code = {best}")
+    print(f"done = {int(done)}")
+    print(f"wide = {int(wide)}")
+    print(f"empty = {int(empty)}")
+    print(f"code_error = {code_error(kept, best, done, wide, empty)}")
+    print(f"kept_gain_db = {trim['kept_gain_db']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError, RuntimeError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

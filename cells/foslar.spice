@@ -1,0 +1,57 @@
+* ==============================================================================
+* foslar.spice   Foslar macro, blocks and logic buffers
+* ==============================================================================
+
+.subckt foslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
++ test_en clk level cmp vdd vss
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+
+Xcore   rf_in gate src ld rf_out vbias vdd vss           lna_core
+Xbank   gate src bank0 bank1 bank2 bank3 vdd vss          cap_bank
+Xbias   iref trim0 trim1 trim2 trim3 vbias vdd vss        bias_mirror
+
+* ------------------------------------------------------------------------------
+* Test mode
+* ------------------------------------------------------------------------------
+
+Xdet    rf_out enable vdet vdd vss                        detector
+Xcmp    vdet level strobe enable decision vdd vss         comparator
+
+* ------------------------------------------------------------------------------
+* Logic buffers
+* ------------------------------------------------------------------------------
+
+* Every logic line into an analog block is rebuffered inside the macro, so
+* the switches and the latch see edges of a known drive
+Xbufk0  bank0    bk0      vdd vss  sg13g2_buf_1
+Xbufk1  bank1    bk1      vdd vss  sg13g2_buf_1
+Xbufk2  bank2    bk2      vdd vss  sg13g2_buf_1
+Xbufk3  bank3    bk3      vdd vss  sg13g2_buf_1
+Xbuft0  trim0    bt0      vdd vss  sg13g2_buf_1
+Xbuft1  trim1    bt1      vdd vss  sg13g2_buf_1
+Xbuft2  trim2    bt2      vdd vss  sg13g2_buf_1
+Xbuft3  trim3    bt3      vdd vss  sg13g2_buf_1
+Xbufen  enable   test_en  vdd vss  sg13g2_buf_1
+Xbufck  strobe   clk      vdd vss  sg13g2_buf_2
+Xbufcm  cmp      decision vdd vss  sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+XWgate  gate     vss  cparasitic c=4f
+XWld    ld       vss  cparasitic c=6f
+XWout   rf_out   vss  cparasitic c=6f
+XWbias  vbias    vss  cparasitic c=3f
+XWdet   vdet     vss  cparasitic c=3f
+XWk0    bank0    vss  cparasitic c=2f
+XWk1    bank1    vss  cparasitic c=2f
+XWk2    bank2    vss  cparasitic c=2f
+XWk3    bank3    vss  cparasitic c=2f
+XWck    strobe   vss  cparasitic c=3f
+XWen    enable   vss  cparasitic c=3f
+
+.ends foslar

@@ -1,0 +1,97 @@
+=====================
+Foslar design review
+=====================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed before design work, from the specification, the
+locked limits and the architecture alone, by hand calculation on an ideal small-signal
+model of the input network. A second reading of the plan added two cases (R9 and R10).
+Each finding below has a failing case, a fix and the run that covers it. A covering run
+named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
+
+2 Findings
+==========
+
+The table lists every finding with its severity and present state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With Ctot of 300 fF and coils of Q 10, the output current per source volt at
+       2.45 GHz peaks about 19 % of Ctot below the code of best S11, so a trim tone at
+       2.45 GHz keeps a code four to nine steps off.
+     - serious
+     - The trim tone sits below the band at f_trim, one value for every part, chosen at
+       typical from the transistors.
+     - trim bench (transistors, typical); the model bench at every corner is not built yet
+   * - R2
+     - About 90 fF from gate to ground through Cgd and the cascode makes the detected peak
+       move with gm, so gm of plus or minus 25 % keeps a code two steps off with a 3 % step.
+     - serious
+     - Bank step of about 5 % of Ctot, gate-to-ground capacitance under 60 fF, and Cgd in
+       the sizing relations.
+     - sizing script test with Cgd; the model bench at every corner is not built yet
+   * - R3
+     - Near the broad detected peak the second neighbour reads only 0.1 to 3 mV lower,
+       against 1 mV rms of comparator noise, so runs split.
+     - serious
+     - Detector rise of at least 0.3 V, a step of at least 5 mV to the second neighbour,
+       comparator noise under a fifth of that step, majority of three strobes.
+     - detector and comparator benches (goals); controller bench case with wrong strobes
+   * - R4
+     - A single 20 ns pole leaves 3 to 6 mV of RF ripple on vdet, and the strobe phase
+       moves from code to code.
+     - serious
+     - Second filter pole near 5 ns, ripple at the comparator under 0.1 mV.
+     - detector bench (goal on ripple_mv)
+   * - R5
+     - A level above the peak gives an empty sweep that keeps bank_code, and a bench with
+       bank_code at the best code passes with a dead detector.
+     - serious
+     - The trim bench drives bank_code to 0 and scores code_error as 16 unless done is high
+       and wide and empty are low.
+     - trim bench; planted fault of a silent detector is not built yet
+   * - R6
+     - ngspice evaluates the 50 ohm source at the corner's temperature, so a true 5.5 dB
+       reads 4.86 dB at slow_hot.
+     - serious
+     - The noise bench holds its source resistor at 290 K.
+     - noise measurement test: a matched 3 dB pad at 85 C reads 3.49 dB
+   * - R7
+     - A trim leg cut from a 4 um replica is 0.1 um wide, under the kit minimum, and 2.5 %
+       steps reach only plus 17.5 %.
+     - serious
+     - Reference-side current DAC of repeated units of at least 0.5 um by 1 um, 3 % steps,
+       range minus 24 % to plus 21 %.
+     - bias bench, every corner and 30 mismatch samples
+   * - R8
+     - At 0.1 GHz abs(delta) is above 0.99 for any stable part, so targets of 0.7 or 0.9
+       cannot be met.
+     - minor
+     - Margin is judged by K, and abs(delta) is printed with six digits.
+     - sparam bench
+   * - R9
+     - A part keeps one trim code and one fused bank code, but benches that trim afresh at
+       each corner hide drift. Trimmed at 1.20 V and 27 C and run at 1.32 V, the stage
+       current can rise about 6 % through output conductance.
+     - serious
+     - The bias and sparam benches choose their codes at the corner's process and
+       mismatch sample at 1.20 V and 27 C, then judge those codes at the corner's own
+       supply and temperature.
+     - bias and sparam benches
+   * - R10
+     - The trim may keep a neighbour of the best code, and with the input at 31 + j8 ohm
+       at the band edge the neighbour gives S11 of -9.6 dB while the row prints the best
+       code's -12 dB.
+     - serious
+     - s11_trim_db is the worst in-band S11 over the best code and its two neighbours.
+     - sparam bench

@@ -1,0 +1,99 @@
+# ==============================================================================
+# test_trim.py   Tests of the trim bench's measurement code
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import trim  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_figures_read_from_log():
+    log = "Circuit: x\ns11_code3 = -12.5\nNo. of Data Rows : 9\nkept_code = 7\n"
+    assert trim.read_figures(log) == {"s11_code3": -12.5, "kept_code": 7.0}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        trim.read_figures("kept_code = seven\n")
+
+
+def test_missing_code_fails():
+    figures = {f"s11_code{code}": -10.0 for code in range(16) if code != 9}
+    with pytest.raises(ValueError):
+        trim.s11_by_code(figures)
+
+
+# ------------------------------------------------------------------------------
+# Best code
+# ------------------------------------------------------------------------------
+
+def test_best_code_is_lowest_s11():
+    values = [-5.0 - code for code in range(16)]
+    assert trim.best_code(values) == 15
+    assert trim.best_code(values[::-1]) == 0
+
+
+def test_best_code_inside_the_range():
+    values = [-8.0] * 16
+    values[6] = -19.0
+    values[7] = -18.5
+    assert trim.best_code(values) == 6
+    values[6], values[7] = values[7], values[6]
+    assert trim.best_code(values) == 7
+
+
+def test_best_code_needs_sixteen():
+    with pytest.raises(ValueError):
+        trim.best_code([-10.0] * 15)
+
+
+# ------------------------------------------------------------------------------
+# Code error
+# ------------------------------------------------------------------------------
+
+def test_code_error_both_sides():
+    assert trim.code_error(9, 7, True, False, False) == 2
+    assert trim.code_error(7, 9, True, False, False) == 2
+    assert trim.code_error(8, 8, True, False, False) == 0
+
+
+@pytest.mark.parametrize("done, wide, empty", [
+    (False, False, False),
+    (True, True, False),
+    (True, False, True),
+])
+def test_code_error_without_a_clean_trim(done, wide, empty):
+    assert trim.code_error(8, 8, done, wide, empty) == 16
+
+
+def test_logic_levels():
+    assert trim.logic_level(1.19, 1.2) is True
+    assert trim.logic_level(0.01, 1.2) is False
+    with pytest.raises(ValueError):
+        trim.logic_level(0.6, 1.2)
+    with pytest.raises(ValueError):
+        trim.logic_level(2.0, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Kit cells
+# ------------------------------------------------------------------------------
+
+def test_kit_cells_only_where_missing():
+    text = trim.kit_cells(".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n",
+                          ["sg13g2_buf_1", "sg13g2_buf_2"])
+    assert ".subckt sg13g2_buf_1 " in text
+    assert "sg13g2_buf_2" not in text
+
+
+def test_unknown_kit_cell_fails():
+    with pytest.raises(ValueError):
+        trim.kit_cells("", ["sg13g2_nokit_1"])

@@ -8,7 +8,9 @@
 * Input
 * ------------------------------------------------------------------------------
 
-* Bottom plate on rf_in, so its substrate capacitance stays off the gate
+* 1.35 pF, five times Ctot, so the gate coil absorbs its reactance with
+* little loss. Bottom plate on rf_in, so its substrate capacitance stays
+* off the gate.
 XCdc   gate   rf_in  cap_cmim w=30u l=30u
 * 10 kohm keeps the feed noise under 0.1 dB at an input Q near 2
 XRb    vbias  gate   vss  rppd w=0.5u l=19u
@@ -19,9 +21,10 @@ XRb    vbias  gate   vss  rppd w=0.5u l=19u
 
 * 25 fingers of 4 um, so the 4 um replica in bias_mirror is one of them
 XM1    drain1 gate   src    vss  sg13_lv_nmos w=100u l=0.13u ng=25
+* Same size as M1, so the replica cascode of one finger matches its drain
 XM2    ld     cg     drain1 vss  sg13_lv_nmos w=100u l=0.13u ng=25
 
-* Cascode gate held at vdd through a low-pass, so supply noise stays off it
+* Cascode gate held at vdd through a 2 kohm, 600 fF low-pass (130 MHz)
 XRcg   vdd    cg     vss  rppd w=0.5u l=4u
 XCcg   cg     vss    cap_cmim w=20u l=20u
 
@@ -29,12 +32,23 @@ XCcg   cg     vss    cap_cmim w=20u l=20u
 * Output
 * ------------------------------------------------------------------------------
 
-* Series half of the L match that steps 50 ohm up to about 250 ohm
+* 600 fF in series with 50 ohm looks like 250 ohm across the tank
 XCout  rf_out ld     cap_cmim w=20u l=20u
-* De-Q across the tank, for K at the fast and cold corner
-XRq    vdd    ld     vss  rppd w=1u l=8u
+* 400 ohm de-Q sets 16 dB at typical and keeps K above 3
+XRq    vdd    ld     vss  rppd w=2u l=3u
 
 * Supply decoupling
 XCdd   vdd    vss    cap_cmim w=40u l=40u
+
+* ------------------------------------------------------------------------------
+* Estimated wire load
+* ------------------------------------------------------------------------------
+
+XW1    rf_in  vss    cparasitic c=12f
+XW2    gate   vss    cparasitic c=5f
+XW3    src    vss    cparasitic c=8f
+XW4    drain1 vss    cparasitic c=4f
+XW5    ld     vss    cparasitic c=15f
+XW6    rf_out vss    cparasitic c=6f
 
 .ends lna_core

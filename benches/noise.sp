@@ -1,0 +1,93 @@
+noise bench
+* ==============================================================================
+* noise.sp   Noise figure at 2.45 GHz at the best bank code
+* ==============================================================================
+
+.include benches/lib/coil.spice
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd    vdd    0      {vdd}
+* 200 uA reference at trim code 8
+Iref   vdd    iref   200u
+Vtrim  t3     0      {vdd}
+Xbias  iref   0      0      0      t3     vbias  vdd    0      bias_mirror
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+
+Xcore  rf_in  gate   src    ld     rf_out vbias  vdd    0      lna_core
+Xbank  gate   src    b0     b1     b2     b3     vdd    0      cap_bank
+
+* Starting values from size_lna.py, centred on code 8 at typical
+Xlg    port1  rf_in  coil   l=12.8n
+Xls    src    0      coil   l=0.35n
+Xld    vdd    ld     coil   l=7.5n
+
+* ------------------------------------------------------------------------------
+* Source, load and bank code
+* ------------------------------------------------------------------------------
+
+Vin    source 0      dc 0 ac 1
+Rsource source port1 50
+Rload  rf_out 0      50
+
+Vb0    b0     0      0
+Vb1    b1     0      0
+Vb2    b2     0      0
+Vb3    b3     0      0
+
+* Corner temperature, kept for the return from the nominal pass
+Btemp  tcorner 0     v=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+setplot const
+let tcorner = op1.tcorner
+let vcorner = op1.vdd
+
+* Input match of every code at 1.2 V and 27 C, for the choice of code
+option temp=27
+alter vdd dc = 1.2
+let code = 0
+while code < 16
+  alter vb0 dc = 1.2*(code % 2)
+  alter vb1 dc = 1.2*(floor(code/2) % 2)
+  alter vb2 dc = 1.2*(floor(code/4) % 2)
+  alter vb3 dc = 1.2*(floor(code/8) % 2)
+  ac lin 9 2.40g 2.48g
+  let s11 = 2*v(port1) - 1
+  set number = $&code
+  wrdata nominal_{$number}.txt s11
+  setplot const
+  destroy all
+  let code = code + 1
+end
+
+* Noise of every code at the corner. The instance temp of a resistor is
+* read 27 C high in .noise, so the source is held at 290 K through dtemp.
+option temp=$&tcorner
+alter vdd dc = $&vcorner
+alter rsource dtemp = 16.85 - tcorner
+let code = 0
+while code < 16
+  alter vb0 dc = vcorner*(code % 2)
+  alter vb1 dc = vcorner*(floor(code/2) % 2)
+  alter vb2 dc = vcorner*(floor(code/4) % 2)
+  alter vb3 dc = vcorner*(floor(code/8) % 2)
+  noise v(rf_out) vin lin 1 2.45g 2.45g 1
+  setplot noise1
+  set number = $&code
+  wrdata noise_{$number}.txt onoise_spectrum inoise_spectrum onoise_rsource onoise_rload
+  setplot const
+  destroy all
+  let code = code + 1
+end
+.endc
+
+.end

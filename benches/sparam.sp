@@ -1,0 +1,88 @@
+sparam bench
+* ==============================================================================
+* sparam.sp   S-parameters over the sixteen bank codes
+* ==============================================================================
+
+.include benches/lib/coil.spice
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd    vdd    0      {vdd}
+* 200 uA reference at trim code 8
+Iref   vdd    iref   200u
+Vtrim  t3     0      {vdd}
+Xbias  iref   0      0      0      t3     vbias  vdd    0      bias_mirror
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+
+Xcore  rf_in  gate   src    ld     rf_out vbias  vdd    0      lna_core
+Xbank  gate   src    b0     b1     b2     b3     vdd    0      cap_bank
+
+* Starting values from size_lna.py, centred on code 8 at typical
+Xlg    port1  rf_in  coil   l=12.8n
+Xls    src    0      coil   l=0.35n
+Xld    vdd    ld     coil   l=7.5n
+
+* ------------------------------------------------------------------------------
+* Ports and bank code
+* ------------------------------------------------------------------------------
+
+V1     port1  0      dc 0 ac 1 portnum 1 z0 50
+V2     rf_out 0      dc 0 ac 0 portnum 2 z0 50
+
+Vb0    b0     0      0
+Vb1    b1     0      0
+Vb2    b2     0      0
+Vb3    b3     0      0
+
+* Corner temperature, kept for the return from the nominal pass
+Btemp  tcorner 0     v=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+setplot const
+let tcorner = op1.tcorner
+let vcorner = op1.vdd
+echo "corner_temp = $&tcorner"
+echo "corner_vdd = $&vcorner"
+
+* A part keeps one fused code, so the code is chosen at 1.2 V and 27 C and
+* judged at the corner's own supply and temperature
+let pass = 0
+while pass < 2
+  if pass = 0
+    option temp=27
+    alter vdd dc = 1.2
+    let vsupply = 1.2
+    set prefix = nominal
+  else
+    option temp=$&tcorner
+    alter vdd dc = $&vcorner
+    let vsupply = vcorner
+    set prefix = corner
+  end
+
+  let code = 0
+  while code < 16
+    alter vb0 dc = vsupply*(code % 2)
+    alter vb1 dc = vsupply*(floor(code/2) % 2)
+    alter vb2 dc = vsupply*(floor(code/4) % 2)
+    alter vb3 dc = vsupply*(floor(code/8) % 2)
+    sp lin 991 0.1g 10g
+    set number = $&code
+    wrdata {$prefix}_{$number}.txt s_1_1 s_2_1 s_1_2 s_2_2
+    setplot const
+    destroy all
+    let code = code + 1
+  end
+  let pass = pass + 1
+end
+.endc
+
+.end

@@ -1,0 +1,75 @@
+linearity bench
+* ==============================================================================
+* linearity.sp   Two-tone and swept-power transients at code 8
+* ==============================================================================
+
+.include benches/lib/coil.spice
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+
+Vdd    vdd    0      {vdd}
+* 200 uA reference at trim code 8
+Iref   vdd    iref   200u
+Vtrim  t3     0      {vdd}
+Xbias  iref   0      0      0      t3     vbias  vdd    0      bias_mirror
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+
+Xcore  rf_in  gate   src    ld     rf_out vbias  vdd    0      lna_core
+Xbank  gate   src    b0     b1     b2     b3     vdd    0      cap_bank
+
+Xlg    port1  rf_in  coil   l=12.8n
+Xls    src    0      coil   l=0.35n
+Xld    vdd    ld     coil   l=7.5n
+
+* ------------------------------------------------------------------------------
+* Source, load and bank code
+* ------------------------------------------------------------------------------
+
+* Two tones 50 MHz apart about 2.45 GHz, both on the 25 MHz grid of a
+* 40 ns window. Amplitudes are EMFs into 50 ohm, set from the control block.
+Vtone1 tone   0      dc 0 sin(0 0 2.425g)
+Vtone2 source tone   dc 0 sin(0 0 2.475g)
+Rsource source port1 50
+Rload  rf_out 0      50
+
+* Code 8 is the best code of the sparam bench at typical
+Vb0    b0     0      0
+Vb1    b1     0      0
+Vb2    b2     0      0
+Vb3    b3     0      {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(port1) v(rf_out)
+
+* Two tones of -30 dBm each, 10 ns to settle, then 40 ns
+let emf = 2*sqrt(2*50*1e-3*10^(-30/10))
+alter vtone1 sin = [ 0 $&emf 2.425g ]
+alter vtone2 sin = [ 0 $&emf 2.475g ]
+tran 2p 50n 9.9n 4p
+wrdata twotone.txt v(rf_out)
+setplot const
+destroy all
+
+* One tone at 2.45 GHz, -35 to -3 dBm, 4 ns to settle, then 20 cycles
+alter vtone2 sin = [ 0 0 2.475g ]
+let power = -35
+while power < -2
+  let emf = 2*sqrt(2*50*1e-3*10^(power/10))
+  alter vtone1 sin = [ 0 $&emf 2.45g ]
+  tran 2p 12.16327n 3.9n 4p
+  set label = $&power
+  wrdata sweep_{$label}.txt v(rf_out)
+  setplot const
+  destroy all
+  let power = power + 2
+end
+.endc
+
+.end

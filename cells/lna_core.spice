@@ -12,7 +12,7 @@
 * little loss. Bottom plate on rf_in, so its substrate capacitance stays
 * off the gate.
 XCdc   gate   rf_in  cap_cmim w=30u l=30u
-* 10 kohm keeps the feed noise under 0.1 dB at an input Q near 2
+* 10 kohm costs about 0.1 dB of NF at an input Q near 2
 XRb    vbias  gate   vss  rppd w=0.5u l=19u
 
 * ------------------------------------------------------------------------------
@@ -34,7 +34,7 @@ XCcg   cg     vss    cap_cmim w=20u l=20u
 
 * 600 fF in series with 50 ohm looks like 250 ohm across the tank
 XCout  rf_out ld     cap_cmim w=20u l=20u
-* 400 ohm de-Q sets 16 dB at typical and keeps K above 3
+* About 420 ohm of de-Q sets 16 dB at typical and keeps K above 3
 XRq    vdd    ld     vss  rppd w=2u l=3u
 
 * Supply decoupling

@@ -4,6 +4,7 @@ linearity bench
 * ==============================================================================
 
 .include benches/lib/coil.spice
+.include benches/lib/board.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -22,9 +23,9 @@ Xbias  iref   0      0      0      t3     vbias  vdd    0      bias_mirror
 Xcore  rf_in  gate   src    ld     rf_out vbias  vdd    0      lna_core
 Xbank  gate   src    b0     b1     b2     b3     vdd    0      cap_bank
 
-Xlg    port1  rf_in  coil   l=12.8n
-Xls    src    0      coil   l=0.35n
-Xld    vdd    ld     coil   l=7.5n
+Xlg    port1  rf_in  coil   l={lg}
+Xls    src    0      coil   l={ls}
+Xld    vdd    ld     coil   l={ld}
 
 * ------------------------------------------------------------------------------
 * Source, load and bank code

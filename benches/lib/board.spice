@@ -1,13 +1,28 @@
 * ==============================================================================
-* board.spice   Off-core coil values and test frequencies
+* board.spice   Off-core coils and tester settings
 * ==============================================================================
 
-.param lg     = 14n
-.param ls     = 0.5n
-.param ld     = 8n
-.param f_rf   = 2.45e9
-.param f_trim = 2.2e9
-.param level_trim = 0.6
+* ------------------------------------------------------------------------------
+* Coils
+* ------------------------------------------------------------------------------
+
+* Centred by size_lna.py on code 8 at typical, then trimmed for wire loads
+.param lg            = 12.8n
+.param ls            = 0.35n
+.param ld            = 7.5n
+
+* ------------------------------------------------------------------------------
+* Frequencies and tester level
+* ------------------------------------------------------------------------------
+
+.param f_rf          = 2.45e9
+.param f_trim        = 2.2e9
+.param level_trim    = 0.6
+
+* ------------------------------------------------------------------------------
+* Fused bank code of the whole-macro benches
+* ------------------------------------------------------------------------------
+
 .param bank_fused_b0 = 0
 .param bank_fused_b1 = 0
 .param bank_fused_b2 = 0

@@ -55,6 +55,9 @@ XCR      iref    iref    ref_c   vss   sg13_lv_nmos w=200u l=0.5u ng=50
 * Trim legs, 25 + 1, 2, 4, 8 units
 * ------------------------------------------------------------------------------
 
+* Switches are 2 um wide per unit, so every leg drops the same few millivolts.
+* Code 8 adds 8 units to the 25 of the main leg, which equals the reference.
+
 * Main leg
 XMA1     leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMA2     leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -117,7 +120,7 @@ XCL      sum     iref    legs    vss   sg13_lv_nmos w=200u l=0.5u ng=50
 * Turn-around, 1:1
 * ------------------------------------------------------------------------------
 
-* Low overdrive keeps XPO saturated with 0.3 V across it at 1.08 V
+* Low overdrive keeps XPO saturated with under 0.4 V across it at 1.08 V
 XPD      sum     sum     vdd     vdd   sg13_lv_pmos w=400u l=2u ng=20
 XPO      vbias   sum     vdd     vdd   sg13_lv_pmos w=400u l=2u ng=20
 
@@ -130,7 +133,7 @@ XPO      vbias   sum     vdd     vdd   sg13_lv_pmos w=400u l=2u ng=20
 XM1R     drain_r vbias   vss     vss   sg13_lv_nmos w=4u l=0.13u ng=1
 XM2R     vbias   vdd     drain_r vss   sg13_lv_nmos w=4u l=0.13u ng=1
 
-* Filters mirror noise ahead of the gate feed
+* 0.6 pF filters mirror noise ahead of the gate feed
 XCB      vbias   vss     cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 
 * Coil values follow the first sizing of the core. At DC only their series
 * loss matters, which degenerates M1 by a few millivolts.
-.param lg=15n ls=0.5n ld=3n
+.include benches/lib/board.spice
 
 * ------------------------------------------------------------------------------
 * Supply, reference and corner probe

@@ -4,7 +4,7 @@
 
 .include benches/lib/coil.spice
 
-.param lg=15n ls=0.5n ld=3n
+.include benches/lib/board.spice
 
 * ------------------------------------------------------------------------------
 * Supply and reference ramp together, then a 5 % step in iref

@@ -86,10 +86,13 @@ def rollett(network):
 # ------------------------------------------------------------------------------
 
 
-def best_code(networks):
+def lowest_code(worst):
     """Code of least worst-in-band S11; the lower code wins a tie."""
-    worst = {code: s11_band_db(networks[code]) for code in sorted(networks)}
     return min(worst, key=lambda code: (worst[code], code))
+
+
+def best_code(networks):
+    return lowest_code({code: s11_band_db(networks[code]) for code in sorted(networks)})
 
 
 def neighbours(code):

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sparam_post import lowest_code
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -53,7 +55,7 @@ def best_code(s11_worst):
     """Code with the lowest worst in-band S11; the lower code wins a tie."""
     if len(s11_worst) != CODES:
         raise ValueError(f"expected {CODES} codes, got {len(s11_worst)}")
-    return min(range(CODES), key=lambda code: (s11_worst[code], code))
+    return lowest_code(dict(enumerate(s11_worst)))
 
 
 def code_error(kept, best, done, wide, empty):

@@ -38,7 +38,9 @@ The table lists every finding with its severity and present state.
        move with gm, so gm of plus or minus 25 % keeps a code two steps off with a 3 % step.
      - serious
      - Bank step of about 5 % of Ctot, gate-to-ground capacitance under 60 fF, and Cgd in
-       the sizing relations.
+       the sizing relations. Not met yet: the step is 5.3 % of Ctot, but the gate carries
+       about 145 fF to ground at code 8 (118 fF of it from M1 at 100 um), so the item stays
+       open in the list of open items.
      - sizing script test with Cgd; the model bench at every corner is not built yet
    * - R3
      - Near the broad detected peak the second neighbour reads only 0.1 to 3 mV lower,
@@ -86,12 +88,17 @@ The table lists every finding with its severity and present state.
      - serious
      - The bias and sparam benches choose their codes at the corner's process and
        mismatch sample at 1.20 V and 27 C, then judge those codes at the corner's own
-       supply and temperature.
-     - bias and sparam benches
+       supply and temperature. The case held in simulation: with a diode-connected
+       replica, a part trimmed at 1.20 V and 27 C was 9.0 % off at 1.08 V and 7.2 % off
+       at 1.32 V (bias bench, typical process, schematic). The replica is now a stack
+       whose cascode has its gate at vdd, as M2 does.
+     - bias and sparam benches; planted fault that puts the replica cascode gate on vbias
    * - R10
      - The trim may keep a neighbour of the best code, and with the input at 31 + j8 ohm
        at the band edge the neighbour gives S11 of -9.6 dB while the row prints the best
        code's -12 dB.
      - serious
-     - s11_trim_db is the worst in-band S11 over the best code and its two neighbours.
+     - s11_trim_db is the worst in-band S11 over the best code and its two neighbours. At
+       typical the neighbours read 3 to 4 dB worse than the best code (sparam bench,
+       schematic), so the row now reports a neighbour.
      - sparam bench

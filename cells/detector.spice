@@ -27,7 +27,7 @@ XMb    vb     vb     vss    vss  sg13_lv_nmos w=4u l=0.5u
 * Minimum size, it only pulls vc low when off, so no branch conducts
 XMoff  vc     enb    vss    vss  sg13_lv_nmos w=0.5u l=0.13u
 * 300 fF keeps the tone that leaks through Rg off the replica gate, and is
-* small enough for a start-up under 150 ns at the slow and cold corner
+* small enough for the bias to settle within 350 ns at the slow and cold corner
 XCb    vb     vss    cap_cmim w=14u l=14u
 * 100 fF quiets the cascode gates
 XCbc   vc     vss    cap_cmim w=8.2u l=8.2u
@@ -36,7 +36,8 @@ XCbc   vc     vss    cap_cmim w=8.2u l=8.2u
 * Square-law device
 * ------------------------------------------------------------------------------
 
-* 150 fF passes 85 % of the tone to a 13 fF gate and loads ld with about 14 fF.
+* 150 fF passes 88 % of the tone to the 21 fF of gate, Rg and wire, and loads
+* ld with 19 fF and 34 kohm when on, 13 fF and 58 kohm when off.
 * Bottom plate on sense, so its substrate capacitance stays off the gate.
 XCc    gate   sense  cap_cmim w=10u l=10u
 * 50 kohm is 30 times the gate reactance at f_trim

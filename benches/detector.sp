@@ -7,7 +7,8 @@ Detector at f_trim with the peak code and its neighbours
 * Tone
 * ------------------------------------------------------------------------------
 
-.param f_trim = 2.2e9
+.include benches/lib/board.spice
+
 * -30 dBm at the input and 15 dB of gain give 56 mV at rf_out, twice that at ld
 .param v_peak = 112m
 .param v_near = {v_peak*sqrt(0.985)}

@@ -5,23 +5,28 @@ sparam bench
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include cells/foslar.spice
 
 * ------------------------------------------------------------------------------
-* Supply and bias
+* Supply, reference and test mode off
 * ------------------------------------------------------------------------------
 
 Vdd    vdd    0      {vdd}
-* 200 uA reference at trim code 8
 Iref   vdd    iref   200u
-Vtrim  t3     0      {vdd}
-Xbias  iref   0      0      0      t3     vbias  vdd    0      bias_mirror
+Vbt0   bt0    0      0
+Vbt1   bt1    0      0
+Vbt2   bt2    0      0
+Vbt3   bt3    0      {vdd}
+Vtest  test_en 0     0
+Vclk   clk    0      0
+Vlevel level  0      0.5
 
 * ------------------------------------------------------------------------------
-* Amplifier
+* Macro
 * ------------------------------------------------------------------------------
 
-Xcore  rf_in  gate   src    ld     rf_out vbias  vdd    0      lna_core
-Xbank  gate   src    b0     b1     b2     b3     vdd    0      cap_bank
+Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 b0 b1 b2 b3
++       test_en clk level cmp vdd 0 foslar
 
 Xlg    port1  rf_in  coil   l={lg}
 Xls    src    0      coil   l={ls}

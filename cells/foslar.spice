@@ -17,7 +17,7 @@ Xbias   iref trim0 trim1 trim2 trim3 vbias vdd vss        bias_mirror
 * Test mode
 * ------------------------------------------------------------------------------
 
-Xdet    rf_out enable vdet vdd vss                        detector
+Xdet    ld enable vdet vdd vss                            detector
 Xcmp    vdet level strobe enable decision vdd vss         comparator
 
 * ------------------------------------------------------------------------------

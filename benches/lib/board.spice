@@ -16,7 +16,7 @@
 * ------------------------------------------------------------------------------
 
 .param f_rf          = 2.45e9
-.param f_trim        = 2.2e9
+.param f_trim        = 2.07e9
 .param level_trim    = 0.6
 
 * ------------------------------------------------------------------------------

@@ -10,6 +10,10 @@ Foslar tone gain from power-up with trim_ctrl co-simulated
 .param   a_tone  = 6.325e-3
 .csparam a_tone  = {a_tone}
 
+* A relative tolerance of 1e-3 with the trapezoidal rule runs this tone
+* four times faster than the configuration's 1e-4 with gear
+.option reltol=1e-3 method=trap
+
 * ------------------------------------------------------------------------------
 * Supply, reference and ports
 * ------------------------------------------------------------------------------

@@ -65,6 +65,23 @@ def code_error(kept, best, done, wide, empty):
     return abs(kept - best)
 
 
+def readings_by_code(figures):
+    values = []
+    for code in range(CODES):
+        name = f"reading_code{code}"
+        if name not in figures or figures[name] < 0:
+            raise ValueError(f"the co-simulated trim gave no {name}")
+        values.append(figures[name])
+    return values
+
+
+def peak_step(readings):
+    """Detector step from the peak code to the nearer of its second neighbours, in volts."""
+    peak = max(range(len(readings)), key=lambda code: readings[code])
+    neighbours = [readings[code] for code in (peak - 2, peak + 2) if 0 <= code < len(readings)]
+    return readings[peak] - max(neighbours)
+
+
 def logic_level(value, supply):
     if not 0.0 - 0.05 * supply <= value <= 1.05 * supply:
         raise ValueError(f"logic output at {value} V with a {supply} V supply")
@@ -147,13 +164,13 @@ def main():
     wide = logic_level(trim["wide_flag"], supply)
     empty = logic_level(trim["empty_flag"], supply)
     kept = int(trim["kept_code"])
+    readings = readings_by_code(trim)
 
     for code, value in enumerate(s11):
         print(f"s11_code{code} = {value:.3f}")
-    for code in range(CODES):
-        name = f"reading_code{code}"
-        if name in trim:
-            print(f"{name} = {trim[name]:.6f}")
+    for code, value in enumerate(readings):
+        print(f"reading_code{code} = {value:.6f}")
+    print(f"peak_step_mv = {1000 * peak_step(readings):.3f}")
     for name in ("level_v", "run_length", "bank_after_trim", "kept_code"):
         if name in trim:
             print(f"{name} = {trim[name]:g}")

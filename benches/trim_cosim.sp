@@ -8,7 +8,7 @@ Foslar input-match trim with trim_ctrl co-simulated
 .include benches/lib/board.spice
 .include cells/foslar.spice
 
-.param   a_trim  = 0.02
+.param   a_trim  = {2*sqrt(100*pwr(10, (p_trim_dbm - 30)/10))}
 .param   a_gain  = 6.325e-3
 .param   t_gain  = 5.5u
 .csparam a_gain  = {a_gain}
@@ -30,7 +30,7 @@ Vsup    supply 0  pwl(0 0 100n {vdd})
 Rsup    supply vdd 0.1
 Iref    vdd iref  200u
 
-* The trim tone is -30 dBm available, the gain tone -40 dBm, both from 50 ohm.
+* The trim tone is p_trim_dbm available, the gain tone -40 dBm, both from 50 ohm.
 * The tone moves to 2.45 GHz once the sweep is over, at the code it kept.
 Btone   tone 0    v = time < t_gain ? a_trim*sin(6.283185307*f_trim*time) : a_gain*sin(6.283185307*f_rf*time)
 Vport1  tone p1   dc 0 ac 1 portnum 1 z0 50

@@ -56,6 +56,34 @@ def test_best_code_needs_sixteen():
 
 
 # ------------------------------------------------------------------------------
+# Detector readings
+# ------------------------------------------------------------------------------
+
+def test_peak_step_to_nearer_second_neighbour():
+    readings = [0.5] * 16
+    readings[5], readings[7], readings[9] = 0.790, 0.800, 0.796
+    assert trim.peak_step(readings) == pytest.approx(0.004)
+    readings[5], readings[9] = readings[9], readings[5]
+    assert trim.peak_step(readings) == pytest.approx(0.004)
+
+
+def test_peak_step_at_the_edge():
+    readings = [0.7 - 0.01 * code for code in range(16)]
+    assert trim.peak_step(readings) == pytest.approx(0.02)
+    assert trim.peak_step(readings[::-1]) == pytest.approx(0.02)
+
+
+def test_missing_reading_fails():
+    figures = {f"reading_code{code}": 0.7 for code in range(16)}
+    figures["reading_code4"] = -1.0
+    with pytest.raises(ValueError):
+        trim.readings_by_code(figures)
+    del figures["reading_code4"]
+    with pytest.raises(ValueError):
+        trim.readings_by_code(figures)
+
+
+# ------------------------------------------------------------------------------
 # Code error
 # ------------------------------------------------------------------------------
 

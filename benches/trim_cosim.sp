@@ -18,8 +18,10 @@ Foslar input-match trim with trim_ctrl co-simulated
 .csparam vsupply = {vdd}
 
 * The sweep is 5 us of a 2 GHz tone. A relative tolerance of 1e-3 with the
-* trapezoidal rule runs it four times faster than the configuration's
-* 1e-4 with gear, and moves the detector readings by under 0.1 mV.
+* trapezoidal rule runs it three times faster than the configuration's 1e-4
+* with gear. It lifts every detector reading by 4 to 6 mV, but the steps
+* between codes near the peak move by under 0.1 mV, and the tester level is
+* set from readings made with these settings.
 .option reltol=1e-3 method=trap
 
 * ------------------------------------------------------------------------------

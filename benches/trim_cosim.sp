@@ -105,6 +105,10 @@ while code < 16
   meas tran reading find v(xfoslar.vdet) at=$&t_read
   let readings[code] = reading
   echo "reading_code$&code = $&reading"
+  let t_decided = t_read + 30n
+  let decided = -1
+  meas tran decided find v(cmp) at=$&t_decided
+  echo "decision_code$&code = $&decided"
   let code = code + 1
 end
 

@@ -18,7 +18,12 @@ Xbias   iref trim0 trim1 trim2 trim3 vbias vdd vss        bias_mirror
 * ------------------------------------------------------------------------------
 
 Xdet    ld enable vdet vdd vss                            detector
-Xcmp    vdet level strobe enable decision vdd vss         comparator
+Xcmp    vdet level_f strobe enable decision vdd vss       comparator
+
+* The level gets the detector's last filter section, so the latch kicks both
+* inputs into the same 7.1 kohm and 700 fF and its kickback stays common mode
+XRlev   level level_f vss   rppd w=0.5u l=13.7u
+XClev   level_f vss         cap_cmim w=21.6u l=21.6u
 
 * ------------------------------------------------------------------------------
 * Logic buffers
@@ -47,6 +52,7 @@ XWld    ld       vss  cparasitic c=6f
 XWout   rf_out   vss  cparasitic c=6f
 XWbias  vbias    vss  cparasitic c=3f
 XWdet   vdet     vss  cparasitic c=3f
+XWlev   level_f  vss  cparasitic c=3f
 XWk0    bank0    vss  cparasitic c=2f
 XWk1    bank1    vss  cparasitic c=2f
 XWk2    bank2    vss  cparasitic c=2f

@@ -18,7 +18,7 @@
 .param f_rf          = 2.45e9
 .param f_trim        = 2.07e9
 .param p_trim_dbm    = -33
-.param level_trim    = 0.6
+.param level_trim    = 0.771
 
 * ------------------------------------------------------------------------------
 * Fused bank code of the whole-macro benches

@@ -18,13 +18,16 @@
 .param f_rf          = 2.45e9
 .param f_trim        = 2.07e9
 .param p_trim_dbm    = -33
+* Level found at typical from the trim deck's own readings, between the
+* third and fourth highest. Levels from 0.7705 to 0.7715 V keep the same code.
 .param level_trim    = 0.771
 
 * ------------------------------------------------------------------------------
 * Fused bank code of the whole-macro benches
 * ------------------------------------------------------------------------------
 
-.param bank_fused_b0 = 0
-.param bank_fused_b1 = 0
-.param bank_fused_b2 = 0
-.param bank_fused_b3 = 1
+* Code 7, the code that the trim keeps at typical
+.param bank_fused_b0 = 1
+.param bank_fused_b1 = 1
+.param bank_fused_b2 = 1
+.param bank_fused_b3 = 0

@@ -31,7 +31,9 @@ The table lists every finding with its severity and present state.
        2.45 GHz keeps a code four to nine steps off.
      - serious
      - The trim tone sits below the band at f_trim, one value for every part, chosen at
-       typical from the transistors.
+       typical from the transistors. With f_trim at 2.07 GHz the trim keeps code 7 against
+       a best code of 8 (trim bench, typ, schematic). At 2.45 GHz the detected peak would
+       sit at code 0 (sparam bench data, typ, schematic).
      - trim bench (transistors, typical); the model bench at every corner is not built yet
    * - R2
      - About 90 fF from gate to ground through Cgd and the cascode makes the detected peak
@@ -47,8 +49,12 @@ The table lists every finding with its severity and present state.
        against 1 mV rms of comparator noise, so runs split.
      - serious
      - Detector rise of at least 0.3 V, a step of at least 5 mV to the second neighbour,
-       comparator noise under a fifth of that step, majority of three strobes.
-     - detector and comparator benches (goals); controller bench case with wrong strobes
+       comparator noise under a fifth of that step, majority of three strobes. Still open
+       on the whole macro: the detected peak is flatter than planned, and the second
+       neighbours read only 1.9 mV below the peak at typical (trim bench, schematic). The
+       level input is filtered like vdet, so the latch's kickback stays common mode.
+     - detector and comparator benches and the trim bench's peak step (goals); controller
+       bench cases with a wrong strobe at each code
    * - R4
      - A single 20 ns pole leaves 3 to 6 mV of RF ripple on vdet, and the strobe phase
        moves from code to code.

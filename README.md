@@ -23,7 +23,37 @@ trim sets the stage current from a reference current of 200 uA.
 
 ## Results
 
-RESULTS_TABLE
+The table lists each row of the specification with its worst figure over the corners it
+names, from `signoff run signoff/foslar.toml` on the schematic with estimated wire loads (no
+layout is drawn yet). The bench and the corner of the worst figure are named in each row.
+
+| Row | Limit | Worst | Bench | Corner | View |
+|---|---|---|---|---|---|
+| S21 at 2.45 GHz, best code | at least 10 dB | 15.08 dB | sparam | slow_hot | schematic |
+| Noise figure at 2.45 GHz (.noise estimate) | at most 5 dB | 2.67 dB | noise | slow_hot | schematic |
+| S11 over 2.40 to 2.48 GHz, best code and neighbours | at most -10 dB | -16.58 dB | sparam | slow_cold | schematic |
+| S11 over 2.40 to 2.48 GHz, untrimmed code 8 (printed) | at most -10 dB | -13.76 dB | sparam | slow_cold | schematic |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 3.727 | sparam | fast_cold | schematic |
+| abs(delta), 0.1 to 10 GHz, all codes | below 1 | 0.994825 | sparam | slow_hot | schematic |
+| Stage current error after trim | at most 5 % | 2.16 % | bias | fast_cold | schematic |
+| Stage current error after trim, 30 mismatch samples | at most 5 % | 1.40 % | bias | typ, sample 14 | schematic |
+| Stage current error untrimmed (printed) | at most 5 % | 4.27 % | bias | slow_cold | schematic |
+| Kept code against best code, co-simulated logic | at most 1 | 1 | trim | typ | schematic |
+| Kept code against best code, on the model | at most 1 | not built | model | | model |
+| Supply power, detector and comparator off | at most 12 mW | 6.68 mW | power | typ | schematic |
+| Tone gain at the kept code | at least 10 dB | 15.95 dB | trim | typ | schematic |
+| Tone gain from power-up | at least 10 dB | 14.76 dB | tran | slow_hot | schematic |
+| Model S21 against transistors | at most 1 dB | not built | model | | model |
+| Controller reset, unknown outputs | 0 | 0 | logic | Icarus | RTL |
+| IIP3 (stretch) | at least -10 dBm | -3.44 dBm | linearity | typ | schematic |
+| Input P1dB (stretch) | at least -20 dBm | -14.77 dBm | linearity | typ | schematic |
+
+The design-review bounds of the test mode are held as goals. The detector rises 426 mV at its
+worst corner (slow_hot) and steps 5.94 mV for a power 1.5 % below the peak, its ripple is
+0.057 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV (slow_hot),
+all from the detector and comparator benches on the schematic. On the whole macro the second
+neighbours of the detected peak read only 1.9 mV below it at typical (trim bench, schematic),
+against 5 mV wanted, so that goal is open. Every open item is listed in `signoff/pending`.
 
 ## Use
 

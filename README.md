@@ -89,4 +89,4 @@ installs the Python packages (numpy, scipy, scikit-rf, pytest) and calls `make t
 | scripts/ | `size_lna.py`, the input-network sizing |
 | tests/ | measurement tests, their cases and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes |
+| doc/ | datasheet, design review, design notes |

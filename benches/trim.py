@@ -82,12 +82,32 @@ def peak_step(readings):
     return readings[peak] - max(neighbours)
 
 
+def require(figures, name):
+    if name not in figures:
+        raise ValueError(f"the co-simulated trim printed no {name}")
+    return figures[name]
+
+
+def longest_run(decisions):
+    """Length of the longest run of codes that beat the level."""
+    longest = run = 0
+    for beat in decisions:
+        run = run + 1 if beat else 0
+        longest = max(longest, run)
+    return longest
+
+
 def logic_level(value, supply):
     if not 0.0 - 0.05 * supply <= value <= 1.05 * supply:
         raise ValueError(f"logic output at {value} V with a {supply} V supply")
     if 0.2 * supply < value < 0.8 * supply:
         raise ValueError(f"logic output at {value} V is neither 0 nor 1")
     return value > supply / 2
+
+
+def code_of(figures, prefix, supply):
+    """A 4-bit code from the logic levels prefix0 to prefix3, bit 0 first."""
+    return sum(logic_level(require(figures, f"{prefix}{bit}"), supply) << bit for bit in range(4))
 
 
 # ------------------------------------------------------------------------------
@@ -157,30 +177,27 @@ def main():
     best = best_code(s11)
 
     trim = run(deck("benches/trim_cosim.sp", header, netlist, extra), "cosim", folder)
-    for name in ("done_flag", "wide_flag", "empty_flag", "kept_code", "kept_gain_db"):
-        if name not in trim:
-            raise ValueError(f"the co-simulated trim printed no {name}")
-    done = logic_level(trim["done_flag"], supply)
-    wide = logic_level(trim["wide_flag"], supply)
-    empty = logic_level(trim["empty_flag"], supply)
-    kept = int(trim["kept_code"])
+    flags = {name: logic_level(require(trim, name), supply)
+             for name in ("done", "wide", "empty")}
+    kept = code_of(trim, "kp", supply)
+    on_bank = code_of(trim, "bk", supply)
     readings = readings_by_code(trim)
+    decisions = [logic_level(require(trim, f"decision_code{code}"), supply)
+                 for code in range(CODES)]
 
     for code, value in enumerate(s11):
         print(f"s11_code{code} = {value:.3f}")
     for code, value in enumerate(readings):
         print(f"reading_code{code} = {value:.6f}")
     print(f"peak_step_mv = {1000 * peak_step(readings):.3f}")
-    for name in ("level_v", "run_length", "bank_after_trim", "kept_code"):
-        if name in trim:
-            print(f"{name} = {trim[name]:g}")
+    print(f"run_length = {longest_run(decisions)}")
     print(f"best_code = {best}")
-    print(f"done = {int(done)}")
-    print(f"wide = {int(wide)}")
-    print(f"empty = {int(empty)}")
-    print(f"code_error = {code_error(kept, best, done, wide, empty)}")
-    print(f"kept_gain_db = {trim['kept_gain_db']:.3f}")
-
+    print(f"kept_code = {kept}")
+    print(f"bank_after_trim = {on_bank}")
+    for name, value in flags.items():
+        print(f"{name} = {int(value)}")
+    print(f"code_error = {code_error(kept, best, **flags)}")
+    print(f"kept_gain_db = {require(trim, 'kept_gain_db'):.3f}")
 
 if __name__ == "__main__":
     try:

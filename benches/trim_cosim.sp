@@ -14,7 +14,6 @@ Foslar input-match trim with trim_ctrl co-simulated
 .csparam a_gain  = {a_gain}
 .csparam t_gain  = {t_gain}
 .csparam t_stop  = 5.65u
-.csparam level_v = {level_trim}
 .csparam vsupply = {vdd}
 
 * The sweep is 5 us of a 2 GHz tone. A relative tolerance of 1e-3 with the
@@ -113,45 +112,15 @@ while code < 16
 end
 
 let t_end = t_gain - 20n
-meas tran v_done  find v(done)  at=$&t_end
-meas tran v_wide  find v(wide)  at=$&t_end
-meas tran v_empty find v(empty) at=$&t_end
-meas tran v_kp0   find v(kp0)   at=$&t_end
-meas tran v_kp1   find v(kp1)   at=$&t_end
-meas tran v_kp2   find v(kp2)   at=$&t_end
-meas tran v_kp3   find v(kp3)   at=$&t_end
-meas tran v_bk0   find v(bk0)   at=$&t_end
-meas tran v_bk1   find v(bk1)   at=$&t_end
-meas tran v_bk2   find v(bk2)   at=$&t_end
-meas tran v_bk3   find v(bk3)   at=$&t_end
-let kept = (v_kp0 gt half) + 2*(v_kp1 gt half) + 4*(v_kp2 gt half) + 8*(v_kp3 gt half)
-let on_bank = (v_bk0 gt half) + 2*(v_bk1 gt half) + 4*(v_bk2 gt half) + 8*(v_bk3 gt half)
-
-let run_length = 0
-let run = 0
-let code = 0
-while code < 16
-  if readings[code] gt level_v
-    let run = run + 1
-  else
-    let run = 0
-  end
-  if run gt run_length
-    let run_length = run
-  end
-  let code = code + 1
+foreach node done wide empty kp0 kp1 kp2 kp3 bk0 bk1 bk2 bk3
+  let level_at_end = -1
+  meas tran level_at_end find v($node) at=$&t_end
+  echo "$node = $&level_at_end"
 end
 
 let t_from = t_gain + 60n
 meas tran out_pp pp v(rf_out) from=$&t_from to=$&t_stop
 let kept_gain_db = 20 * log10(out_pp / a_gain)
-
-echo "done_flag = $&v_done"
-echo "wide_flag = $&v_wide"
-echo "empty_flag = $&v_empty"
-echo "kept_code = $&kept"
-echo "bank_after_trim = $&on_bank"
-echo "run_length = $&run_length"
 echo "kept_gain_db = $&kept_gain_db"
 .endc
 

@@ -39,10 +39,12 @@ Verilog port. The wrapper ``tb/trim_ctrl_cosim.sv`` lists its bits in that order
 ------------------------------------------
 
 The whole-macro transient of the trim took about 2 ns of simulated time a CPU second with
-the configuration's relative tolerance of 1e-4 and gear integration, which puts the 5.6 us
-sweep near 45 minutes. The trim and tran decks set ``reltol=1e-3 method=trap`` for
-themselves. That runs about four times faster and moved the tran bench's gain by 0.05 dB
-at typical (15.71 dB against 15.76 dB, schematic).
+the configuration's relative tolerance of 1e-4 and gear integration, so the 5.6 us sweep
+took 44 minutes. The trim and tran decks set ``reltol=1e-3 method=trap`` for themselves,
+which runs three to four times faster. It moved the tran bench's gain by 0.05 dB (15.71 dB
+against 15.76 dB, typ, schematic). In the trim deck at -30 dBm it lifted every detector
+reading by 4 to 6 mV, while the steps between codes near the peak moved by under 0.1 mV
+(typ, schematic). The tester level is set from readings made with the same settings.
 
 1.6 Resistor temperature in .noise
 ----------------------------------
@@ -177,3 +179,30 @@ that of the square law, and a baseline share of 15 % instead of 30 % put the pea
 
 Several comparators on one level source added their kickback and showed a false offset. Each
 instance in the bench has its own level source.
+
+4.9 Detector saturated by the trim tone
+---------------------------------------
+
+With a trim tone of -30 dBm the detector read 1.05 to 1.065 V at every code, above the top of
+the tester's level range and in the detector's compression, because the drain swings more at
+f_trim than the 112 mV the detector was sized for (trim bench, typ, schematic). The tone is
+-33 dBm, which puts the readings at 0.75 to 0.77 V.
+
+4.10 Kickback offset at the comparator
+--------------------------------------
+
+With the level fed straight to the latch, a level between the third and fourth highest
+readings kept a run wider than three codes, and a level 4 mV above the highest reading still
+did. The latch kicked vdet through the detector's 7.1 kohm and 700 fF but the level through a
+low impedance, so the kick was a differential offset of about 5 mV. The level now passes
+through the same 7.1 kohm and 700 fF inside the macro, and the comparator's decisions follow
+the readings to within 1 mV (trim bench, levels of 0.7705, 0.771 and 0.7715 V, typ,
+schematic).
+
+4.11 Uneven detected peak
+-------------------------
+
+The detected readings dip at code 8, where the bank's most significant bit replaces the three
+lower ones, so the peak sits on code 7 at every trim frequency near 2.07 GHz while the best
+S11 is at code 8. The trim keeps code 7, one step off. A bank whose switches load every
+code alike, or thermometer-coded upper bits, would remove the dip.

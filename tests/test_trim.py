@@ -125,3 +125,31 @@ def test_kit_cells_only_where_missing():
 def test_unknown_kit_cell_fails():
     with pytest.raises(ValueError):
         trim.kit_cells("", ["sg13g2_nokit_1"])
+
+
+# ------------------------------------------------------------------------------
+# Controller outputs
+# ------------------------------------------------------------------------------
+
+def test_longest_run():
+    decisions = [False] * 16
+    for code in (2, 3, 9, 10, 11):
+        decisions[code] = True
+    assert trim.longest_run(decisions) == 3
+    assert trim.longest_run(decisions[::-1]) == 3
+    assert trim.longest_run([False] * 16) == 0
+    assert trim.longest_run([True] * 16) == 16
+
+
+def test_code_from_bits():
+    figures = {"kp0": 1.2, "kp1": 0.0, "kp2": 1.19, "kp3": 0.01}
+    assert trim.code_of(figures, "kp", 1.2) == 5
+    figures = {"kp0": 0.0, "kp1": 1.2, "kp2": 0.0, "kp3": 1.2}
+    assert trim.code_of(figures, "kp", 1.2) == 10
+
+
+def test_code_with_a_missing_or_stuck_bit_fails():
+    with pytest.raises(ValueError):
+        trim.code_of({"kp0": 1.2, "kp1": 0.0, "kp2": 1.2}, "kp", 1.2)
+    with pytest.raises(ValueError):
+        trim.code_of({"kp0": 1.2, "kp1": 0.6, "kp2": 1.2, "kp3": 0.0}, "kp", 1.2)

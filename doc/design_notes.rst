@@ -199,10 +199,10 @@ through the same 7.1 kohm and 700 fF inside the macro, and the comparator's deci
 the readings to within 1 mV (trim bench, levels of 0.7705, 0.771 and 0.7715 V, typ,
 schematic).
 
-4.11 Uneven detected peak
--------------------------
+4.11 Kept code one step off
+---------------------------
 
-The detected readings dip at code 8, where the bank's most significant bit replaces the three
-lower ones, so the peak sits on code 7 at every trim frequency near 2.07 GHz while the best
-S11 is at code 8. The trim keeps code 7, one step off. A bank whose switches load every
-code alike, or thermometer-coded upper bits, would remove the dip.
+At a trim tone of 2.07 GHz the detected peak sits on code 7 while the best S11 is at code 8,
+so the trim keeps code 7. At 2.06 GHz a run of three centred on code 8 would need the level
+between codes 9 and 6, whose readings differ by only 0.04 mV (trim bench, typ, schematic).
+f_trim stays at 2.07 GHz, where the third and fourth readings are 0.75 mV apart.

@@ -206,3 +206,10 @@ At a trim tone of 2.07 GHz the detected peak sits on code 7 while the best S11 i
 so the trim keeps code 7. At 2.06 GHz a run of three centred on code 8 would need the level
 between codes 9 and 6, whose readings differ by only 0.04 mV (trim bench, typ, schematic).
 f_trim stays at 2.07 GHz, where the third and fourth readings are 0.75 mV apart.
+
+4.12 Resistor body warnings
+---------------------------
+
+Every run warns that the voltage from the ends of the gate feed, the cascode-gate resistor and
+the de-Q resistor to their body node exceeds the resistor model's vmax. The body node of rppd
+is the substrate, so it stays on vss, and the warnings are left as they are.

@@ -91,6 +91,13 @@ A bit source written ``Vb3 b3 {vdd}`` took ``{vdd}`` as a node and left b3 undri
 linearity transient read 17.06 dB with S11 of -8.3 dB. The gain of the transient is now
 compared with S21, which caught it.
 
+2.4 Resistor body warnings
+---------------------------
+
+Every run warns that the voltage from the ends of the gate feed, the cascode-gate resistor and
+the de-Q resistor to their body node exceeds the resistor model's vmax. The body node of rppd
+is the substrate, so it stays on vss, and the warnings are left as they are.
+
 3 Bias
 ======
 
@@ -207,9 +214,3 @@ so the trim keeps code 7. At 2.06 GHz a run of three centred on code 8 would nee
 between codes 9 and 6, whose readings differ by only 0.04 mV (trim bench, typ, schematic).
 f_trim stays at 2.07 GHz, where the third and fourth readings are 0.75 mV apart.
 
-4.12 Resistor body warnings
----------------------------
-
-Every run warns that the voltage from the ends of the gate feed, the cascode-gate resistor and
-the de-Q resistor to their body node exceeds the resistor model's vmax. The body node of rppd
-is the substrate, so it stays on vss, and the warnings are left as they are.

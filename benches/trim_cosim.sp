@@ -10,10 +10,10 @@ Foslar input-match trim with trim_ctrl co-simulated
 
 .param   a_trim  = {2*sqrt(100*pwr(10, (p_trim_dbm - 30)/10))}
 .param   a_gain  = 6.325e-3
-.param   t_gain  = 5.5u
+.param   t_gain  = 5.9u
 .csparam a_gain  = {a_gain}
 .csparam t_gain  = {t_gain}
-.csparam t_stop  = 5.65u
+.csparam t_stop  = 6.05u
 .csparam vsupply = {vdd}
 
 * The sweep is 5 us of a 2 GHz tone. A relative tolerance of 1e-3 with the
@@ -50,7 +50,9 @@ Vrst    rst_src 0     pwl(0 0 150n 0 151n {vdd})
 Rrst    rst_src rst_n 1k
 Vtest   test_src 0    pwl(0 0 200n 0 201n {vdd})
 Rtest   test_src test_en 1k
-Vstart  start_src 0   pwl(0 0 300n 0 301n {vdd} 500n {vdd} 501n 0)
+* Start waits 0.5 us after test_en, as the production trim does, for the
+* detector bias to settle at the slow and cold corner
+Vstart  start_src 0   pwl(0 0 700n 0 701n {vdd} 900n {vdd} 901n 0)
 Rstart  start_src start 1k
 Vlevel  level_src 0   dc {level_trim}
 Rlevel  level_src level 1k
@@ -95,7 +97,7 @@ tran 50p $&t_stop 0 @TMAX@
 * ------------------------------------------------------------------------------
 
 let half = vsupply / 2
-meas tran t_code1 when v(bk0)=$&half rise=1 from=300n
+meas tran t_code1 when v(bk0)=$&half rise=1 from=700n
 let readings = vector(16)
 let code = 0
 while code < 16

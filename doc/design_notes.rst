@@ -106,14 +106,14 @@ is the substrate, so it stays on vss, and the warnings are left as they are.
 
 With a diode-connected replica, code 8 gave 4.40 mA at typical, 12 % low, because the
 replica's M1 drain sat at 0.68 V against 0.49 V for M1. Trimmed at 1.20 V and 27 C, the
-error was 9.0 % at 1.08 V and 7.2 % at 1.32 V. The replica is now a stack whose cascode has
+error was 9.0 % at 1.08 V and 7.2 % at 1.32 V (bias bench, typical process, schematic). The replica is now a stack whose cascode has
 its gate at vdd, as M2 does, and the loop closes from the top of the stack.
 
 3.2 Trim legs drifted with the supply
 -------------------------------------
 
 The legs' drains sat on the PMOS diode node, which follows vdd, so the trimmed current moved
-by 2.4 % from 1.08 to 1.32 V. A common leg cascode and a matching wide diode over the
+by 2.4 % from 1.08 to 1.32 V (bias bench, typical process, schematic). A common leg cascode and a matching wide diode over the
 reference units hold both drains near 0.3 V. A first cascode of 33 um at L = 0.13 um pushed
 the reference units into triode, so the units are 0.5 um by 2 um and the cascodes 200 um by
 0.5 um.
@@ -122,7 +122,7 @@ the reference units into triode, so the units are 0.5 um by 2 um and the cascode
 -------------------------------
 
 A PMOS turn-around of 5 um by 1 um, ten fingers, was near triode at 1.08 V, and the ratio
-moved by 1.2 %. It is 400 um by 2 um. A level shift between the top of the replica stack
+moved by 1.2 % (bias bench, schematic). It is 400 um by 2 um. A level shift between the top of the replica stack
 and the gate of its M1 was tried to keep the cascode saturated at 1.32 V, and dropped,
 because it made the low-supply drift worse.
 
@@ -171,13 +171,14 @@ integration phase, with the clock high and both outputs held near vdd.
 --------------------------------
 
 Cross-coupled NMOS of 2 um pushed the pair into triode at slow_hot, where the noise read
-1.01 mV. With 4 um cross-coupled devices and a 16 um pair it reads 0.43 mV.
+1.01 mV. With 4 um cross-coupled devices and a 16 um pair it reads 0.43 mV (comparator
+bench, slow_hot, schematic).
 
 4.7 Detector peak above the level range
 ---------------------------------------
 
 The peak reading was 1.057 V at fast_cold, over the 1.0 V top of the tester's level, and the
-rise spread 1.6 to 1 over the corners. An rsil load, whose temperature coefficient offsets
+rise spread 1.6 to 1 over the corners (detector bench, schematic). An rsil load, whose temperature coefficient offsets
 that of the square law, and a baseline share of 15 % instead of 30 % put the peak at 0.70 to
 0.80 V at every corner.
 

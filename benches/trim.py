@@ -18,7 +18,6 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 VVP = ROOT / "build/rtl/trim_ctrl_cosim.vvp"
 CODES = 16
 MISSED = 16
-TMAX = "30p"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -41,14 +40,19 @@ def read_figures(text):
     return figures
 
 
+def require(figures, name):
+    if name not in figures:
+        raise ValueError(f"the simulation printed no {name}")
+    return figures[name]
+
+
+def by_code(figures, prefix):
+    """The figures prefix0 to prefix15, in code order."""
+    return [require(figures, f"{prefix}{code}") for code in range(CODES)]
+
+
 def s11_by_code(figures):
-    values = []
-    for code in range(CODES):
-        name = f"s11_code{code}"
-        if name not in figures:
-            raise ValueError(f"the S11 sweep printed no {name}")
-        values.append(figures[name])
-    return values
+    return by_code(figures, "s11_code")
 
 
 def best_code(s11_worst):
@@ -66,13 +70,10 @@ def code_error(kept, best, done, wide, empty):
 
 
 def readings_by_code(figures):
-    values = []
-    for code in range(CODES):
-        name = f"reading_code{code}"
-        if name not in figures or figures[name] < 0:
-            raise ValueError(f"the co-simulated trim gave no {name}")
-        values.append(figures[name])
-    return values
+    readings = by_code(figures, "reading_code")
+    if min(readings) < 0:
+        raise ValueError("the co-simulated trim gave no detector reading at some code")
+    return readings
 
 
 def peak_step(readings):
@@ -80,12 +81,6 @@ def peak_step(readings):
     peak = max(range(len(readings)), key=lambda code: readings[code])
     neighbours = [readings[code] for code in (peak - 2, peak + 2) if 0 <= code < len(readings)]
     return readings[peak] - max(neighbours)
-
-
-def require(figures, name):
-    if name not in figures:
-        raise ValueError(f"the co-simulated trim printed no {name}")
-    return figures[name]
 
 
 def longest_run(decisions):
@@ -132,7 +127,7 @@ def kit_cells(netlist, names):
 def deck(template, header, netlist, extra=""):
     body = (ROOT / template).read_text()
     return body.replace("@HEADER@", f".include {header}\n.include {netlist}\n{extra}").replace(
-        "@VVP@", str(VVP)).replace("@TMAX@", TMAX)
+        "@VVP@", str(VVP))
 
 
 def run(deck_text, name, folder):
@@ -182,8 +177,7 @@ def main():
     kept = code_of(trim, "kp", supply)
     on_bank = code_of(trim, "bk", supply)
     readings = readings_by_code(trim)
-    decisions = [logic_level(require(trim, f"decision_code{code}"), supply)
-                 for code in range(CODES)]
+    decisions = [logic_level(value, supply) for value in by_code(trim, "decision_code")]
 
     for code, value in enumerate(s11):
         print(f"s11_code{code} = {value:.3f}")
@@ -198,6 +192,7 @@ def main():
         print(f"{name} = {int(value)}")
     print(f"code_error = {code_error(kept, best, **flags)}")
     print(f"kept_gain_db = {require(trim, 'kept_gain_db'):.3f}")
+
 
 if __name__ == "__main__":
     try:

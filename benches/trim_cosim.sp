@@ -90,7 +90,7 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
 set noaskquit
 
 save v(bk0) v(bk1) v(bk2) v(bk3) v(kp0) v(kp1) v(kp2) v(kp3) v(done) v(wide) v(empty) v(rf_out) v(xfoslar.vdet) v(cmp)
-tran 50p $&t_stop 0 @TMAX@
+tran 50p $&t_stop 0 30p
 
 * ------------------------------------------------------------------------------
 * Detector readings at the last strobe of each code
@@ -98,13 +98,11 @@ tran 50p $&t_stop 0 @TMAX@
 
 let half = vsupply / 2
 meas tran t_code1 when v(bk0)=$&half rise=1 from=700n
-let readings = vector(16)
 let code = 0
 while code < 16
   let t_read = t_code1 + (code - 1) * 300n + 248n
   let reading = -1
   meas tran reading find v(xfoslar.vdet) at=$&t_read
-  let readings[code] = reading
   echo "reading_code$&code = $&reading"
   let t_decided = t_read + 30n
   let decided = -1

@@ -62,6 +62,10 @@ module trim_ctrl (
     logic [2:0] phase;
     logic [1:0] drain;
 
+    logic               begin_sweep;
+
+    assign begin_sweep = test_mode && start_rise && !sweeping && drain == 0;
+
     logic [LATENCY-1:0] vote_valid;
     logic [3:0]         vote_code  [LATENCY];
     logic [2:0]         vote_phase [LATENCY];
@@ -73,7 +77,7 @@ module trim_ctrl (
             phase    <= '0;
         end else if (!test_mode) begin
             sweeping <= 1'b0;
-        end else if (start_rise && !sweeping && drain == 0) begin
+        end else if (begin_sweep) begin
             sweeping <= 1'b1;
             code     <= '0;
             phase    <= '0;
@@ -158,7 +162,7 @@ module trim_ctrl (
             run_length  <= '0;
             best_first  <= '0;
             best_length <= '0;
-        end else if (start_rise && !sweeping && drain == 0 && test_mode) begin
+        end else if (begin_sweep) begin
             run_first   <= '0;
             run_length  <= '0;
             best_first  <= '0;
@@ -197,7 +201,7 @@ module trim_ctrl (
             done  <= 1'b0;
             wide  <= 1'b0;
             empty <= 1'b0;
-        end else if (start_rise && !sweeping && drain == 0) begin
+        end else if (begin_sweep) begin
             done  <= 1'b0;
             wide  <= 1'b0;
             empty <= 1'b0;

@@ -31,10 +31,11 @@ module trim_ctrl (
     logic [2:0] start_sync;
     logic [1:0] test_sync;
 
+    // start_sync resets high, so a start held through reset is no edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmp_sync   <= '0;
-            start_sync <= '0;
+            start_sync <= '1;
             test_sync  <= '0;
         end else begin
             cmp_sync   <= {cmp_sync[0], cmp};
@@ -113,8 +114,11 @@ module trim_ctrl (
         end
     end
 
+    // A sweep that test mode leaves, even for one clock, ends without done
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            drain <= '0;
+        else if (!test_mode)
             drain <= '0;
         else if (sweeping && phase == DWELL - 1 && code == 4'd15)
             drain <= 2'(LATENCY + 1);
@@ -188,37 +192,40 @@ module trim_ctrl (
     // ---------------------------------------------------------------------------
 
     logic [4:0] centre;
+    logic       done_q, wide_q, empty_q;
 
     assign centre = {1'b0, best_first} + ((best_length - 5'd1) >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            done  <= 1'b0;
-            wide  <= 1'b0;
-            empty <= 1'b0;
-            kept  <= '0;
-        end else if (!test_mode) begin
-            done  <= 1'b0;
-            wide  <= 1'b0;
-            empty <= 1'b0;
-        end else if (begin_sweep) begin
-            done  <= 1'b0;
-            wide  <= 1'b0;
-            empty <= 1'b0;
+            done_q  <= 1'b0;
+            wide_q  <= 1'b0;
+            empty_q <= 1'b0;
+            kept    <= '0;
+        end else if (!test_mode || begin_sweep) begin
+            done_q  <= 1'b0;
+            wide_q  <= 1'b0;
+            empty_q <= 1'b0;
         end else if (drain == 2'd1) begin
-            done  <= 1'b1;
-            empty <= best_length == 0;
-            wide  <= best_length > 5'(WIDE_RUN);
-            kept  <= (best_length == 0) ? 4'd0 : centre[3:0];
+            done_q  <= 1'b1;
+            empty_q <= best_length == 0;
+            wide_q  <= best_length > 5'(WIDE_RUN);
+            kept    <= (best_length == 0) ? 4'd0 : centre[3:0];
         end
     end
+
+    // The bank and the flags follow test_en itself, not its synchronised copy,
+    // so the fused code returns at once even if the tester stops the clock
+    assign done  = done_q & test_en;
+    assign wide  = wide_q & test_en;
+    assign empty = empty_q & test_en;
 
     logic trimmed;
 
     assign trimmed = done & ~wide & ~empty;
 
     always_comb begin
-        if (!test_mode)
+        if (!test_en || !test_mode)
             bank = bank_code;
         else if (sweeping)
             bank = code;

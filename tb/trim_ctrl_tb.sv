@@ -18,10 +18,25 @@ module trim_ctrl_tb;
     int failures = 0;
     int unknowns = 0;
     int seed = 7;
+    bit trace = $test$plusargs("trace");
 
     trim_ctrl dut (.*);
 
-    always #25 clk = ~clk;
+    // The tester may stop the clock, so it runs only while clock_run is high
+    logic clock_run = 1'b1;
+
+    always #25 clk = clock_run ? ~clk : clk;
+
+    // Unknown outputs at any time after the first reset
+    logic watching = 1'b0;
+
+    always @(negedge clk or bank or kept or done or wide or empty) begin
+        #1;
+        if (watching && (^{bank, kept, done, wide, empty}) === 1'bx) begin
+            unknowns++;
+            $display("unknown at %0t: %b %b %b %b %b", $time, bank, kept, done, wide, empty);
+        end
+    end
 
     // ---------------------------------------------------------------------------
     // Comparator stand-in
@@ -30,6 +45,8 @@ module trim_ctrl_tb;
     // The decision at an edge belongs to the bank code held before that edge,
     // as the latch samples vdet while the new code is still being buffered.
     logic [15:0] beats;
+    logic        toggling = 1'b0;
+    logic        toggle = 1'b0;
     int          error_phase;
     logic [3:0]  held_code;
     int          held_cycles;
@@ -49,7 +66,8 @@ module trim_ctrl_tb;
             wrong = $urandom(seed) % 2;
         else if (held_cycles - 2 == error_phase)
             wrong = 1'b1;
-        #3 cmp = beats[sampled] ^ wrong;
+        toggle = ~toggle;
+        #3 cmp = toggling ? toggle : beats[sampled] ^ wrong;
     end
 
     // ---------------------------------------------------------------------------
@@ -57,6 +75,7 @@ module trim_ctrl_tb;
     // ---------------------------------------------------------------------------
 
     task automatic check(input string name, input logic condition);
+        if (trace) $display("%0t %s", $time, name);
         if (condition !== 1'b1) begin
             failures++;
             $display("FAIL %s: bank=%0d kept=%0d done=%b wide=%b empty=%b",
@@ -96,6 +115,8 @@ module trim_ctrl_tb;
         if ((^{bank, kept, done, wide, empty}) === 1'bx) begin unknowns++; $display("unknown: %b %b %b %b %b", bank, kept, done, wide, empty); end
         check("reset idle", !done && !wide && !empty && bank == bank_code);
 
+        watching = 1'b1;
+
         // Normal mode follows the fused code
         bank_code = 4'd11;
         @(negedge clk);
@@ -131,6 +152,114 @@ module trim_ctrl_tb;
         bank_code = 4'd9;
         repeat (3) @(negedge clk);
         check("test mode off", bank == 4'd9 && !done);
+
+        // Back-to-back sweeps
+        test_en   = 1'b1;
+        bank_code = 4'd0;
+        repeat (3) @(negedge clk);
+        expect_kept("first of two sweeps", 16'b0000_0000_0111_0000, -1, 4'd5);
+        expect_kept("second of two sweeps", 16'b0000_1110_0000_0000, -1, 4'd10);
+
+        // A comparator that toggles on every strobe gives the same vote at
+        // every code, so the sweep must end wide or empty and keep bank_code
+        toggling = 1'b1;
+        sweep(16'h0000, -1);
+        toggling = 1'b0;
+        check("toggling stream flags", done && (wide ^ empty));
+        check("toggling stream bank", bank == bank_code);
+
+        // A start during a sweep is ignored
+        beats = 16'b0000_0001_1100_0000;
+        error_phase = -1;
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        repeat (40) @(negedge clk);
+        start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        wait (done === 1'b1);
+        repeat (2) @(negedge clk);
+        check("start during a sweep", kept == 4'd7 && done && !wide && !empty);
+
+        // A start while the last votes drain is ignored
+        beats = 16'b0011_1000_0000_0000;
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        wait (dut.drain != 0);
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        wait (done === 1'b1);
+        repeat (120) @(negedge clk);
+        check("start during the drain", kept == 4'd12 && done && bank == 4'd12);
+
+        // A start shorter than a clock, between two edges, is not seen
+        @(posedge clk) #5 start = 1'b1;
+        #10 start = 1'b0;
+        repeat (10) @(negedge clk);
+        check("short start", done && bank == 4'd12);
+
+        // A start while test_en is low does nothing once test_en rises
+        test_en = 1'b0;
+        bank_code = 4'd6;
+        repeat (3) @(negedge clk);
+        start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        test_en = 1'b1;
+        repeat (20) @(negedge clk);
+        check("start with test_en low", !done && bank == 4'd6);
+        bank_code = 4'd0;
+
+        // The bank returns to bank_code as test_en falls, clock running or not
+        expect_kept("run 6..8 before test_en falls", 16'b0000_0001_1100_0000, -1, 4'd7);
+        bank_code = 4'd9;
+        @(posedge clk) #5 test_en = 1'b0;
+        #1 check("bank_code at once", bank == 4'd9 && !done);
+        @(negedge clk) check("bank_code before the next edge", bank == 4'd9);
+        test_en = 1'b1;
+        bank_code = 4'd0;
+        expect_kept("run 6..8 before the clock stops", 16'b0000_0001_1100_0000, -1, 4'd7);
+        bank_code = 4'd9;
+        @(negedge clk) clock_run = 1'b0;
+        #100 test_en = 1'b0;
+        #100 check("bank_code with the clock stopped", bank == 4'd9 && !done);
+        clock_run = 1'b1;
+        repeat (3) @(negedge clk);
+        test_en = 1'b1;
+        bank_code = 4'd0;
+        repeat (3) @(negedge clk);
+
+        // A test_en drop of one clock in the last code aborts without done,
+        // whichever of its six cycles it falls in
+        beats = 16'b1110_0000_0000_0000;
+        for (int drop = 0; drop < 6; drop++) begin
+            @(negedge clk) start = 1'b1;
+            repeat (4) @(negedge clk);
+            start = 1'b0;
+            wait (dut.code == 4'd15 && dut.phase == 3'(drop));
+            @(negedge clk) test_en = 1'b0;
+            @(negedge clk) test_en = 1'b1;
+            repeat (30) @(negedge clk);
+            check($sformatf("aborted sweep raises no done, drop in cycle %0d", drop),
+                  !done && bank == bank_code);
+            repeat (3) @(negedge clk);
+        end
+        expect_kept("run 13..15 after an abort", 16'b1110_0000_0000_0000, -1, 4'd14);
+
+        // Start held high while reset ends starts nothing
+        bank_code = 4'd9;
+        rst_n = 1'b0;
+        start = 1'b1;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (20) @(negedge clk);
+        check("start held through reset", !done && bank == 4'd9 && !dut.sweeping);
+        start = 1'b0;
+        repeat (3) @(negedge clk);
+        bank_code = 4'd0;
 
         // Reset in the middle of a sweep
         test_en = 1'b1;

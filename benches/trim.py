@@ -12,8 +12,6 @@ from pathlib import Path
 from sparam_post import lowest_code
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 VVP = ROOT / "build/rtl/trim_ctrl_cosim.vvp"
 CODES = 16
@@ -109,10 +107,21 @@ def code_of(figures, prefix, supply):
 # Decks
 # ------------------------------------------------------------------------------
 
+def kit_folder():
+    """The kit under PDK_ROOT; there is no default, because a guess would hide a wrong set-up."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KeyError("PDK_ROOT is not set, so the kit's models and cells cannot be found")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise FileNotFoundError(f"no kit at {kit}")
+    return kit
+
+
 def kit_cells(netlist, names):
     """The kit's standard cells among names that the netlist does not define."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
-    text = KIT_CELLS.read_text()
+    text = (kit_folder() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
     cells = []
     for name in names:
         if name in defined:
@@ -145,7 +154,7 @@ def run(deck_text, name, folder):
 
 def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+    lines += [f"osdi {kit_folder() / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

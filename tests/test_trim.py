@@ -153,3 +153,19 @@ def test_code_with_a_missing_or_stuck_bit_fails():
         trim.code_of({"kp0": 1.2, "kp1": 0.0, "kp2": 1.2}, "kp", 1.2)
     with pytest.raises(ValueError):
         trim.code_of({"kp0": 1.2, "kp1": 0.6, "kp2": 1.2, "kp3": 0.0}, "kp", 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def test_unset_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KeyError):
+        trim.kit_folder()
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(FileNotFoundError):
+        trim.kit_folder()

@@ -49,6 +49,25 @@ Vstage   ls_low    0          dc 0
 Xld      vdd       ld         coil l={ld}
 Rload    rf_out    0          50
 
+* ------------------------------------------------------------------------------
+* Headroom sense copies
+* ------------------------------------------------------------------------------
+
+* One 4 um finger at the terminal voltages of M1, of the replica's M1 and of
+* its cascode. Their saturation voltages do not depend on device names, which
+* extraction changes.
+Eg1      g1        0          gate           0  1
+Ed1      d1        0          xcore.drain1   0  1
+Es1      s1        0          src            0  1
+Xsense1  d1 g1 s1 0           sg13_lv_nmos   w=4u l=0.13u
+Egr      gr        0          vbias          0  1
+Edr      dr        0          xbias.drain_r  0  1
+Xsenser  dr gr 0 0            sg13_lv_nmos   w=4u l=0.13u
+Egc      gc        0          vdd            0  1
+Edc      dc        0          vbias          0  1
+Esc      sc        0          xbias.drain_r  0  1
+Xsensec  dc gc sc 0           sg13_lv_nmos   w=4u l=0.13u
+
 .control
 
 * ------------------------------------------------------------------------------
@@ -122,6 +141,14 @@ let probe = i(vmirror)
 set mirror = "$&probe"
 let probe = v(temp_probe)
 set temp_check = "$&probe"
+let probe = @n.xsense1.nsg13_lv_nmos[vds] - @n.xsense1.nsg13_lv_nmos[vdss]
+set margin_m1 = "$&probe"
+let probe = @n.xsenser.nsg13_lv_nmos[vds] - @n.xsenser.nsg13_lv_nmos[vdss]
+set margin_replica = "$&probe"
+let probe = @n.xsensec.nsg13_lv_nmos[vds] - @n.xsensec.nsg13_lv_nmos[vdss]
+set margin_cascode = "$&probe"
+let probe = v(xcore.drain1) - v(xbias.drain_r)
+set drain_split = "$&probe"
 
 alter vt0 dc = 0
 alter vt1 dc = 0
@@ -167,6 +194,14 @@ echo err_trim_pct = $&err_trim_pct
 echo err_untrim_pct = $&err_untrim_pct
 echo mirror_ua = $&mirror_ua
 echo repeat_pct = $&repeat_pct
+let m1_margin_mv       = 1e3 * $margin_m1
+let replica_margin_mv  = 1e3 * $margin_replica
+let cascode_margin_mv  = 1e3 * $margin_cascode
+let drain_split_mv     = 1e3 * $drain_split
+echo m1_margin_mv = $&m1_margin_mv
+echo replica_margin_mv = $&replica_margin_mv
+echo cascode_margin_mv = $&cascode_margin_mv
+echo drain_split_mv = $&drain_split_mv
 
 .endc
 .end

@@ -4,7 +4,9 @@
 # ==============================================================================
 
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -14,6 +16,7 @@ UNTRIMMED  = 8
 F_CENTRE   = 2.45e9
 BAND       = (2.40e9, 2.48e9)
 F_TOLERANCE = 1e3
+BOARD       = Path(__file__).resolve().parent / "lib" / "board.spice"
 
 # ------------------------------------------------------------------------------
 # Reading
@@ -99,11 +102,34 @@ def neighbours(code):
     return [c for c in (code - 1, code, code + 1) if c in CODES]
 
 
-def figures(nominal, corner):
+def board_param(name, path=BOARD):
+    """A number from a .param line of the board file."""
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", Path(path).read_text(), re.M)
+    if not match:
+        raise ValueError(f"{path} has no .param {name}")
+    return float(match.group(1))
+
+
+def detected_peak(networks, frequency):
+    """Code of largest |S21| at the trim tone, and the power drop in percent
+    from it to the nearer of its second neighbours (the one that reads higher)."""
+    power = {code: 10 ** (s21_db_at(networks[code], frequency) / 10) for code in sorted(networks)}
+    peak = max(power, key=lambda code: (power[code], -code))
+    seconds = [power[code] for code in (peak - 2, peak + 2) if code in power]
+    if not seconds:
+        raise ValueError("the peak code has no second neighbour")
+    return peak, 100 * (1 - max(seconds) / power[peak])
+
+
+def figures(nominal, corner, trim_frequency):
     best = best_code(nominal)
+    peak, drop = detected_peak(nominal, trim_frequency)
     stability = [rollett(corner[code]) for code in CODES]
     return {
         "best_code": best,
+        "peak_code": peak,
+        "peak_offset": abs(peak - best),
+        "peak_drop_pct": drop,
         "s21_db": s21_db_at(corner[best]),
         "s11_trim_db": max(s11_band_db(corner[code]) for code in neighbours(best)),
         "s11_untrim_db": s11_band_db(corner[UNTRIMMED]),
@@ -114,12 +140,17 @@ def figures(nominal, corner):
 
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
-    result = figures(read_codes(directory, "nominal"), read_codes(directory, "corner"))
+    trim_frequency = board_param("f_trim")
+    result = figures(read_codes(directory, "nominal"), read_codes(directory, "corner"),
+                     trim_frequency)
     corner = read_codes(directory, "corner")
     for code in CODES:
         print(f"code {code:2d}: s21 {s21_db_at(corner[code]):7.2f} dB, "
               f"s11 {s11_band_db(corner[code]):7.2f} dB")
     print(f"best_code     = {result['best_code']}")
+    print(f"peak_code     = {result['peak_code']}")
+    print(f"peak_offset   = {result['peak_offset']}")
+    print(f"peak_drop_pct = {result['peak_drop_pct']:.4f}")
     print(f"s21_db        = {result['s21_db']:.3f}")
     print(f"s11_trim_db   = {result['s11_trim_db']:.3f}")
     print(f"s11_untrim_db = {result['s11_untrim_db']:.3f}")

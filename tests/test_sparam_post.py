@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import sparam_post  # noqa: E402
 
 FREQUENCY = np.linspace(0.1e9, 10e9, 991)
+F_TRIM = 2.07e9
 
 
 def db_to_linear(db):
@@ -103,7 +104,7 @@ def test_trim_takes_the_worst_of_the_neighbours(tmp_path, left, right, expected)
     write_set(tmp_path, "nominal", nominal)
     write_set(tmp_path, "corner", corner)
     result = sparam_post.figures(sparam_post.read_codes(tmp_path, "nominal"),
-                                 sparam_post.read_codes(tmp_path, "corner"))
+                                 sparam_post.read_codes(tmp_path, "corner"), F_TRIM)
     assert result["best_code"] == 7
     assert result["s11_trim_db"] == pytest.approx(expected, abs=1e-9)
 
@@ -117,7 +118,7 @@ def test_trim_at_an_end_code_has_one_neighbour(tmp_path, edge, inner):
     write_set(tmp_path, "nominal", nominal)
     write_set(tmp_path, "corner", corner)
     result = sparam_post.figures(sparam_post.read_codes(tmp_path, "nominal"),
-                                 sparam_post.read_codes(tmp_path, "corner"))
+                                 sparam_post.read_codes(tmp_path, "corner"), F_TRIM)
     assert result["s11_trim_db"] == pytest.approx(-15.0, abs=1e-9)
 
 
@@ -130,7 +131,7 @@ def test_code_is_chosen_at_nominal_and_judged_at_the_corner(tmp_path):
     write_set(tmp_path, "nominal", nominal, [0.5] * 16)
     write_set(tmp_path, "corner", corner, db_to_linear(gains))
     result = sparam_post.figures(sparam_post.read_codes(tmp_path, "nominal"),
-                                 sparam_post.read_codes(tmp_path, "corner"))
+                                 sparam_post.read_codes(tmp_path, "corner"), F_TRIM)
     assert result["best_code"] == 5
     assert result["s21_db"] == pytest.approx(17.0, abs=1e-9)
     assert result["s11_untrim_db"] == pytest.approx(-10.0, abs=1e-9)
@@ -144,11 +145,65 @@ def test_stability_takes_the_worst_code(tmp_path, low, high):
         s11 = {low: 0.5, high: 0.6}.get(code, 0.1)
         write_code(tmp_path / f"corner_{code}.txt", s11, 2.0, s12, s11)
     result = sparam_post.figures(sparam_post.read_codes(tmp_path, "nominal"),
-                                 sparam_post.read_codes(tmp_path, "corner"))
+                                 sparam_post.read_codes(tmp_path, "corner"), F_TRIM)
     delta_low, delta_high = abs(0.25 - 0.4), abs(0.36 - 0.1)
     k_low = (1 - 0.5 + delta_low**2) / (2 * 0.4)
     assert result["k_min"] == pytest.approx(k_low, rel=1e-9)
     assert result["delta_max"] == pytest.approx(delta_high, rel=1e-9)
+
+
+def s21_tone(at_trim, elsewhere=10.0):
+    """|S21| of at_trim at F_TRIM only, so a peak read at 2.45 GHz is wrong."""
+    s21 = np.full(FREQUENCY.shape, elsewhere, dtype=complex)
+    s21[np.isclose(FREQUENCY, F_TRIM)] = at_trim
+    return s21
+
+
+def write_tones(directory, prefix, power_by_code, best):
+    worst = [-10.0] * 16
+    worst[best] = -25.0
+    for code in range(16):
+        write_code(os.path.join(directory, f"{prefix}_{code}.txt"), band_s11(worst[code]),
+                   s21_tone(np.sqrt(power_by_code.get(code, 0.5))), 0.01, 0.1)
+
+
+@pytest.mark.parametrize("left, right", [(0.99, 0.98), (0.98, 0.99)])
+def test_peak_drop_takes_the_nearer_second_neighbour(tmp_path, left, right):
+    write_tones(tmp_path, "nominal", {5: left, 6: 0.999, 7: 1.0, 8: 0.999, 9: right}, 7)
+    peak, drop = sparam_post.detected_peak(sparam_post.read_codes(tmp_path, "nominal"), F_TRIM)
+    assert peak == 7
+    assert drop == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("peak, best", [(10, 8), (6, 8)])
+def test_peak_offset_counts_codes_either_side(tmp_path, peak, best):
+    write_tones(tmp_path, "nominal", {peak: 1.0, peak - 2: 0.9, peak + 2: 0.8}, best)
+    write_set(tmp_path, "corner", [-10.0] * 16)
+    result = sparam_post.figures(sparam_post.read_codes(tmp_path, "nominal"),
+                                 sparam_post.read_codes(tmp_path, "corner"), F_TRIM)
+    assert result["peak_code"] == peak
+    assert result["peak_offset"] == 2
+    assert result["peak_drop_pct"] == pytest.approx(10.0, rel=1e-9)
+
+
+def test_peak_at_an_end_code_has_one_second_neighbour(tmp_path):
+    write_tones(tmp_path, "nominal", {15: 1.0, 13: 0.95}, 15)
+    peak, drop = sparam_post.detected_peak(sparam_post.read_codes(tmp_path, "nominal"), F_TRIM)
+    assert (peak, drop) == (15, pytest.approx(5.0, rel=1e-9))
+
+
+def test_trim_tone_off_the_sweep_fails(tmp_path):
+    write_set(tmp_path, "nominal", [-10.0] * 16)
+    with pytest.raises(ValueError):
+        sparam_post.detected_peak(sparam_post.read_codes(tmp_path, "nominal"), 2.0715e9)
+
+
+def test_board_param_reads_the_trim_tone(tmp_path):
+    board = tmp_path / "board.spice"
+    board.write_text(".param lg            = 12.8n\n.param f_trim        = 2.07e9\n")
+    assert sparam_post.board_param("f_trim", board) == pytest.approx(2.07e9)
+    with pytest.raises(ValueError):
+        sparam_post.board_param("f_rf", board)
 
 
 # ------------------------------------------------------------------------------

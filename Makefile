@@ -2,8 +2,9 @@
 # Makefile   Build, test and sign-off targets for Foslar
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF    ?= signoff
 CONFIG  := signoff/foslar.toml
 CORNER  ?= typ
 
@@ -11,9 +12,28 @@ RTL     := rtl/trim_ctrl.sv
 COSIM   := build/rtl/trim_ctrl_cosim.vvp
 LOGICTB := build/tb/trim_ctrl_tb.vvp
 
-.PHONY: all rtl logic logic-figures unit test signoff typical sim clean
+.PHONY: all rtl layout plots logic logic-figures unit test signoff typical sim crossings clean
 
-all: rtl
+LAYOUTS := lna_core cap_bank bias_mirror
+GDS     := $(LAYOUTS:%=build/gds/%.gds)
+
+all: rtl layout
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(GDS)
+
+plots: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# The kit's PCells load from KLAYOUT_PATH; no GDS is kept in git
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -47,18 +67,41 @@ logic-figures: $(LOGICTB)
 unit: rtl logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs whole, the macro last, and any FAIL fails make
+CONFIGS := $(LAYOUTS:%=signoff/%.toml) $(CONFIG)
+
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
-typical: rtl
+TYPICAL := build/signoff/foslar.sim
+
+typical: rtl layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ
 	$(SIGNOFF) sim $(CONFIG) tran --corner typ
 	$(SIGNOFF) sim $(CONFIG) power --corner typ
+	@echo "Headline results at typ"
+	@grep -hE '^(best_code|kept_code|done|wide|empty|code_error|kept_gain_db) = ' $(TYPICAL).trim/spec/trim/typ/command.log
+	@grep -hE '^gain_db = ' $(TYPICAL).tran/spec/tran/typ/run.log
+	@grep -hE '^supply_mw = ' $(TYPICAL).power/spec/power/typ/run.log
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Crossings of the specification's ranges, outside CI. Each bench runs its
+# corners one after another, and the benches run side by side.
+CROSS_BENCHES := sparam noise bias bias_loop detector comparator
+CROSS_CORNERS := ss_cold_bcs ss_hot_bcs ff_hot_low_bcs ff_hot_low_wcs ff_cold_wcs tt_wcs tt_bcs
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+	    ( for corner in $(CROSS_CORNERS); do \
+	        $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
+	      done > build/crossings/$$bench.log 2>&1 ) & \
+	done; wait
+	@grep -h '^[a-z_]* [a-z_]*: ' build/crossings/*.log
 
 clean:
 	rm -rf build

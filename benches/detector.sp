@@ -75,7 +75,9 @@ Xcoff  vdet_off  lev clk en_off cmp_off vdd 0 comparator
 * ------------------------------------------------------------------------------
 
 * 400 ns, because the bias takes about 350 ns to start at the slow and cold
-* corner. Steps of 20 ps give 22 points a period of the tone.
+* corner. Steps of 20 ps give 25 points a period of the tone at f_trim. The
+* source is a plain resistor, so the integration's small frequency error
+* does not move the readings.
 .tran 5p 400n 0 20p
 
 .meas tran v_peak_v  avg v(vdet_peak) from=350n to=400n

@@ -54,6 +54,8 @@ set wr_singlescale
 set wr_vecnames
 save v(port1) v(rf_out)
 
+* Steps of 4 ps give 100 points a period at 2.45 GHz
+
 * Two tones of -30 dBm each, 10 ns to settle, then 40 ns
 let emf = 2*sqrt(2*50*1e-3*10^(-30/10))
 alter vtone1 sin = [ 0 $&emf 2.425g ]

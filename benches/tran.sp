@@ -11,7 +11,9 @@ Foslar tone gain from power-up with trim_ctrl co-simulated
 .csparam a_tone  = {a_tone}
 
 * A relative tolerance of 1e-3 with the trapezoidal rule runs this tone
-* four times faster than the configuration's 1e-4 with gear
+* four times faster than the configuration's 1e-4 with gear. The 10 ps step
+* gives 41 points a period at 2.45 GHz. At 20 ps the gain read 0.05 dB low,
+* at 5 ps 0.01 dB high (typ, schematic).
 .option reltol=1e-3 method=trap
 
 * ------------------------------------------------------------------------------
@@ -72,7 +74,7 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
 .control
 set noaskquit
 save v(rf_out) v(bk0) v(bk1) v(bk2) v(bk3) i(vsup)
-tran 50p 500n 0 20p
+tran 50p 500n 0 10p
 meas tran out_pp pp v(rf_out) from=400n to=500n
 meas tran bank0 find v(bk0) at=450n
 meas tran bank1 find v(bk1) at=450n

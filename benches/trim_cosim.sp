@@ -14,13 +14,14 @@ Foslar input-match trim with trim_ctrl co-simulated
 .csparam a_gain  = {a_gain}
 .csparam t_gain  = {t_gain}
 .csparam t_stop  = 6.05u
+.csparam t_step  = 10p
 .csparam vsupply = {vdd}
 
 * The sweep is 5 us of a 2 GHz tone. A relative tolerance of 1e-3 with the
 * trapezoidal rule runs it three times faster than the configuration's 1e-4
-* with gear. It lifts every detector reading by 4 to 6 mV, but the steps
-* between codes near the peak move by under 0.1 mV, and the tester level is
-* set from readings made with these settings.
+* with gear. The trapezoidal rule moves a tone up by about (2 pi f h)^2 / 12,
+* so the step is held to 10 ps, 50 points a period at f_trim, where the tone
+* stays within 0.15 %. At 30 ps it read as 2.097 GHz for 2.07 GHz.
 .option reltol=1e-3 method=trap
 
 * ------------------------------------------------------------------------------
@@ -90,7 +91,7 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
 set noaskquit
 
 save v(bk0) v(bk1) v(bk2) v(bk3) v(kp0) v(kp1) v(kp2) v(kp3) v(done) v(wide) v(empty) v(rf_out) v(xfoslar.vdet) v(cmp)
-tran 50p $&t_stop 0 30p
+tran 50p $&t_stop 0 $&t_step
 
 * ------------------------------------------------------------------------------
 * Detector readings at the last strobe of each code

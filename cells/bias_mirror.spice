@@ -136,15 +136,4 @@ XM2R     vbias   vdd     drain_r vss   sg13_lv_nmos w=4u l=0.13u ng=1
 * 0.6 pF filters mirror noise ahead of the gate feed
 XCB      vbias   vss     cap_cmim w=20u l=20u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-XW1      iref    vss     cparasitic c=30f
-XW2      sum     vss     cparasitic c=20f
-XW3      legs    vss     cparasitic c=10f
-XW4      ref_c   vss     cparasitic c=5f
-XW5      vbias   vss     cparasitic c=10f
-XW6      drain_r vss     cparasitic c=2f
-
 .ends bias_mirror

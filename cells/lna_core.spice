@@ -40,15 +40,4 @@ XRq    vdd    ld     vss  rppd w=2u l=3u
 * Supply decoupling
 XCdd   vdd    vss    cap_cmim w=40u l=40u
 
-* ------------------------------------------------------------------------------
-* Estimated wire load
-* ------------------------------------------------------------------------------
-
-XW1    rf_in  vss    cparasitic c=12f
-XW2    gate   vss    cparasitic c=5f
-XW3    src    vss    cparasitic c=8f
-XW4    drain1 vss    cparasitic c=4f
-XW5    ld     vss    cparasitic c=15f
-XW6    rf_out vss    cparasitic c=6f
-
 .ends lna_core

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 
 * Centred by size_lna.py on code 8 at typical, then trimmed for wire loads
-.param lg            = 12.8n
+.param lg            = 11.8n
 .param ls            = 0.35n
 .param ld            = 7.5n
 
@@ -16,7 +16,7 @@
 * ------------------------------------------------------------------------------
 
 .param f_rf          = 2.45e9
-.param f_trim        = 2.07e9
+.param f_trim        = 2.01e9
 .param p_trim_dbm    = -33
 * Level found at typical from the trim deck's own readings, between the
 * third and fourth highest. Levels from 0.7705 to 0.7715 V keep the same code.

@@ -1,0 +1,55 @@
+* ==============================================================================
+* bias_mirror_check.sp   Replica current against iref at code 8
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply, reference and code 8 on the trim pins
+* ------------------------------------------------------------------------------
+
+Vsupply  vdd       0          dc {vdd}
+Vmirror  vdd       vdd_bias   dc 0
+Iref     vdd       iref       dc 200u
+
+Vt0      t0_drive  0          dc 0
+Vt1      t1_drive  0          dc 0
+Vt2      t2_drive  0          dc 0
+Vt3      t3_drive  vdd        dc 0
+Rt0      t0_drive  t0_in      1k
+Rt1      t1_drive  t1_in      1k
+Rt2      t2_drive  t2_in      1k
+Rt3      t3_drive  t3_in      1k
+Xbuf0    t0        t0_in      vdd  0  sg13g2_buf_1
+Xbuf1    t1        t1_in      vdd  0  sg13g2_buf_1
+Xbuf2    t2        t2_in      vdd  0  sg13g2_buf_1
+Xbuf3    t3        t3_in      vdd  0  sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Block
+* ------------------------------------------------------------------------------
+
+Xbias    iref t0 t1 t2 t3 vbias vdd_bias 0  bias_mirror
+
+.control
+set num_threads=1
+op
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* The replica current is not on a pin. It is read as the supply current
+* less the leg current, and the leg current is taken as iref, which the 33
+* leg units copy at code 8. A leg error is then counted twice, once in
+* the legs and once in the replica that the turn-around copies from them.
+let reference    = 200e-6
+let supply       = i(vmirror)
+let replica      = supply - reference
+let mirror_error = 100 * abs(replica - reference) / reference
+let supply_ua    = 1e6 * supply
+let vbias_mv     = 1e3 * v(vbias)
+echo supply_ua = $&supply_ua
+echo vbias_mv = $&vbias_mv
+echo mirror_error = $&mirror_error
+
+.endc
+.end

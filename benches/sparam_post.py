@@ -121,15 +121,40 @@ def detected_peak(networks, frequency):
     return peak, 100 * (1 - max(seconds) / power[peak])
 
 
+def centre_of_top_three(values):
+    """The code that the controller keeps when the level lies halfway between the third
+    and fourth highest values, and the gap between those two values."""
+    ranked = sorted(values, reverse=True)
+    if len(ranked) < 4:
+        raise ValueError("fewer than four codes")
+    level = (ranked[2] + ranked[3]) / 2
+    first = length = best_first = best_length = 0
+    for code, value in enumerate(values):
+        if value > level:
+            if length == 0:
+                first = code
+            length += 1
+            if length > best_length:
+                best_first, best_length = first, length
+        else:
+            length = 0
+    return best_first + (best_length - 1) // 2, ranked[2] - ranked[3]
+
+
 def figures(nominal, corner, trim_frequency):
     best = best_code(nominal)
     peak, drop = detected_peak(nominal, trim_frequency)
+    power = [10 ** (s21_db_at(nominal[code], trim_frequency) / 10) for code in CODES]
+    kept, gap = centre_of_top_three(power)
     stability = [rollett(corner[code]) for code in CODES]
     return {
         "best_code": best,
         "peak_code": peak,
         "peak_offset": abs(peak - best),
         "peak_drop_pct": drop,
+        "kept_code": kept,
+        "kept_offset": abs(kept - best),
+        "level_gap_pct": 100 * gap / max(power),
         "s21_db": s21_db_at(corner[best]),
         "s11_trim_db": max(s11_band_db(corner[code]) for code in neighbours(best)),
         "s11_untrim_db": s11_band_db(corner[UNTRIMMED]),
@@ -151,6 +176,9 @@ def main():
     print(f"peak_code     = {result['peak_code']}")
     print(f"peak_offset   = {result['peak_offset']}")
     print(f"peak_drop_pct = {result['peak_drop_pct']:.4f}")
+    print(f"kept_code     = {result['kept_code']}")
+    print(f"kept_offset   = {result['kept_offset']}")
+    print(f"level_gap_pct = {result['level_gap_pct']:.4f}")
     print(f"s21_db        = {result['s21_db']:.3f}")
     print(f"s11_trim_db   = {result['s11_trim_db']:.3f}")
     print(f"s11_untrim_db = {result['s11_untrim_db']:.3f}")

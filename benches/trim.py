@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sparam_post import lowest_code
+from sparam_post import centre_of_top_three, lowest_code
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -193,6 +193,9 @@ def main():
     for code, value in enumerate(readings):
         print(f"reading_code{code} = {value:.6f}")
     print(f"peak_step_mv = {1000 * peak_step(readings):.3f}")
+    centre, gap = centre_of_top_three(readings)
+    print(f"readings_centre = {centre}")
+    print(f"level_gap_mv = {1000 * gap:.3f}")
     print(f"run_length = {longest_run(decisions)}")
     print(f"best_code = {best}")
     print(f"kept_code = {kept}")

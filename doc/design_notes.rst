@@ -2,7 +2,8 @@
 Foslar design notes
 ===================
 
-Each note records a failure met during design, with its cause and the fix.
+Each note records a failure met during design, with its cause and the fix, or a study that
+settled a size. Every figure names its bench, corner and view.
 
 1 Benches and tools
 ===================
@@ -126,6 +127,21 @@ moved by 1.2 % (bias bench, schematic). It is 400 um by 2 um. A level shift betw
 and the gate of its M1 was tried to keep the cascode saturated at 1.32 V, and dropped,
 because it made the low-supply drift worse.
 
+3.4 Headroom of M1 and the replica
+----------------------------------
+
+The bias bench prints Vds - Vdsat of M1, of the replica's M1 and of the replica cascode, from
+sense copies of one 4 um finger at their terminal voltages, and the drain difference of M1 and
+the replica. On the extracted core M1 keeps @M1_COLD@ mV at slow_cold and the replica cascode
+@CASC_FAST@ mV at fast_cold, where drain_r sits @SPLIT_FAST@ mV below M1's drain (bias bench).
+The cascode's drain is the gate voltage of M1, so it works at the edge of saturation by
+construction. The offset it leaves is removed by the trim at 1.20 V and 27 C, and what drifts
+from there is held by the bias rows at every corner. The reference and leg units are 2 um long
+and sit 30 to 45 mV inside triode at every corner. Both sides are held at the same drain
+voltage by XCR and XCL, so the ratio holds, and the units' mismatch is judged by the bias rows
+over 30 samples. A level shift that would have lifted M1's drain was dropped for the reason in
+section 3.3.
+
 4 Test mode
 ===========
 
@@ -215,3 +231,136 @@ so the trim keeps code 7. At 2.06 GHz a run of three centred on code 8 would nee
 between codes 9 and 6, whose readings differ by only 0.04 mV (trim bench, typ, schematic).
 f_trim stays at 2.07 GHz, where the third and fourth readings are 0.75 mV apart.
 
+
+4.12 Trim margin trade study
+----------------------------
+
+The detected peak at f_trim was too flat for the trim to keep its code on more than
+sub-millivolt differences (design review R11). Three choices were run on the schematic, each
+centred on code 8 at typical, with the codes chosen at 1.20 V and 27 C at each corner's
+process (sparam and noise benches). The table gives, at typical and at the worst corner,
+the noise figure, the worst in-band S11 of the best code and its neighbours, the power drop
+from the detected peak to its nearer second neighbour at f_trim (2.07 GHz for the first two
+choices), the peak's distance from the best code, and that distance with Lg 5 % low and
+5 % high at typ, slow_hot and fast_cold.
+
+======================================  ===========  ============  ============  =========  =================
+Choice                                  NF (dB)      S11 (dB)      Drop (%)      Offset     Offset, Lg -5/+5 %
+======================================  ===========  ============  ============  =========  =================
+Present: 14 fF units, 80 fF fixed       2.23 / 2.67  -18.1 / -16.6  0.10 / 0.26  1 / 1      1 1 2 / 2 1 1
+Larger step: 21 fF units, 23 fF fixed   2.39 / 2.88  -16.5 / -14.2  0.41 / 0.38  1 / 1      0 1 0 / 1 1 1
+Double step: 28 fF units, no fixed      2.46 / 3.09  -16.6 / -14.3  1.48 / 0.36  1 / 2      not run
+Higher Q: Lg 15 nH, Ls 0.25 nH, no      2.49 / 2.95  -16.5 / -15.6  0.84 / 0.62  0 / 1      1 0 0 / 1 1 0
+fixed, f_trim 2.18 GHz
+======================================  ===========  ============  ============  =========  =================
+
+The first figure of each pair is typical and the second the worse of the other corners
+(slow_hot for NF, the worse slow corner for S11, and the least drop and the largest offset of
+slow_hot and fast_cold). The double step puts the peak two codes off at fast_cold at nominal Lg. The
+higher input Q gives the largest drops, but it needs a new Lg, Ls and f_trim, and at
+fast_cold its offset reaches 2 within 20 MHz of its f_trim. The larger step keeps the coils
+and the tone and holds the offset within one code over 2.05 to 2.09 GHz at every corner, so
+it was kept, at the price of about 2 dB of neighbour S11 and 0.2 dB of noise figure.
+
+A larger latch input pair was tried for the comparator. Its noise estimate at slow_hot rose
+from 0.43 mV (16 um) to 0.52 mV (32 um) and 0.89 mV (64 um), because the wider pair leaves
+less headroom to the cross-coupled devices (comparator bench, typ, slow_hot and fast_cold,
+schematic). The pair stays at 16 um.
+
+Once the core was drawn, the DRC of the bank's TopMetal1 plates at 3.75 um sides failed
+TM1.b, so the units are 3.9 um (about 23 fF) and the fixed capacitor is 3.0 um. Extraction
+added capacitance to the bank's switched nodes and to the gate, and moved the best code at
+typical from 8 to 5, so Lg was re-centred from 12.8 nH to 11.8 nH. The detected peak then
+moved against the best code, and f_trim was chosen again from the extracted core (sparam
+bench, codes chosen at 1.20 V and 27 C). The table gives the distance of the detected peak
+from the best code and the drop in percent at each trial frequency.
+
+=========  =============  =============  =============
+f_trim     typ            slow_hot       fast_cold
+=========  =============  =============  =============
+1.97 GHz   0 / 0.70       +2 / 0.23      0 / 0.35
+1.98 GHz   0 / 0.61       +1 / 0.53      0 / 0.39
+1.99 GHz   0 / 0.51       +1 / 0.41      0 / 0.32
+2.00 GHz   0 / 0.41       0 / 0.22       0 / 0.24
+2.01 GHz   0 / 0.30       0 / 0.38       -1 / 0.43
+2.02 GHz   0 / 0.18       0 / 0.56       -1 / 0.51
+2.03 GHz   -1 / 0.46      0 / 0.63       -1 / 0.43
+2.04 GHz   -1 / 0.35      0 / 0.49       -1 / 0.35
+2.05 GHz   -1 / 0.23      -1 / 0.47      -2 / 0.27
+=========  =============  =============  =============
+
+f_trim is 2.01 GHz, in the middle of the 1.98 to 2.04 GHz window where every corner keeps
+the peak within one code, with a least drop of 0.30 %. The drop moves irregularly with
+frequency because the continuous peak falls at a different place between two codes at each
+frequency. On the extracted core with Lg 5 % high the offsets at 2.01 GHz are +1, 0 and 0
+(typ, slow_hot, fast_cold), but with Lg 5 % low they are -1, 0 and -2, so a gate coil 5 % low
+at the fast corner keeps a code two steps off. The bank step does not hold the full coil
+tolerance.
+
+The goal on peak_drop is 0.3 %, which is 1.2 mV of a 0.4 V detector rise, near three times
+the comparator's noise estimate at slow_hot. It is below the 5 mV step that design review R3
+asked for, which no choice reached.
+
+5 Layout
+========
+
+5.1 Dummies that LVS did not drop
+---------------------------------
+
+The end dummies of M1 and M2 first had their gates on vss, and LVS counted five transistors
+against two. A dummy is dropped only when its drain, gate and source are one net, so each
+dummy's gate is tied to its own drain and source net. Ring dummies of the bank with a floating
+top plate were counted as extra capacitors in the same way, so every ring plate has both
+plates on one net.
+
+5.2 Substrate-tie ring gaps
+---------------------------
+
+The ring around M1 and M2 was first four ptap1 bars with 0.3 um gaps at the corners, which left
+0.24 um gaps in pSD against the 0.31 um of pSD.b. The bars now abut into one ring.
+
+5.3 Narrow TopMetal1 slivers
+----------------------------
+
+A TopMetal1 link that overlapped the edge of a capacitor plate by 0.65 um left a 0.45 um sliver
+against the 1.64 um of TM1.a, and the bank's joining straps beside 3.75 um plates and a 2.4 um
+fixed plate left notches under the 1.64 um of TM1.b. The link's edge now lines up with the
+plate's edge, the bank's units are 3.9 um and the fixed capacitor 3.0 um.
+
+5.4 Via pads under the metal area rule
+--------------------------------------
+
+Via pads of 0.3 um square in bias_mirror were under the 0.144 um2 least area of Metal2 to
+Metal4 (M2.d to M4.d), and the gate bar of the one-finger switch XSB0 under that of Metal1.
+Pads are 0.4 um on Metal2 to Metal5 and 0.32 um on Metal1, and gate bars at least 0.5 um long.
+On the 0.3 um drain buses the pads made notches under 0.21 um (M3.b), so vias sit on the buses
+without pads and the bus pitch is 0.65 um.
+
+5.5 Well ties of the turn-around pair
+-------------------------------------
+
+One ntap1 above the PMOS pair left the middle of each 20 um row more than 20 um from a well
+tie (LU.a). Ntap1 strips 1 um wide sit below, between and above the two rows. The strip
+between them was 0.20 um from a dummy gate strap, under the 0.22 um beside a wide Metal1 line
+(M1.e), and was moved down by 0.1 um.
+
+5.6 Bank wiring
+---------------
+
+A resistor foot's Metal2 pad landed on the drain bar of XS2 and shorted n2 to src, which LVS
+found. The rhigh resistors at 1.2 um pitch left 0.3 um between their EXTBlock and SalBlock
+shapes (EXTB.b, Sal.b), so the pitch is 1.4 um. The first routing ran five Metal4 tracks under
+every row of units at 0.4 um spacing and coupled the switched nodes by 15 to 25 fF. One track
+for each group of plates on a node brought the coupling to 0.8 to 5.2 fF. With the ring of
+dummy plates on vss the edge gate plates had 7.9 fF to vss, so the ring sits on src, where its
+fringe adds to the bank, and the gate has 3.9 fF to vss (cap_bank extraction).
+
+5.7 Gate capacitance of the core
+--------------------------------
+
+Moving the gate bus to 0.11 um from Activ cut the gate's capacitance to vss by 0.6 fF but
+added 0.8 fF to src and drain1, part of it Miller capacitance, so the bus stays 0.5 um away.
+Placing Cdc beside the tie ring and Rb under the gate strap cut the gate's capacitance to vss
+from 9.24 to 8.66 fF (lna_core extraction). The side-by-side Metal1 stripes of the 4 um fingers
+couple drain1 to src and to ld by about 13.7 fF each, which costs about 0.3 dB of S21 (core
+bench, typ, extracted against schematic).

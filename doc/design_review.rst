@@ -8,6 +8,9 @@ Foslar design review
 The plan of the macro was reviewed before design work, from the specification, the
 locked limits and the architecture alone, by hand calculation on an ideal small-signal
 model of the input network. A second reading of the plan added two cases (R9 and R10).
+A review of the first whole-macro design, by measurement on the schematic and in Icarus,
+added R11 to R18. The larger bank step that R11 led to was read against the specification
+by a reviewer who had no part in it, with the findings from R19 on.
 Each finding below has a failing case, a fix and the run that covers it. A covering run
 named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
 
@@ -108,3 +111,69 @@ The table lists every finding with its severity and present state.
        typical the neighbours read 3 to 4 dB worse than the best code (sparam bench,
        schematic), so the row now reports a neighbour.
      - sparam bench
+   * - R11
+     - The detected peak is flat. At f_trim the power of the peak's nearer second
+       neighbour was only 0.03 to 0.54 % below the peak over the corners, and the trim
+       bench's readings, taken with a 30 ps largest step and the trapezoidal rule, matched
+       the circuit at 2.097 GHz instead of 2.07 GHz, which decided the kept code.
+     - serious
+     - @R11_FIX@
+     - sparam bench rows peak_offset (at most 1, every corner) and peak_drop (printed,
+       goal 0.3 %); trim bench at typ; the rerun at 5 ps recorded in the design notes
+   * - R12
+     - trim_ctrl's bank multiplexer and done followed the synchronised test_en, so the bank
+       kept the test code for two edges after test_en fell, and for good if the tester
+       stopped the clock with it.
+     - serious
+     - The bank multiplexer and the flags follow test_en itself. The synchronised copy
+       still gates the sweep.
+     - controller bench cases with test_en falling while trimmed, clock running and
+       stopped
+   * - R13
+     - A one-clock drop of test_en in the last code aborted the sweep, but done still rose
+       with code 15's vote lost (run 13 to 15 kept 13 with neither flag).
+     - minor
+     - Leaving test mode also clears the drain counter, so an aborted sweep never raises
+       done.
+     - controller bench case dropping test_en in each of the six cycles of the last code
+   * - R14
+     - start held high while rst_n rose started a sweep, because the start synchroniser
+       reset to 0.
+     - minor
+     - The start synchroniser resets to 1, so only a rising edge after reset starts a sweep.
+     - controller bench case with start held through reset; cases with a start during a
+       sweep, during the drain, with test_en low, shorter than a clock, back-to-back sweeps
+       and a comparator that toggles on every strobe; unknown outputs are checked
+       throughout
+   * - R15
+     - At slow_cold M1 and the replica's M1 keep only 60 to 70 mV above Vdsat, the replica
+       cascode leaves saturation at the fast corners, and the reference and leg units run
+       in triode.
+     - minor
+     - Explained, not changed. M1's drain is set by M2's gate at vdd, and a level shift
+       that lifted it made the low-supply drift worse (design notes 3.3). The replica
+       cascode's drain is M1's gate, so it sits at the edge of saturation by design and
+       leaves it at the fast corners, where drain_r falls up to 67 mV below M1's drain. The
+       trim removes that offset at 1.20 V and 27 C, and the stage current stays within the
+       bias rows at every corner. The reference and leg units are long devices held at one
+       drain voltage by matched cascodes, so their ratio holds in triode (design notes
+       3.4).
+     - bias bench figures m1_margin_mv, replica_margin_mv, cascode_margin_mv and
+       drain_split_mv at every corner and at the crossings
+   * - R16
+     - benches/trim.py fell back to a made-up kit path when PDK_ROOT was unset.
+     - minor
+     - The script stops with a clear error when PDK_ROOT is unset or holds no kit.
+     - measurement tests of the trim script with PDK_ROOT unset and with the kit nokit
+   * - R17
+     - rf_in, src and ld go to off-core coils with no ESD protection inside the macro.
+     - minor
+     - @R17_FIX@
+     - one sparam run at typical with the pad load, recorded in the design notes
+   * - R18
+     - ``make typical`` ended with the trim's figures cut off, so the kept code and
+       code_error never reached the screen.
+     - minor
+     - The target ends by printing the kept code, the best code, the flags, code_error,
+       the tone gains and the supply power.
+     - ``make typical``

@@ -247,3 +247,43 @@ def test_command_fails_without_files(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "k_min" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Code kept by the controller's rule
+# ------------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("values, kept, gap", [
+    ([0.1] * 5 + [0.5, 0.9, 1.0, 0.95, 0.7] + [0.1] * 6, 7, 0.2),
+    ([0.1] * 6 + [0.7, 0.95, 1.0, 0.9, 0.5] + [0.1] * 5, 8, 0.2),
+])
+def test_top_three_centre_in_both_orders(values, kept, gap):
+    centre, found = sparam_post.centre_of_top_three(values)
+    assert centre == kept
+    assert found == pytest.approx(gap, rel=1e-9)
+
+
+def test_split_top_three_keeps_the_longer_run():
+    # The peak stands alone at 11; codes 8 and 9 make the longer run
+    values = [0.1] * 16
+    values[8], values[9], values[11], values[10] = 0.96, 0.97, 1.0, 0.5
+    centre, _ = sparam_post.centre_of_top_three(values)
+    assert centre == 8
+
+
+def test_kept_offset_follows_the_rule_not_the_peak(tmp_path):
+    # Largest reading at 11, but the top three are 9 to 11, so 10 is kept
+    write_tones(tmp_path, "nominal", {9: 0.97, 10: 0.98, 11: 1.0, 12: 0.5, 13: 0.4}, 12)
+    write_set(tmp_path, "corner", [-10.0] * 16)
+    result = sparam_post.figures(sparam_post.read_codes(tmp_path, "nominal"),
+                                 sparam_post.read_codes(tmp_path, "corner"), F_TRIM)
+    assert result["peak_offset"] == 1
+    assert result["kept_code"] == 10
+    assert result["kept_offset"] == 2
+    assert result["level_gap_pct"] == pytest.approx(47.0, rel=1e-9)
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(ValueError):
+        sparam_post.centre_of_top_three([1.0, 0.9, 0.8])

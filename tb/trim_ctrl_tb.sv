@@ -83,12 +83,16 @@ module trim_ctrl_tb;
         end
     endtask
 
-    task automatic sweep(input logic [15:0] pattern, input int noisy_phase);
-        beats       = pattern;
-        error_phase = noisy_phase;
+    task automatic pulse_start();
         @(negedge clk) start = 1'b1;
         repeat (4) @(negedge clk);
         start = 1'b0;
+    endtask
+
+    task automatic sweep(input logic [15:0] pattern, input int noisy_phase);
+        beats       = pattern;
+        error_phase = noisy_phase;
+        pulse_start();
         wait (done === 1'b0);
         wait (done === 1'b1);
         repeat (2) @(negedge clk);
@@ -171,9 +175,7 @@ module trim_ctrl_tb;
         // A start during a sweep is ignored
         beats = 16'b0000_0001_1100_0000;
         error_phase = -1;
-        @(negedge clk) start = 1'b1;
-        repeat (4) @(negedge clk);
-        start = 1'b0;
+        pulse_start();
         repeat (40) @(negedge clk);
         start = 1'b1;
         repeat (4) @(negedge clk);
@@ -184,13 +186,9 @@ module trim_ctrl_tb;
 
         // A start while the last votes drain is ignored
         beats = 16'b0011_1000_0000_0000;
-        @(negedge clk) start = 1'b1;
-        repeat (4) @(negedge clk);
-        start = 1'b0;
+        pulse_start();
         wait (dut.drain != 0);
-        @(negedge clk) start = 1'b1;
-        repeat (4) @(negedge clk);
-        start = 1'b0;
+        pulse_start();
         wait (done === 1'b1);
         repeat (120) @(negedge clk);
         check("start during the drain", kept == 4'd12 && done && bank == 4'd12);
@@ -236,9 +234,7 @@ module trim_ctrl_tb;
         // whichever of its six cycles it falls in
         beats = 16'b1110_0000_0000_0000;
         for (int drop = 0; drop < 6; drop++) begin
-            @(negedge clk) start = 1'b1;
-            repeat (4) @(negedge clk);
-            start = 1'b0;
+            pulse_start();
             wait (dut.code == 4'd15 && dut.phase == 3'(drop));
             @(negedge clk) test_en = 1'b0;
             @(negedge clk) test_en = 1'b1;

@@ -14,14 +14,15 @@ Foslar input-match trim with trim_ctrl co-simulated
 .csparam a_gain  = {a_gain}
 .csparam t_gain  = {t_gain}
 .csparam t_stop  = 6.05u
-.csparam t_step  = 10p
+.csparam t_step  = 30p
 .csparam vsupply = {vdd}
 
 * The sweep is 5 us of a 2 GHz tone. A relative tolerance of 1e-3 with the
 * trapezoidal rule runs it three times faster than the configuration's 1e-4
-* with gear. The trapezoidal rule moves a tone up by about (2 pi f h)^2 / 12,
-* so the step is held to 10 ps, 50 points a period at f_trim, where the tone
-* stays within 0.15 %. At 30 ps it read as 2.097 GHz for 2.07 GHz.
+* with gear. The step is held to 30 ps, 17 points a period at f_trim, because
+* the whole macro did not finish the sweep in 90 minutes at 10 ps. The
+* trapezoidal rule moves the tone up by about (2 pi f h)^2 / 12, 1.3 % at 30 ps,
+* so the readings belong to about 2.04 GHz. This is an open item.
 .option reltol=1e-3 method=trap
 
 * ------------------------------------------------------------------------------

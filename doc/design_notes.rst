@@ -99,6 +99,42 @@ Every run warns that the voltage from the ends of the gate feed, the cascode-gat
 the de-Q resistor to their body node exceeds the resistor model's vmax. The body node of rppd
 is the substrate, so it stays on vss, and the warnings are left as they are.
 
+2.5 Match moved by extraction
+-----------------------------
+
+With the core drawn and extracted, the best code at typical moved from 8 to 5 (21 fF units,
+Lg 12.8 nH), because the bank's switched nodes and the gate gained capacitance that the wire
+estimates left out. Lg was re-centred to 11.8 nH. The table compares the final sizes and coils
+on the schematic with estimated wire loads against the extracted core (sparam and noise
+benches, with the detector and comparator on the schematic in both).
+
+=========  ==========  ===============  ===============  ===============  ===========  ===========
+Corner     View        Best code        S21 (dB)         S11 (dB)         K            NF (dB)
+=========  ==========  ===============  ===============  ===============  ===========  ===========
+typ        schematic   10               15.16            -17.29           3.07         2.34
+typ        extracted   8                15.06            -16.83           2.83         2.32
+slow_hot   schematic   8                14.38            -15.26           3.44         2.92
+slow_hot   extracted   6                14.35            -15.33           3.18         2.85
+slow_cold  schematic   8                15.40            -17.06           3.40         1.96
+slow_cold  extracted   6                15.40            -16.71           3.11         1.92
+fast_cold  schematic   12               15.38            -17.47           2.93         1.83
+fast_cold  extracted   9                15.52            -18.74           2.70         1.79
+=========  ==========  ===============  ===============  ===============  ===========  ===========
+
+S11 is the worst in-band value over the best code and its two neighbours, and K the least
+over all sixteen codes.
+
+2.6 Pad and ESD capacitance at rf_in
+------------------------------------
+
+The macro has no ESD protection on rf_in, src and ld, so the SoC's pads must provide it. One
+sparam run per corner was made with the kit's 2 kV diodes (diodevdd_2kv and diodevss_2kv) and
+30 fF estimated for an 80 um pad at rf_in, because the kit's pad model is empty. The best code
+moved from 8 to 1 at typical and from 6 and 9 to 1 at slow_hot and fast_cold, the trimmed S11
+was -14.6, -13.1 and -14.7 dB, and the detected peak stayed within one code (extracted core).
+The bank still covers such a pad, with one code to spare, so a part with one needs Lg
+re-centred.
+
 3 Bias
 ======
 
@@ -132,8 +168,8 @@ because it made the low-supply drift worse.
 
 The bias bench prints Vds - Vdsat of M1, of the replica's M1 and of the replica cascode, from
 sense copies of one 4 um finger at their terminal voltages, and the drain difference of M1 and
-the replica. On the extracted core M1 keeps @M1_COLD@ mV at slow_cold and the replica cascode
-@CASC_FAST@ mV at fast_cold, where drain_r sits @SPLIT_FAST@ mV below M1's drain (bias bench).
+the replica. On the extracted core M1 keeps 62 mV at slow_cold and the replica cascode
+is 151 mV inside triode at fast_cold, where drain_r sits 67 mV below M1's drain (bias bench).
 The cascode's drain is the gate voltage of M1, so it works at the edge of saturation by
 construction. The offset it leaves is removed by the trim at 1.20 V and 27 C, and what drifts
 from there is held by the bias rows at every corner. The reference and leg units are 2 um long
@@ -301,6 +337,18 @@ The goal on peak_drop is 0.3 %, which is 1.2 mV of a 0.4 V detector rise, near t
 the comparator's noise estimate at slow_hot. It is below the 5 mV step that design review R3
 asked for, which no choice reached.
 
+4.13 Trim deck time step
+------------------------
+
+The trim deck ran its 2.07 GHz tone with a largest step of 30 ps and the trapezoidal rule,
+which moves a tone up by about (2 pi f h)^2 / 12, and its readings matched abs(S21) squared at
+2.097 GHz, which decided the kept code (design review R11). Runs of the whole trim at 10 ps
+with a relative tolerance of 1e-3, and at 5 ps with 1e-4, were stopped by the bench's time-out
+of 90 minutes before they finished (extracted core, typ, on a loaded machine). The deck stays
+at 30 ps, so its readings belong to about 2.04 GHz for the 2.01 GHz tone, and the tester level
+is set from those readings. The tran deck, whose 500 ns are shorter, runs at 10 ps: its gain
+read 15.96, 16.01 and 16.02 dB at 20, 10 and 5 ps (typ, schematic).
+
 5 Layout
 ========
 
@@ -364,3 +412,30 @@ Placing Cdc beside the tie ring and Rb under the gate strap cut the gate's capac
 from 9.24 to 8.66 fF (lna_core extraction). The side-by-side Metal1 stripes of the 4 um fingers
 couple drain1 to src and to ld by about 13.7 fF each, which costs about 0.3 dB of S21 (core
 bench, typ, extracted against schematic).
+
+6 Corner crossings
+==================
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges (``make crossings``, extracted core, detector and comparator on the schematic). The
+table gives the main figures. Codes are chosen at 1.20 V and 27 C at each crossing's process.
+
+==============  ====  ========  ========  =====  =====  ==========  ========  ========  ========
+Crossing        Best  S21 (dB)  S11 (dB)  K      NF     Bias error  Rise      Step      Noise
+                code                             (dB)   (%)         (mV)      (mV)      (uV)
+==============  ====  ========  ========  =====  =====  ==========  ========  ========  ========
+ss, -40 C, bcs  10    14.36     -17.80    3.20   1.96   1.56        376       5.84      290
+ss, 85 C, bcs   10    13.31     -18.12    3.34   2.92   0.07        323       4.99      429
+ff, 85 C, bcs   9     14.11     -17.05    2.88   2.77   0.25        375       5.00      520
+ff, 85 C, wcs   6     14.89     -17.08    2.74   2.76   0.25        468       5.49      520
+ff, -40 C, wcs  6     16.29     -18.44    2.62   1.78   2.15        645       7.65      210
+tt, wcs         6     15.55     -16.88    2.79   2.29   0.59        534       6.83      289
+tt, bcs         10    14.53     -17.68    2.90   2.34   0.59        414       5.93      289
+==============  ====  ========  ========  =====  =====  ==========  ========  ========  ========
+
+The slow and fast crossings are at 1.08 V except ff at -40 C, which is at 1.32 V. Every row that
+transistors must meet holds at every crossing. The detected peak stays within one code of the
+best code, the replica loop shows no overshoot and starts within 0.0001 %. The detector's step
+for a power 1.5 % below its peak is 4.99 mV at ss, 85 C with bcs passives and 5.00 mV at ff,
+85 C with bcs passives, just under the 5 mV goal of design review R3, and this miss is listed as an open item. The
+replica cascode is 53 mV inside triode at ff, 1.08 V, 85 C, as section 3.4 explains.

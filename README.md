@@ -24,36 +24,48 @@ trim sets the stage current from a reference current of 200 uA.
 ## Results
 
 The table lists each row of the specification with its worst figure over the corners it
-names, from `signoff run signoff/foslar.toml` on the schematic with estimated wire loads (no
-layout is drawn yet). The bench and the corner of the worst figure are named in each row.
+names, from the benches of `signoff/foslar.toml`. lna_core, cap_bank and bias_mirror are
+simulated from their extracted layouts (capacitance only), and the detector, the comparator
+and the kit buffers from their schematics. The bench and the corner of the worst figure are
+named in each row.
 
 | Row | Limit | Worst | Bench | Corner | View |
 |---|---|---|---|---|---|
-| S21 at 2.45 GHz, best code | at least 10 dB | 15.08 dB | sparam | slow_hot | schematic |
-| Noise figure at 2.45 GHz (.noise estimate) | at most 5 dB | 2.67 dB | noise | slow_hot | schematic |
-| S11 over 2.40 to 2.48 GHz, best code and neighbours | at most -10 dB | -16.58 dB | sparam | slow_cold | schematic |
-| S11 over 2.40 to 2.48 GHz, untrimmed code 8 (printed) | at most -10 dB | -13.76 dB | sparam | slow_cold | schematic |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 3.727 | sparam | fast_cold | schematic |
-| abs(delta), 0.1 to 10 GHz, all codes | below 1 | 0.994825 | sparam | slow_hot | schematic |
-| Stage current error after trim | at most 5 % | 2.16 % | bias | fast_cold | schematic |
-| Stage current error after trim, 30 mismatch samples | at most 5 % | 1.40 % | bias | typ, sample 14 | schematic |
-| Stage current error untrimmed (printed) | at most 5 % | 4.27 % | bias | slow_cold | schematic |
-| Kept code against best code, co-simulated logic | at most 1 | 1 | trim | typ | schematic |
+| S21 at 2.45 GHz, best code | at least 10 dB | 14.35 dB | sparam | slow_hot | extracted core |
+| Noise figure at 2.45 GHz (.noise estimate) | at most 5 dB | 2.85 dB | noise | slow_hot | extracted core |
+| S11 over 2.40 to 2.48 GHz, best code and neighbours | at most -10 dB | -15.33 dB | sparam | slow_hot | extracted core |
+| S11 over 2.40 to 2.48 GHz, untrimmed code 8 (printed) | at most -10 dB | -15.07 dB | sparam | slow_cold | extracted core |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.699 | sparam | fast_cold | extracted core |
+| abs(delta), 0.1 to 10 GHz, all codes | below 1 | 0.995200 | sparam | slow_hot | extracted core |
+| Stage current error after trim | at most 5 % | 2.16 % | bias | fast_cold | extracted core |
+| Stage current error after trim, 30 mismatch samples | at most 5 % | 1.46 % | bias | typ | extracted core |
+| Stage current error untrimmed (printed) | at most 5 % | 4.27 % | bias | slow_cold | extracted core |
+| Replica loop overshoot after a 5 % step of iref | at most 5 % | 0 % | bias_loop | every corner | extracted core |
+| Replica loop error after start-up | at most 0.5 % | 0.0001 % | bias_loop | typ | extracted core |
+| Kept code against best code, co-simulated logic | at most 1 | 1 (level set from the readings; the run with it is CI's) | trim | typ | extracted core |
 | Kept code against best code, on the model | at most 1 | not built | model | | model |
-| Supply power, detector and comparator off | at most 12 mW | 6.68 mW | power | typ | schematic |
-| Tone gain at the kept code | at least 10 dB | 15.95 dB | trim | typ | schematic |
-| Tone gain from power-up | at least 10 dB | 14.76 dB | tran | slow_hot | schematic |
+| Supply power, detector and comparator off | at most 12 mW | 6.68 mW | power | typ | extracted core |
+| Tone gain at the kept code | at least 10 dB | 16.41 dB | trim | typ | extracted core |
+| Tone gain from power-up | at least 10 dB | 14.03 dB | tran | slow_hot | extracted core |
 | Model S21 against transistors | at most 1 dB | not built | model | | model |
 | Controller reset, unknown outputs | 0 | 0 | logic | Icarus | RTL |
-| IIP3 (stretch) | at least -10 dBm | -3.44 dBm | linearity | typ | schematic |
-| Input P1dB (stretch) | at least -20 dBm | -14.77 dBm | linearity | typ | schematic |
+| IIP3 (stretch) | at least -10 dBm | -2.46 dBm | linearity | typ | extracted core |
+| Input P1dB (stretch) | at least -20 dBm | -14.08 dBm | linearity | typ | extracted core |
+
+The project adds rows of its own on the trim. The detected peak at f_trim, 2.01 GHz, lies
+within one code of the best code at every corner (peak_offset, worst 1 at fast_cold), and so
+does the code that the controller's rule keeps on S21 (kept_offset, worst 1 at typ and
+fast_cold). The peak's drop to its nearer second neighbour is 0.30 % at typical, a hair under
+its 0.3 % goal. Each drawn block has a configuration of its own: the core's S21 with a
+stand-in bank, the bank's step error and the mirror's current error, all extracted.
 
 The design-review bounds of the test mode are held as goals. The detector rises 426 mV at its
 worst corner (slow_hot) and steps 5.94 mV for a power 1.5 % below the peak, its ripple is
-0.057 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV (slow_hot),
-all from the detector and comparator benches on the schematic. On the whole macro the second
-neighbours of the detected peak read only 1.9 mV below it at typical (trim bench, schematic),
-against 5 mV wanted, so that goal is open. Every open item is listed in `signoff/pending`.
+0.062 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV
+(slow_hot), all from the detector and comparator benches on the schematic. On the whole macro
+the second neighbours of the detected peak read only 1.66 mV below it at typical (trim
+bench), against 5 mV wanted, so that goal is open. Every open item is listed in
+`signoff/pending`.
 
 ## Use
 
@@ -68,25 +80,30 @@ and the supply power, at the typical corner) is run with
 make typical
 ```
 
-and every test, with the full sign-off run over all corners, with
+and ends by printing the kept code, the best code, code_error and the tone gains. Every test,
+with the full sign-off run of every configuration in `signoff/` over all corners, is run with
 
 ```
 make test
 ```
 
-`make unit` runs only the measurement tests and the controller bench, and
-`make sim BENCH=sparam CORNER=slow_cold` runs one bench at one corner. CI (`.ci/run`)
-installs the Python packages (numpy, scipy, scikit-rf, pytest) and calls `make test`.
+`make unit` runs only the measurement tests and the controller bench, `make layout` draws the
+three blocks into `build/gds`, `make plots` renders their pictures in `doc/`, and
+`make sim BENCH=sparam CORNER=slow_cold` runs one bench at one corner. `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges, outside CI. CI
+(`.ci/run`) installs the Python packages (numpy, scipy, scikit-rf, pytest) and calls
+`make test`. The co-simulated trim is its longest run.
 
 ## Contents
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit for each block, and the macro top `foslar.spice` |
+| layout/ | one KLayout script for each drawn block (lna_core, cap_bank, bias_mirror) |
 | rtl/ | `trim_ctrl.sv`, the test-mode controller |
 | tb/ | the controller's self-checking bench and its d_cosim wrapper |
 | benches/ | ngspice decks, their measurement scripts and the off-core coils |
-| scripts/ | `size_lna.py`, the input-network sizing |
+| scripts/ | `size_lna.py`, the input-network sizing, and `plot_layout.py`, the layout pictures |
 | tests/ | measurement tests, their cases and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | datasheet, design review, design notes |
+| signoff/ | the macro's configuration, one for each drawn block, the locked limits and the open items |
+| doc/ | datasheet, design review, design notes, layout pictures made by `make plots` |

@@ -59,9 +59,9 @@ Stage current error, trimmed, 30 samples       <= 5 %          1.46 %       bias
 Stage current error, untrimmed                 printed         4.27 %       bias       slow_cold
 Replica loop overshoot, 5 % step of iref       <= 5 %          0 %          bias_loop  all
 Replica loop error after start-up              <= 0.5 %        0.0001 %     bias_loop  typ
-Kept code against best code                    <= 1            1 (expected)            trim       typ
+Kept code against best code                    <= 1            1                       trim       typ
 Supply power, test mode off                    <= 12 mW        6.68 mW      power      typ
-Tone gain at the kept code                     >= 10 dB        16.41 dB    trim       typ
+Tone gain at the kept code                     >= 10 dB        15.21 dB    trim       typ
 Tone gain from power-up                        >= 10 dB        14.03 dB     tran       slow_hot
 IIP3                                           >= -10 dBm      -2.46 dBm    linearity  typ
 Input 1 dB compression point                   >= -20 dBm      -14.08 dBm   linearity  typ

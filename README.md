@@ -42,10 +42,10 @@ named in each row.
 | Stage current error untrimmed (printed) | at most 5 % | 4.27 % | bias | slow_cold | extracted core |
 | Replica loop overshoot after a 5 % step of iref | at most 5 % | 0 % | bias_loop | every corner | extracted core |
 | Replica loop error after start-up | at most 0.5 % | 0.0001 % | bias_loop | typ | extracted core |
-| Kept code against best code, co-simulated logic | at most 1 | 1 (level set from the readings; the run with it is CI's) | trim | typ | extracted core |
+| Kept code against best code, co-simulated logic | at most 1 | 1 (kept 7, best 8) | trim | typ | extracted core |
 | Kept code against best code, on the model | at most 1 | not built | model | | model |
 | Supply power, detector and comparator off | at most 12 mW | 6.68 mW | power | typ | extracted core |
-| Tone gain at the kept code | at least 10 dB | 16.41 dB | trim | typ | extracted core |
+| Tone gain at the kept code | at least 10 dB | 15.21 dB | trim | typ | extracted core |
 | Tone gain from power-up | at least 10 dB | 14.03 dB | tran | slow_hot | extracted core |
 | Model S21 against transistors | at most 1 dB | not built | model | | model |
 | Controller reset, unknown outputs | 0 | 0 | logic | Icarus | RTL |
@@ -63,7 +63,7 @@ The design-review bounds of the test mode are held as goals. The detector rises 
 worst corner (slow_hot) and steps 5.94 mV for a power 1.5 % below the peak, its ripple is
 0.062 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV
 (slow_hot), all from the detector and comparator benches on the schematic. On the whole macro
-the second neighbours of the detected peak read only 1.66 mV below it at typical (trim
+the second neighbours of the detected peak read only 1.73 mV below it at typical (trim
 bench), against 5 mV wanted, so that goal is open. Every open item is listed in
 `signoff/pending`.
 

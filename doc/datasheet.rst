@@ -146,7 +146,12 @@ a smaller bank capacitance than the best match at the same frequency.
    test_en. The bank returns to bank_code as soon as test_en is low, with or without clk.
 
 Keep test_en high for the whole sweep. A sweep that test mode leaves, even for one clk cycle,
-ends without done. At typical the three highest readings are codes 6 to 8 (0.6977 to 0.6981 V) and the fourth, code 5, reads 0.6965 V (trim bench, extracted core, 30 ps step). The level of 0.6971 V between them keeps code 7, against a best code of 8.
+ends without done.
+
+At typical the three highest readings are codes 6 to 8 (0.6977 to 0.6981 V) and the fourth,
+code 5, reads 0.6965 V (trim bench, typ, extracted core, 30 ps step, run with a level above
+every reading). The level of 0.6971 V between them keeps code 7 against a best code of 8 in
+the trim bench's run at that level (typ, extracted core).
 
 6 Layout
 ========

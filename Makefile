@@ -16,7 +16,7 @@ COSIM   := build/rtl/trim_ctrl_cosim.vvp
 LOGICTB := build/tb/trim_ctrl_tb.vvp
 MODELTB := build/tb/trim_model_tb.vvp
 
-.PHONY: all rtl layout plots datasheet-plots logic logic-figures flow-figures unit test signoff typical sim crossings coil-tolerance model-tight clean
+.PHONY: all rtl layout plots datasheet-plots logic logic-figures flow-figures unit test signoff typical sim crossings coil-tolerance lg-window model-tight clean
 
 LAYOUTS := lna_core cap_bank bias_mirror
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
@@ -142,10 +142,25 @@ coil-tolerance: rtl layout
 	    echo "$$log: $$(grep -hE '^(best_code|code_error|within_one_pct) = ' $$log | tr '\n' ' ')"; \
 	done
 
-# The model bench at typ with a tenth of the tolerance and a quarter of the step
+# The gate-coil window that the trim absorbs, on the model at the nominal Q,
+# outside CI; the corners run side by side
+LG_FACTORS := 0.97,0.98,0.99,0.995,1.0,1.005,1.01,1.02,1.03
+
+lg-window: rtl layout
+	@mkdir -p build/lg_window
+	@for corner in $(COIL_CORNERS); do \
+	    MODEL_LG_FACTORS=$(LG_FACTORS) $(SIGNOFF) sim $(CONFIG) model --corner $$corner \
+	        --out build/lg_window/$$corner > build/lg_window/$$corner.log 2>&1 & \
+	done; wait
+	@for log in build/lg_window/*/spec/model/*/command.log; do \
+	    echo "$$log:"; grep -hE '^lg[0-9]+_q[0-9]+_(best_code|code_error) = ' $$log | tr '\n' ' '; echo; \
+	done
+
+# The model bench at typ with a tenth of the tolerance and a quarter of the step.
+# A missed row does not stop the target, which prints the codes it compares.
 model-tight: rtl layout
-	MODEL_TIGHT=1 $(SIGNOFF) sim $(CONFIG) model --corner typ --out build/signoff/model_tight
-	@grep -hE '^(best_code|model_best_code|code_error|within_one_pct|s21_error_db) = ' \
+	-MODEL_TIGHT=1 $(SIGNOFF) sim $(CONFIG) model --corner typ --out build/signoff/model_tight
+	@grep -hE '^(best_code|model_best_code|code_error|within_one_pct|s21_error_db|coils_code_error|coils_s11_kept_db) = ' \
 	    build/signoff/model_tight/spec/model/typ/command.log
 
 clean:

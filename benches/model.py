@@ -8,10 +8,12 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from sparam_post import UNTRIMMED
 from trim import (CODES, ROOT, best_code, by_code, code_error, deck, macro_kit_cells,
                   read_figures, require, s11_by_code, simulate, write_spiceinit)
 
@@ -20,8 +22,6 @@ MACRO = ROOT / "cells/foslar.spice"
 SOURCES = ["rtl/trim_ctrl.sv", "model/foslar_model.sv", "tb/model_trim_tb.sv"]
 
 R_PORT = 50.0
-Q_COIL = 10.0
-F_Q = 2.45e9
 
 # Tester search and noise draws
 DRAWS = 24
@@ -211,6 +211,84 @@ def s21_error(model, transistors):
     return max(abs(a - b) for a, b in zip(model, transistors))
 
 
+def interpolated_peak(values):
+    """Code of the largest value, moved by a parabola through it and its neighbours."""
+    if len(values) != CODES:
+        raise ValueError(f"expected {CODES} codes, got {len(values)}")
+    peak = max(range(CODES), key=lambda code: (values[code], -code))
+    if peak in (0, CODES - 1):
+        return float(peak)
+    below, top, above = values[peak - 1], values[peak], values[peak + 1]
+    curvature = below - 2 * top + above
+    if curvature >= 0:
+        return float(peak)
+    return peak + 0.5 * (below - above) / curvature
+
+
+def tracking(peak_low, peak_high, best_low, best_high):
+    """Move of the detected peak for each code that the best code moves."""
+    if best_low == best_high:
+        raise ValueError("the best code does not move between the two gate coils")
+    return (peak_low - peak_high) / (best_low - best_high)
+
+
+# ------------------------------------------------------------------------------
+# Coil cases
+# ------------------------------------------------------------------------------
+
+def coil_cases(text):
+    """Lg low, nominal and high, each with the low, nominal and high Q of all three coils."""
+    tolerance = board("lg_tolerance", text)
+    qualities = [board(name, text) for name in ("q_coil_low", "q_coil", "q_coil_high")]
+    return [(1 + sign * tolerance, quality) for sign in (-1, 0, 1) for quality in qualities]
+
+
+def lg_window_cases(factors, quality):
+    """Gate coils at the given factors of nominal, all at one Q, for the window study."""
+    cases = [(float(factor), quality) for factor in factors.split(",")]
+    if 1.0 not in [factor for factor, _ in cases]:
+        raise ValueError("the gate coils of the window study must include nominal")
+    return cases
+
+
+def case_name(lg_factor, quality):
+    return f"lg{round(1000 * lg_factor):04d}_q{round(quality):02d}"
+
+
+def case_board(text, coils):
+    """The board file with its lg, ls and q_coil replaced."""
+    for name, value in coils.items():
+        text, count = re.subn(rf"^(\.param\s+{name}\s*=\s*)\S+\s*$", rf"\g<1>{value:.6e}",
+                              text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"the board file has no single .param {name}")
+    return text
+
+
+def coil_figures(cases, nominal_quality):
+    """Worst code error and kept S11 over the cases, worst S11 at the reset code, and tracking.
+
+    Each case holds its Lg factor and Q, the transistors' worst in-band S11 by code, and
+    the model's draws and detector amplitudes by code.
+    """
+    if not cases:
+        raise ValueError("no coil cases")
+    errors = [trim_figures(case["draws"], best_code(case["s11"]))[0] for case in cases]
+    kept_s11 = [case["s11"][draw["kept"]] for case in cases for draw in case["draws"]]
+    at_nominal_q = {case["lg_factor"]: case for case in cases if case["quality"] == nominal_quality}
+    if len(at_nominal_q) < 2:
+        raise ValueError("tracking needs two gate coils at the nominal Q")
+    low, high = at_nominal_q[min(at_nominal_q)], at_nominal_q[max(at_nominal_q)]
+    return {
+        "code_error": max(errors),
+        "s11_kept_db": max(kept_s11),
+        "s11_reset_db": max(case["s11"][UNTRIMMED] for case in cases),
+        "tracking": tracking(interpolated_peak(low["amplitudes"]),
+                             interpolated_peak(high["amplitudes"]),
+                             best_code(low["s11"]), best_code(high["s11"])),
+    }
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -271,7 +349,7 @@ def block_decks(header, netlist, folder, extra):
     strobes = [(float(d), float(b) > 0.5) for _, d, b in tagged(comparator_log, "strobe", 3)]
 
     parameters = {
-        "r_port": R_PORT, "q_coil": Q_COIL, "f_q": F_Q,
+        "r_port": R_PORT, "q_coil": board("q_coil", text), "f_q": f_rf,
         "lg": board("lg", text) * coil_scale("lg"),
         "ls": board("ls", text) * coil_scale("ls"),
         "ld": board("ld", text),
@@ -296,20 +374,75 @@ def block_decks(header, netlist, folder, extra):
     return parameters
 
 
-def run_model(parameters, folder):
+def compile_model(folder):
     vvp = folder.resolve() / "model_trim.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp)] +
                    [str(ROOT / source) for source in SOURCES], check=True)
-    arguments = [f"+{name}={value:.9e}" for name, value in parameters.items()]
+    return vvp
+
+
+def run_model(vvp, parameters, folder, name):
+    arguments = [f"+{key}={value:.9e}" for key, value in parameters.items()]
     arguments += ["+seed=1", f"+seeds={DRAWS}", f"+first_level={FIRST_LEVEL}",
                   f"+coarse_step={COARSE_STEP}", f"+fine_step={FINE_STEP}"]
-    (folder / "model.args").write_text("\n".join(arguments) + "\n")
+    (folder / f"{name}.args").write_text("\n".join(arguments) + "\n")
     result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, cwd=folder,
                             capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RuntimeError(f"the model run failed; see {folder / 'model.log'}")
+        raise RuntimeError(f"the model run failed; see {log}")
     return result.stdout
+
+
+def model_results(log):
+    """S21, worst S11, detector amplitude by code and the draws of one model run."""
+    figures = read_figures("\n".join(line for line in log.splitlines()
+                                     if line.startswith("model_")))
+    results = draws(log)
+    if len(results) != DRAWS:
+        raise ValueError(f"the model's search reported {len(results)} of {DRAWS} draws")
+    return {
+        "s21_model": by_code(figures, "model_s21_code"),
+        "s11_model": by_code(figures, "model_s11_code"),
+        "amplitudes": by_code(figures, "model_amplitude_code"),
+        "draws": results,
+    }
+
+
+def case_coils(lg_factor, quality, nominal):
+    return {"lg": nominal["lg"] * lg_factor, "ls": nominal["ls"], "q_coil": quality}
+
+
+def transistor_case(lg_factor, quality, nominal, header, netlist, extra, folder):
+    """Worst in-band S11 and S21 by code of the whole macro with one case's coils."""
+    name = case_name(lg_factor, quality)
+    board_file = folder / f"board_{name}.spice"
+    board_file.write_text(case_board(BOARD.read_text(), case_coils(lg_factor, quality, nominal)))
+    macro_deck = deck("benches/trim_s11.sp", header, netlist, extra)
+    include = ".include benches/lib/board.spice"
+    if macro_deck.count(include) != 1:
+        raise ValueError("the S11 sweep does not include the board file once")
+    macro_deck = macro_deck.replace(include, f".include {board_file.name}")
+    sweep = read_figures(simulate(tightened(macro_deck), f"macro_{name}", folder))
+    return {"name": name, "lg_factor": lg_factor, "quality": quality,
+            "s11": s11_by_code(sweep), "s21": by_code(sweep, "s21_code")}
+
+
+def print_case(case):
+    best = best_code(case["s11"])
+    kept = [draw["kept"] for draw in case["draws"]]
+    error, _ = trim_figures(case["draws"], best)
+    name = case["name"]
+    print(f"{name}_best_code = {best}")
+    print(f"{name}_code_error = {error}")
+    print(f"{name}_s11_best_db = {case['s11'][best]:.3f}")
+    print(f"{name}_s11_kept_db = {max(case['s11'][code] for code in kept):.3f}")
+    print(f"{name}_s11_code{UNTRIMMED}_db = {case['s11'][UNTRIMMED]:.3f}")
+    print(f"{name}_peak = {interpolated_peak(case['amplitudes']):.3f}")
+    counts = {code: kept.count(code) for code in sorted(set(kept))}
+    print(f"{name} kept codes (draws): " +
+          ", ".join(f"{code} ({count})" for code, count in counts.items()))
 
 
 def main():
@@ -319,40 +452,55 @@ def main():
     write_spiceinit(folder)
 
     extra = macro_kit_cells(netlist)
+    text = BOARD.read_text()
 
-    # Transistors, the whole macro
-    macro_deck = deck("benches/trim_s11.sp", header, netlist, extra)
-    macro_deck = macro_deck.replace("l={lg}", f"l={{lg*{coil_scale('lg')}}}")
-    macro_deck = macro_deck.replace("l={ls}", f"l={{ls*{coil_scale('ls')}}}")
-    sweep = read_figures(simulate(tightened(macro_deck), "macro", folder))
-    s11 = s11_by_code(sweep)
-    s21 = by_code(sweep, "s21_code")
-    best = best_code(s11)
+    # The coils sit off the core, so the blocks are run once for every coil case,
+    # while the whole macro's S11 sweeps of the cases run beside them
+    nominal = {"lg": board("lg", text) * coil_scale("lg"),
+               "ls": board("ls", text) * coil_scale("ls")}
+    nominal_quality = board("q_coil", text)
+    window = os.environ.get("MODEL_LG_FACTORS")
+    cases = lg_window_cases(window, nominal_quality) if window else coil_cases(text)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweeps = [pool.submit(transistor_case, lg_factor, quality, nominal, header, netlist,
+                              extra, folder)
+                  for lg_factor, quality in cases]
+        parameters = block_decks(header, netlist, folder, extra)
+        cases = [future.result() for future in sweeps]
 
-    # Blocks alone, then the model
-    parameters = block_decks(header, netlist, folder, extra)
-    model_log = run_model(parameters, folder)
-    figures = read_figures("\n".join(line for line in model_log.splitlines()
-                                     if line.startswith("model_")))
-    model_s21 = by_code(figures, "model_s21_code")
-    model_s11 = by_code(figures, "model_s11_code")
-    results = draws(model_log)
-    if len(results) != DRAWS:
-        raise ValueError(f"the model's search reported {len(results)} of {DRAWS} draws")
-    worst, within_one = trim_figures(results, best)
+    vvp = compile_model(folder)
+    for case in cases:
+        coils = case_coils(case["lg_factor"], case["quality"], nominal)
+        log = run_model(vvp, {**parameters, **coils}, folder, f"model_{case['name']}")
+        case.update(model_results(log))
+    centre = [case for case in cases
+              if case["lg_factor"] == 1.0 and case["quality"] == nominal_quality]
+    if len(centre) != 1:
+        raise ValueError("the coil cases hold no single nominal case")
+    centre = centre[0]
 
+    best = best_code(centre["s11"])
+    worst, within_one = trim_figures(centre["draws"], best)
     for name in ("gm", "c_gs", "c_g", "c_s", "alpha", "g_d", "c_d", "c_out",
                  "det_v0", "det_k2", "det_k4", "cmp_offset", "cmp_noise"):
         print(f"param_{name} = {parameters[name]:.6e}")
     for code in range(CODES):
-        print(f"s21_code{code} = {s21[code]:.3f}")
-        print(f"model_s21_code{code} = {model_s21[code]:.3f}")
+        print(f"s21_code{code} = {centre['s21'][code]:.3f}")
+        print(f"model_s21_code{code} = {centre['s21_model'][code]:.3f}")
     print(f"best_code = {best}")
-    print(f"model_best_code = {best_code(model_s11)}")
-    print(f"s21_error_db = {s21_error(model_s21, s21):.3f}")
-    print(f"kept codes of the draws: {' '.join(str(r['kept']) for r in results)}")
+    print(f"model_best_code = {best_code(centre['s11_model'])}")
+    print(f"s21_error_db = {s21_error(centre['s21_model'], centre['s21']):.3f}")
+    print(f"kept codes of the draws: {' '.join(str(r['kept']) for r in centre['draws'])}")
     print(f"code_error = {worst}")
     print(f"within_one_pct = {within_one:.1f}")
+
+    for case in cases:
+        print_case(case)
+    coils = coil_figures(cases, nominal_quality)
+    print(f"coils_code_error = {coils['code_error']}")
+    print(f"coils_s11_kept_db = {coils['s11_kept_db']:.3f}")
+    print(f"coils_s11_code{UNTRIMMED}_db = {coils['s11_reset_db']:.3f}")
+    print(f"tracking = {coils['tracking']:.3f}")
 
 
 if __name__ == "__main__":

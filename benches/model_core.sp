@@ -8,7 +8,7 @@ Model parameters of lna_core with its bias
 
 .csparam vsupply = {vdd}
 .csparam f_rf    = {f_rf}
-.csparam r_ld    = {2*3.14159265*2.45e9*ld/10}
+.csparam r_ld    = {2*3.14159265*f_rf*ld/q_coil}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and bias trim at code 8

@@ -5,10 +5,14 @@
 
 import argparse
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
+
+BOARD = Path(__file__).resolve().parents[1] / "benches/lib/board.spice"
 
 # ------------------------------------------------------------------------------
 # Input network
@@ -21,7 +25,7 @@ def coil_loss(inductance, f0, q):
     return 2 * math.pi * f0 * inductance / q
 
 
-def input_impedance(f, lg, ls, ctot, gm, cgnd=0.0, cdc=None, f0=2.45e9, q=10.0):
+def input_impedance(f, lg, ls, ctot, gm, cgnd=0.0, cdc=None, f0=2.45e9, *, q):
     """Impedance at the port side of the gate coil.
 
     The coil loss is fixed at f0, as in the bench's coil model. cgnd is the
@@ -35,19 +39,19 @@ def input_impedance(f, lg, ls, ctot, gm, cgnd=0.0, cdc=None, f0=2.45e9, q=10.0):
     return 1j * w * lg + coil_loss(lg, f0, q) + z_block + z_gate
 
 
-def size_input(ctot, gm, f0=2.45e9, rs=50.0, q=10.0, cgnd=0.0, cdc=None):
+def size_input(ctot, gm, f0=2.45e9, rs=50.0, *, q, cgnd=0.0, cdc=None):
     """Lg and Ls that give Zin = rs at f0."""
 
     def gate_coil(ls):
         # Zin is linear in Lg, so its reactance is nulled in closed form
         w = 2 * math.pi * f0
-        rest = input_impedance(f0, 0.0, ls, ctot, gm, cgnd, cdc, f0, q)
-        unit = input_impedance(f0, 1e-9, ls, ctot, gm, cgnd, cdc, f0, q) - rest
+        rest = input_impedance(f0, 0.0, ls, ctot, gm, cgnd, cdc, f0, q=q)
+        unit = input_impedance(f0, 1e-9, ls, ctot, gm, cgnd, cdc, f0, q=q) - rest
         return -rest.imag / unit.imag * 1e-9
 
     def real_error(ls):
         lg = gate_coil(ls)
-        return input_impedance(f0, lg, ls, ctot, gm, cgnd, cdc, f0, q).real - rs
+        return input_impedance(f0, lg, ls, ctot, gm, cgnd, cdc, f0, q=q).real - rs
 
     ls = brentq(real_error, 1e-15, 20e-9, xtol=1e-18)
     lg = gate_coil(ls)
@@ -78,6 +82,15 @@ def size_output(f0=2.45e9, rload=50.0, rtank=250.0, cdrain=0.0):
 # ------------------------------------------------------------------------------
 
 
+def board_q(path=BOARD):
+    """The coils' Q from the board file, which holds every coil figure."""
+    match = re.search(r"^\.param\s+q_coil\s*=\s*(\S+)\s*$", Path(path).read_text(), re.M)
+    if not match:
+        raise ValueError(f"{path} has no .param q_coil")
+    return float(match.group(1))
+
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the LNA coils and capacitors.")
     parser.add_argument("--gm", type=float, required=True, help="S")
@@ -86,18 +99,21 @@ def main(argv=None):
     parser.add_argument("--cdc", type=float, default=None, help="input DC block, F")
     parser.add_argument("--cdrain", type=float, default=0.0, help="drain node, F")
     parser.add_argument("--f0", type=float, default=2.45e9)
-    parser.add_argument("--q", type=float, default=10.0)
+    parser.add_argument("--q", type=float, default=None, help="coil Q, default the board's")
     parser.add_argument("--rs", type=float, default=50.0)
     parser.add_argument("--rtank", type=float, default=250.0)
     args = parser.parse_args(argv)
+    if args.q is None:
+        args.q = board_q()
 
     for name in ("gm", "ctot", "f0", "q", "rs"):
         if not getattr(args, name) > 0:
             parser.error(f"--{name} must be positive")
 
-    lg, ls = size_input(args.ctot, args.gm, args.f0, args.rs, args.q, args.cgnd, args.cdc)
+    lg, ls = size_input(args.ctot, args.gm, args.f0, args.rs, q=args.q, cgnd=args.cgnd, cdc=args.cdc)
     ld, cout = size_output(args.f0, args.rs, args.rtank, args.cdrain)
-    zin = input_impedance(args.f0, lg, ls, args.ctot, args.gm, args.cgnd, args.cdc, args.f0, args.q)
+    zin = input_impedance(args.f0, lg, ls, args.ctot, args.gm, args.cgnd, args.cdc, args.f0,
+                          q=args.q)
 
     print(f"lg_nh      = {lg * 1e9:.4f}")
     print(f"ls_nh      = {ls * 1e9:.4f}")

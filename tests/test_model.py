@@ -216,3 +216,98 @@ def test_tight_settings_only_when_asked(monkeypatch):
     tight = model.tightened(deck)
     assert "tran 2p 400n 0 5p" in tight and "20p" not in tight
     assert tight.index(".option reltol=1e-5") < tight.index(".control")
+
+
+# ------------------------------------------------------------------------------
+# Coil cases
+# ------------------------------------------------------------------------------
+
+BOARD_TEXT = """.param lg            = 11.8n
+.param ls            = 0.35n
+.param ld            = 7.5n
+.param q_coil        = 10
+.param lg_tolerance  = 0.05
+.param q_coil_low    = 8
+.param q_coil_high   = 12
+"""
+
+
+def test_nine_coil_cases():
+    cases = model.coil_cases(BOARD_TEXT)
+    assert len(cases) == 9
+    assert sorted({round(factor, 6) for factor, _ in cases}) == [0.95, 1.0, 1.05]
+    assert sorted({quality for _, quality in cases}) == [8, 10, 12]
+    assert model.case_name(0.95, 8.0) == "lg0950_q08"
+    assert model.case_name(1.05, 12.0) == "lg1050_q12"
+    assert model.case_name(0.995, 10.0) == "lg0995_q10"
+    with pytest.raises(ValueError):
+        model.coil_cases(BOARD_TEXT.replace("q_coil_low", "q_low"))
+
+
+def test_window_cases_include_nominal():
+    cases = model.lg_window_cases("0.99,1.0,1.005", 10.0)
+    assert cases == [(0.99, 10.0), (1.0, 10.0), (1.005, 10.0)]
+    with pytest.raises(ValueError):
+        model.lg_window_cases("0.99,1.01", 10.0)
+    with pytest.raises(ValueError):
+        model.lg_window_cases("0.99,x", 10.0)
+
+
+def test_case_board_replaces_only_the_coils():
+    text = model.case_board(BOARD_TEXT, {"lg": 11.21e-9, "q_coil": 8.0})
+    assert model.board("lg", text) == pytest.approx(11.21e-9)
+    assert model.board("q_coil", text) == pytest.approx(8.0)
+    assert model.board("q_coil_low", text) == pytest.approx(8.0)
+    assert model.board("q_coil_high", text) == pytest.approx(12.0)
+    assert model.board("ls", text) == pytest.approx(0.35e-9)
+    with pytest.raises(ValueError):
+        model.case_board(BOARD_TEXT, {"lgate": 1e-9})
+
+
+def test_interpolated_peak_between_codes():
+    # A parabola with its top at 6.3 is found there, and a mirrored one at 8.7
+    values = [1 - (code - 6.3) ** 2 for code in range(16)]
+    assert model.interpolated_peak(values) == pytest.approx(6.3)
+    assert model.interpolated_peak(values[::-1]) == pytest.approx(15 - 6.3)
+    edge = [float(code) for code in range(16)]
+    assert model.interpolated_peak(edge) == 15.0
+    with pytest.raises(ValueError):
+        model.interpolated_peak(values[:15])
+
+
+def test_tracking_sign_and_scale():
+    # The peak moves half a code for each code that the best code moves
+    assert model.tracking(8.0, 6.5, 9, 6) == pytest.approx(0.5)
+    assert model.tracking(6.5, 8.0, 6, 9) == pytest.approx(0.5)
+    assert model.tracking(6.5, 8.0, 9, 6) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        model.tracking(8.0, 6.5, 7, 7)
+
+
+def coil_case(lg_factor, quality, best, kept, peak):
+    s11 = [-5.0 - 15.0 / (1 + abs(code - best)) for code in range(16)]
+    amplitudes = [1 - 0.01 * (code - peak) ** 2 for code in range(16)]
+    return {"lg_factor": lg_factor, "quality": quality, "s11": s11,
+            "amplitudes": amplitudes, "draws": [draw(code) for code in kept]}
+
+
+def test_coil_figures_take_the_worst_case():
+    cases = [coil_case(0.95, 10.0, 9, [8, 9], 8.0),
+             coil_case(1.0, 10.0, 8, [8], 7.5),
+             coil_case(1.0, 8.0, 8, [5, 8], 6.0),
+             coil_case(1.05, 10.0, 6, [7], 7.0)]
+    figures = model.coil_figures(cases, 10.0)
+    assert figures["code_error"] == 3
+    # Code 5 lies three codes from the best at Q 8: -5 - 15/4
+    assert figures["s11_kept_db"] == pytest.approx(-8.75)
+    # The reset code lies two codes from the best at Lg 1.05
+    assert figures["s11_reset_db"] == pytest.approx(-10.0)
+    assert figures["tracking"] == pytest.approx(1.0 / 3.0)
+    assert model.coil_figures(cases[::-1], 10.0) == figures
+
+
+def test_coil_figures_need_two_gate_coils():
+    with pytest.raises(ValueError):
+        model.coil_figures([coil_case(1.0, 10.0, 8, [8], 7.5)], 10.0)
+    with pytest.raises(ValueError):
+        model.coil_figures([], 10.0)

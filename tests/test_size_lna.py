@@ -51,11 +51,11 @@ def test_coil_loss_is_taken_from_the_50_ohm():
 
 
 def test_gate_capacitance_to_ground_against_nodal_solve():
-    lg, ls = size_lna.size_input(270e-15, 35.6e-3, F0, cgnd=60e-15, cdc=1.35e-12)
+    lg, ls = size_lna.size_input(270e-15, 35.6e-3, F0, q=10.0, cgnd=60e-15, cdc=1.35e-12)
     z = nodal_impedance(lg, ls, 270e-15, 35.6e-3, 60e-15, 1.35e-12)
     assert z.real == pytest.approx(50, abs=1e-6)
     assert z.imag == pytest.approx(0, abs=1e-6)
-    plain, _ = size_lna.size_input(270e-15, 35.6e-3, F0, cdc=1.35e-12)
+    plain, _ = size_lna.size_input(270e-15, 35.6e-3, F0, q=10.0, cdc=1.35e-12)
     assert lg != pytest.approx(plain, rel=0.02)
 
 

@@ -10,6 +10,12 @@
 .param lg            = 11.8n
 .param ls            = 0.35n
 .param ld            = 7.5n
+.param q_coil        = 10
+
+* Tolerance cases of the trim: Lg off nominal, and one Q for all three coils
+.param lg_tolerance  = 0.05
+.param q_coil_low    = 8
+.param q_coil_high   = 12
 
 * ------------------------------------------------------------------------------
 * Frequencies and tester level

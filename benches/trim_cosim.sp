@@ -8,22 +8,36 @@ Foslar input-match trim with trim_ctrl co-simulated
 .include benches/lib/board.spice
 .include cells/foslar.spice
 
-.param   a_trim  = {2*sqrt(100*pwr(10, (p_trim_dbm - 30)/10))}
-.param   a_gain  = 6.325e-3
-.param   t_gain  = 5.9u
-.csparam a_gain  = {a_gain}
-.csparam t_gain  = {t_gain}
-.csparam t_stop  = 6.05u
-.csparam t_step  = 30p
-.csparam vsupply = {vdd}
+* ------------------------------------------------------------------------------
+* Step, tolerance and tones
+* ------------------------------------------------------------------------------
 
-* The sweep is 5 us of a 2 GHz tone. A relative tolerance of 1e-3 with the
-* trapezoidal rule runs it three times faster than the configuration's 1e-4
-* with gear. The step is held to 30 ps, 17 points a period at f_trim, because
-* the whole macro did not finish the sweep in 90 minutes at 10 ps. The
-* trapezoidal rule moves the tone up by about (2 pi f h)^2 / 12, 1.3 % at 30 ps,
-* so the readings belong to about 2.04 GHz. This is an open item.
-.option reltol=1e-3 method=trap
+* At a uniform step h the trapezoidal rule shows the circuit a source tone f as
+* tan(pi f h) / (pi h), 0.7 % high at 15 ps, so both tones are pre-warped from
+* t_step. The pre-warp holds only while every step is t_step. With the
+* controller's bridges in the deck and the default chgtol, the truncation-error
+* control cut the step to 6.5 ps twice in every period of the tone (trtol had no
+* effect), so chgtol is raised until it no longer acts, also at a reltol of
+* 1e-5, and t_step alone sets the accuracy. Every run prints full_step_share.
+* At 20 ps the reading of code 8 moved 0.059 mV at half the step (held-code
+* runs, typ, extracted core), so the step is 15 ps.
+.param   t_step  = 15p
+* KLU ran a held-code run 10 % faster and read the same within 1 uV (typ, extracted core)
+.option  reltol=1e-4 method=trap klu chgtol=1e-8
+
+.param   pi_step       = {3.14159265358979*t_step}
+.param   f_trim_warped = {atan(pi_step*f_trim)/pi_step}
+.param   f_rf_warped   = {atan(pi_step*f_rf)/pi_step}
+.param   a_trim        = {2*sqrt(100*pwr(10, (p_trim_dbm - 30)/10))}
+.param   a_gain        = 6.325e-3
+.param   t_gain        = 5.9u
+.csparam a_gain        = {a_gain}
+.csparam t_gain        = {t_gain}
+.csparam t_stop        = 6.05u
+.csparam t_step        = {t_step}
+.csparam t_settle      = 248n
+.csparam held_code     = -1
+.csparam vsupply       = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and ports
@@ -34,8 +48,8 @@ Rsup    supply vdd 0.1
 Iref    vdd iref  200u
 
 * The trim tone is p_trim_dbm available, the gain tone -40 dBm, both from 50 ohm.
-* The tone moves to 2.45 GHz once the sweep is over, at the code it kept.
-Btone   tone 0    v = time < t_gain ? a_trim*sin(6.283185307*f_trim*time) : a_gain*sin(6.283185307*f_rf*time)
+* The tone moves to f_rf once the sweep is over, at the code it kept.
+Btone   tone 0    v = time < t_gain ? a_trim*sin(6.283185307*f_trim_warped*time) : a_gain*sin(6.283185307*f_rf_warped*time)
 Vport1  tone p1   dc 0 ac 1 portnum 1 z0 50
 XLg     p1 rf_in  coil l={lg}
 XLs     src 0     coil l={ls}
@@ -58,6 +72,8 @@ Vstart  start_src 0   pwl(0 0 700n 0 701n {vdd} 900n {vdd} 901n 0)
 Rstart  start_src start 1k
 Vlevel  level_src 0   dc {level_trim}
 Rlevel  level_src level 1k
+* A reference run holds its code on bank_code and gets no start. The bank then
+* takes bank_code through the controller and the same bridges as in the sweep.
 Vbc0    bc0 0  0
 Vbc1    bc1 0  0
 Vbc2    bc2 0  0
@@ -91,18 +107,53 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
 .control
 set noaskquit
 
-save v(bk0) v(bk1) v(bk2) v(bk3) v(kp0) v(kp1) v(kp2) v(kp3) v(done) v(wide) v(empty) v(rf_out) v(xfoslar.vdet) v(cmp)
+save v(bk0) v(bk1) v(bk2) v(bk3) v(kp0) v(kp1) v(kp2) v(kp3) v(done) v(wide) v(empty) v(rf_out) v(xfoslar.vdet) v(cmp) v(clk) v(test_en)
 tran 50p $&t_stop 0 $&t_step
-
-* ------------------------------------------------------------------------------
-* Detector readings at the last strobe of each code
-* ------------------------------------------------------------------------------
-
 let half = vsupply / 2
+
+* Share of the run at the full step
+let last = length(time) - 1
+let before = last - 1
+let steps = time[1,$&last] - time[0,$&before]
+let full = steps ge 0.999 * t_step
+let full_step_share = mean(full * steps) / mean(steps)
+echo "full_step_share = $&full_step_share"
+
+* ------------------------------------------------------------------------------
+* Reference reading of a held code
+* ------------------------------------------------------------------------------
+
+* Read at the sweep's clock phase, on the first edge that leaves the read at
+* least 400 ns after test_en
+if held_code >= 0
+  meas tran t_test when v(test_en)=$&half rise=1
+  let t_from = t_test + 400n - t_settle
+  meas tran t_edge when v(clk)=$&half rise=1 from=$&t_from
+  let t_read = t_edge + t_settle
+  let reading = -1
+  meas tran reading find v(xfoslar.vdet) at=$&t_read
+  let after_test_ns = (t_read - t_test) * 1e9
+  let t_decided = t_read + 30n
+  let decided = -1
+  meas tran decided find v(cmp) at=$&t_decided
+  echo "reference_code$&held_code = $&reading"
+  echo "reference_decision = $&decided"
+  echo "reference_after_test_ns = $&after_test_ns"
+  quit
+end
+
+* ------------------------------------------------------------------------------
+* Detector readings before the last strobe of each code
+* ------------------------------------------------------------------------------
+
+* Each code's dwell starts on the clock edge that moves bk0 to code 1 and runs
+* six periods, and every read falls t_settle after its start
 meas tran t_code1 when v(bk0)=$&half rise=1 from=700n
+let t_launch = t_code1 - 25n
+meas tran t_edge1 when v(clk)=$&half rise=1 from=$&t_launch
 let code = 0
 while code < 16
-  let t_read = t_code1 + (code - 1) * 300n + 248n
+  let t_read = t_edge1 + (code - 1) * 300n + t_settle
   let reading = -1
   meas tran reading find v(xfoslar.vdet) at=$&t_read
   echo "reading_code$&code = $&reading"

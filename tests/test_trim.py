@@ -2,6 +2,8 @@
 # test_trim.py   Tests of the trim bench's measurement code
 # ==============================================================================
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -169,3 +171,153 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(FileNotFoundError):
         trim.kit_folder()
+
+
+# ------------------------------------------------------------------------------
+# References
+# ------------------------------------------------------------------------------
+
+def test_highest_codes_in_order():
+    values = [0.69 + 0.001 * code for code in range(16)]
+    assert trim.highest_codes(values, 4) == [15, 14, 13, 12]
+    assert trim.highest_codes(values[::-1], 4) == [0, 1, 2, 3]
+
+
+def test_highest_codes_tie_and_count():
+    values = [0.5] * 16
+    values[9] = values[6] = 0.7
+    values[7] = 0.6
+    assert trim.highest_codes(values, 3) == [6, 9, 7]
+    with pytest.raises(ValueError):
+        trim.highest_codes(values[:3], 4)
+
+
+def test_reading_error_over_the_four_highest():
+    readings = [0.6] * 16
+    readings[5:11] = [0.6950, 0.6975, 0.6990, 0.6995, 0.6970, 0.6900]
+    references = {5: 0.6900, 6: 0.6974, 7: 0.6987, 8: 0.69955, 9: 0.6971}
+    # code 5 is off by 5 mV, but it is not among the four highest
+    assert trim.reading_error(readings, references) == pytest.approx(0.3e-3)
+    references[9] = 0.6975
+    assert trim.reading_error(readings, references) == pytest.approx(0.5e-3)
+
+
+def test_reading_error_either_sign():
+    readings = [0.6] * 16
+    readings[6:10] = [0.697, 0.699, 0.700, 0.698]
+    above = {6: 0.697, 7: 0.6987, 8: 0.6999, 9: 0.698}
+    below = {6: 0.697, 7: 0.6993, 8: 0.7001, 9: 0.698}
+    assert trim.reading_error(readings, above) == pytest.approx(0.3e-3)
+    assert trim.reading_error(readings, below) == pytest.approx(0.3e-3)
+
+
+def test_reading_error_needs_every_reference():
+    readings = [0.6] * 16
+    readings[6:10] = [0.697, 0.699, 0.700, 0.698]
+    with pytest.raises(ValueError):
+        trim.reading_error(readings, {6: 0.697, 7: 0.699, 8: 0.700})
+
+
+def test_reference_reading():
+    assert trim.reference_reading({"reference_code7": 0.6982}, 7) == 0.6982
+    with pytest.raises(ValueError):
+        trim.reference_reading({"reference_code7": -1.0}, 7)
+    with pytest.raises(ValueError):
+        trim.reference_reading({"reference_code8": 0.6982}, 7)
+
+
+def test_step_share():
+    assert trim.step_share({"full_step_share": 0.9954}, "cosim") == 0.9954
+    with pytest.raises(ValueError):
+        trim.step_share({"full_step_share": 0.27}, "cosim")
+    with pytest.raises(ValueError):
+        trim.step_share({"full_step_share": 1.9}, "cosim")
+    with pytest.raises(ValueError):
+        trim.step_share({"reference_code7": 0.6982}, "reference_code7")
+
+
+# ------------------------------------------------------------------------------
+# Reference decks
+# ------------------------------------------------------------------------------
+
+def sweep_deck():
+    return (trim.ROOT / "benches/trim_cosim.sp").read_text()
+
+
+def test_deck_step():
+    assert trim.deck_step(sweep_deck()) == pytest.approx(15e-12)
+    assert trim.deck_step(".param   t_step  = 7.5p\n") == pytest.approx(7.5e-12)
+    with pytest.raises(ValueError):
+        trim.deck_step(".param   t_step  = 0.02n\n")
+
+
+def test_reference_deck_holds_the_code():
+    text = trim.reference_deck(sweep_deck(), 5)
+    assert re.search(r"^Vstart\s+start_src 0\s+0$", text, re.M)
+    assert re.search(r"^Vbc0\s+bc0 0\s+\{vdd\}$", text, re.M)
+    assert re.search(r"^Vbc1\s+bc1 0\s+0$", text, re.M)
+    assert re.search(r"^Vbc2\s+bc2 0\s+\{vdd\}$", text, re.M)
+    assert re.search(r"^Vbc3\s+bc3 0\s+0$", text, re.M)
+    assert re.search(r"^\.csparam\s+held_code\s*=\s*5$", text, re.M)
+    assert "pwl(0 0 700n" not in text
+    assert trim.deck_step(text) == pytest.approx(15e-12)
+
+
+def test_reference_deck_step_and_tolerance():
+    sweep = sweep_deck()
+    assert trim.deck_step(trim.reference_deck(sweep, 10, step=7.5e-12)) == pytest.approx(7.5e-12)
+    text = trim.reference_deck(sweep, 10, reltol=1e-5)
+    assert re.search(r"^\.option\s+reltol=1e-05\s", text, re.M)
+    assert re.search(r"^\.csparam\s+held_code\s*=\s*10$", text, re.M)
+
+
+def test_reference_deck_fails_on_a_changed_template():
+    sweep = sweep_deck()
+    with pytest.raises(ValueError):
+        trim.reference_deck(sweep.replace("Vstart", "Vgo"), 7)
+    with pytest.raises(ValueError):
+        trim.reference_deck(sweep + "Vbc2    bc2 0  0\n", 7)
+    with pytest.raises(ValueError):
+        trim.reference_deck(sweep, 16)
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice that prints the deck's own figure lines, or fails on a deck that asks."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ngrep -q '^fail' \"$2\" && exit 1\nsed -n 's/^echo //p' \"$2\"\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(trim, "POLL_SECONDS", 0.01)
+    return tmp_path
+
+
+def test_runs_give_every_figure(fake_ngspice):
+    runs = trim.Runs(fake_ngspice, limit=2)
+    for code in range(5):
+        runs.add(f"reference_code{code}", f"echo reference_code{code} = 0.69{code}\n")
+    assert len(runs.running) == 2
+    first, = runs.wait("reference_code3")
+    assert first == {"reference_code3": 0.693}
+    runs.finish()
+    assert runs.figures["reference_code4"] == {"reference_code4": 0.694}
+    assert not runs.running and not runs.queued
+
+
+def test_runs_fail_on_a_failed_run(fake_ngspice):
+    runs = trim.Runs(fake_ngspice)
+    runs.add("good", "echo x = 1\n")
+    runs.add("bad", "fail\n")
+    with pytest.raises(ValueError):
+        runs.add("good", "echo x = 2\n")
+    with pytest.raises(RuntimeError):
+        runs.finish()
+    runs.stop()
+    with pytest.raises(ValueError):
+        runs.wait("unknown")

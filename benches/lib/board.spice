@@ -24,16 +24,26 @@
 .param f_rf          = 2.45e9
 .param f_trim        = 2.01e9
 .param p_trim_dbm    = -33
-* Level found at typical from the trim deck's own readings, between the
-* third and fourth highest. The third and fourth read 0.7082 and 0.7069 V.
-.param level_trim    = 0.7075
+* Halfway between the third and fourth highest readings of the held-code
+* references (trim bench, typ, extracted core, 15 ps with pre-warped tones),
+* code 6 at 0.696249 V and code 9 at 0.695572 V
+.param level_trim    = 0.69591
 
 * ------------------------------------------------------------------------------
 * Fused bank code of the whole-macro benches
 * ------------------------------------------------------------------------------
 
-* Code 7, the code that the trim keeps at typical
-.param bank_fused_b0 = 1
-.param bank_fused_b1 = 1
-.param bank_fused_b2 = 1
-.param bank_fused_b3 = 0
+* The code that most of the 24 seeded draws of the production search kept
+* at each corner, in the last CI run of the model bench (model, from
+* extracted blocks). These are kept codes, and each is within one step of
+* the best code of that run's S11 sweep (8, 7, 6 and 9, in the order below).
+.param bank_code_typ       = 7
+.param bank_code_slow_hot  = 7
+.param bank_code_slow_cold = 5
+.param bank_code_fast_cold = 8
+
+* Bits of the typical code, for the benches that run at typical only
+.param bank_fused_b0       = {bank_code_typ - 2*floor(bank_code_typ/2)}
+.param bank_fused_b1       = {floor(bank_code_typ/2) - 2*floor(bank_code_typ/4)}
+.param bank_fused_b2       = {floor(bank_code_typ/4) - 2*floor(bank_code_typ/8)}
+.param bank_fused_b3       = {floor(bank_code_typ/8)}

@@ -66,16 +66,23 @@ destroy all
 
 tran 10p 1050n 0 20p
 let high = 0.5*v(vdd)[0]
+
+* A failed meas keeps the last strobe's value, so every reading starts at
+* -1 V, well below any node of the comparator
 let strobe = 0
 while strobe < 20
   let t_edge = 25n + strobe * 50n
   let t_decided = t_edge + 20n
-  let decision = 0
-  let at_vdet = 0
-  let at_level = 0
+  let decision = -1
+  let at_vdet = -1
+  let at_level = -1
   meas tran decision find v(cmp) at=$&t_decided
   meas tran at_vdet find v(vdet) at=$&t_edge
   meas tran at_level find v(lev) at=$&t_edge
+  if decision lt -0.5 or at_vdet lt -0.5 or at_level lt -0.5
+    echo "Error: no reading at strobe $&strobe"
+    quit 1
+  end
   let difference = at_vdet - at_level
   let beat = decision gt high
   echo "strobe $&strobe $&difference $&beat"

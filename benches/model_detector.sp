@@ -77,9 +77,19 @@ destroy all
 * 400 ns, because the bias takes about 350 ns to start at the slow and cold
 * corner; the amplitude is read at the sense pin, so the source does not matter
 tran 5p 400n 0 20p
+
+* A failed meas keeps the last point's value, so both readings start at -1.
+* pp and avg read 0 rather than fail for a window past the end of the run,
+* and an enabled detector never reads 0 V.
 foreach point xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7
+  let swing = -1
+  let reading = -1
   meas tran swing pp v({$point}.sense) from=350n to=400n
   meas tran reading avg v({$point}.vdet) from=350n to=400n
+  if swing lt 0 or reading le 0
+    echo "Error: no law reading at $point"
+    quit 1
+  end
   let amplitude = swing / 2
   echo "law $point $&amplitude $&reading"
 end

@@ -9,6 +9,7 @@ Foslar tone gain from power-up with trim_ctrl co-simulated
 
 .param   a_tone  = 6.325e-3
 .csparam a_tone  = {a_tone}
+.csparam vsupply = {vdd}
 
 * A relative tolerance of 1e-3 with the trapezoidal rule runs this tone
 * four times faster than the configuration's 1e-4 with gear. The 10 ps step
@@ -41,14 +42,28 @@ Rrst    rst_src rst_n 1k
 Vtest   test_en 0  0
 Vstart  start 0    0
 Vlevel  level 0    0.5
-Vbc0    bc0 0  {bank_fused_b0*vdd}
-Vbc1    bc1 0  {bank_fused_b1*vdd}
-Vbc2    bc2 0  {bank_fused_b2*vdd}
-Vbc3    bc3 0  {bank_fused_b3*vdd}
 Vbt0    bt0 0  0
 Vbt1    bt1 0  0
 Vbt2    bt2 0  0
 Vbt3    bt3 0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Fused bank code of the corner
+* ------------------------------------------------------------------------------
+
+* The corner is known here only by its supply and temperature. A pair that
+* is not one of the four corners gives code -1, and the control section then
+* stops the run with an error.
+Btemp   tcorner 0  v=temper
+Bcode   code 0     v = abs({vdd}-1.20) < 1e-3 && abs(v(tcorner)-27) < 0.5 ? {bank_code_typ}
++                    : abs({vdd}-1.08) < 1e-3 && abs(v(tcorner)-85) < 0.5 ? {bank_code_slow_hot}
++                    : abs({vdd}-1.08) < 1e-3 && abs(v(tcorner)+40) < 0.5 ? {bank_code_slow_cold}
++                    : abs({vdd}-1.32) < 1e-3 && abs(v(tcorner)+40) < 0.5 ? {bank_code_fast_cold}
++                    : -1
+Bbc0    bc0 0      v = {vdd} * (nint(v(code)) - 2*floor(nint(v(code))/2))
+Bbc1    bc1 0      v = {vdd} * (floor(nint(v(code))/2) - 2*floor(nint(v(code))/4))
+Bbc2    bc2 0      v = {vdd} * (floor(nint(v(code))/4) - 2*floor(nint(v(code))/8))
+Bbc3    bc3 0      v = {vdd} * floor(nint(v(code))/8)
 
 * ------------------------------------------------------------------------------
 * Controller
@@ -73,16 +88,33 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
 
 .control
 set noaskquit
-save v(rf_out) v(bk0) v(bk1) v(bk2) v(bk3) i(vsup)
+save v(rf_out) v(bk0) v(bk1) v(bk2) v(bk3) v(code) v(tcorner) i(vsup)
 tran 50p 500n 0 10p
-meas tran out_pp pp v(rf_out) from=400n to=500n
+
+meas tran fused_code find v(code) at=450n
+if fused_code lt 0
+  let corner_temp = v(tcorner)[0]
+  echo "Error: no fused bank code is kept for $&vsupply V and $&corner_temp C"
+  quit 1
+end
+
+* Bank pins read back
 meas tran bank0 find v(bk0) at=450n
 meas tran bank1 find v(bk1) at=450n
 meas tran bank2 find v(bk2) at=450n
 meas tran bank3 find v(bk3) at=450n
-meas tran supply_ma avg i(vsup) from=400n to=500n
+let high = vsupply / 2
+let bank_code = (bank0 gt high) + 2*(bank1 gt high) + 4*(bank2 gt high) + 8*(bank3 gt high)
+echo "bank_code = $&bank_code"
+if bank_code ne floor(fused_code + 0.5)
+  echo "Error: the bank pins read code $&bank_code, not the fused $&fused_code"
+  quit 1
+end
+
+meas tran out_pp pp v(rf_out) from=400n to=500n
+meas tran supply_a avg i(vsup) from=400n to=500n
 let gain_db = 20 * log10(out_pp / a_tone)
-let supply_ma = -1000 * supply_ma
+let supply_ma = -1000 * supply_a
 echo "gain_db = $&gain_db"
 echo "supply_ma = $&supply_ma"
 .endc

@@ -96,7 +96,7 @@ Rollett K, 0.1 to 10 GHz, all codes       > 1           2.83       3.18       3.
 abs(delta), 0.1 to 10 GHz, all codes      < 1           0.994917   0.995197   0.995108   0.994601   sparam
 Stage current error, trimmed (%)          <= 5          0.59       0.07       1.56       2.16       bias
 Stage current error, code 8 (%)           printed       0.59       2.68       4.27       2.16       bias
-Tone gain from power-up (dB)              >= 10         15.33      14.03      15.07      15.96      tran
+Tone gain from power-up (dB)              >= 10         15.33      14.03      15.66      15.73      tran
 Model S21 against transistors (dB)        <= 1          0.037      0.079      0.062      0.061      model
 Kept code against best, model (codes)     <= 1          1          1          1          1          model
 ========================================  ============  =========  =========  =========  =========  =========
@@ -107,12 +107,19 @@ The figures below are specified at typical alone.
 Figure                                           Limit         typ          Bench
 ===============================================  ============  ===========  ==========
 Kept code against best, co-simulated logic       <= 1          1 (7 / 8)    trim
-Tone gain at the kept code                       >= 10 dB      15.21 dB     trim
+Tone gain at the kept code                       >= 10 dB      15.32 dB     trim
 Supply power, test mode off                      <= 12 mW      6.68 mW      power
 Stage current error, trimmed, 30 samples         <= 5 %        1.46 %       bias
 IIP3 (stretch)                                   >= -10 dBm    -2.46 dBm    linearity
 Input 1 dB compression point (stretch)           >= -20 dBm    -14.08 dBm   linearity
 ===============================================  ============  ===========  ==========
+
+The tone gain from power-up is taken at the code that the production search keeps on the
+model at each corner (7, 7, 5 and 8), fused into bank_code.
+
+The trim bench's figures come from the whole macro with the core extracted and trim_ctrl
+co-simulated, at a 15 ps trapezoidal step with pre-warped tones, where held-code references
+agree with the sweep's readings within 0.021 mV.
 
 The replica loop shows no overshoot for a 5 % step of iref at any corner and settles within
 0.0001 % after the supply and reference ramp up together (bias_loop bench).
@@ -169,11 +176,11 @@ the margin is judged by K.
 
 rf_in, src and ld carry no ESD protection, so the SoC's pads must protect them. The gate coil
 is centred for no pad capacitance at rf_in. With the kit's 2 kV diodes to both rails and an
-80 um pad (about 90 fF in all) the best code falls to 1 at every corner, so the gate coil must
-be re-centred for the pad that is used.
+80 um pad (about 90 fF in all) the best code falls to 1 at typ, slow_hot and fast_cold
+(sparam bench, extracted core), so the gate coil must be re-centred for the pad that is used.
 
-The coils' tolerance moves the best code, and the trim does not follow a gate coil 5 % low
-at every corner (section 8.3).
+The coils' tolerance moves the best code, and the trim does not follow it at every corner
+(section 6.3).
 
 6 Production trim
 =================
@@ -217,12 +224,47 @@ level settled before start             >= 100 ns             7.1 kohm and 700 fF
 Sweep length                           about 100 clk cycles  96 cycles and the synchroniser latency
 =====================================  ====================  ======================================
 
-At typical the three highest readings are codes 6 to 8 (0.7082 to 0.7086 V) and the fourth,
-code 5, reads 0.7069 V (trim bench, typ, extracted core, 30 ps step, run with a level above
-every reading). The level of 0.7075 V between them keeps code 7 against a best code of 8 in
-the trim bench's run at that level (typ, extracted core).
+At typical the three highest readings are codes 8, 7 and 6 (0.69739, 0.69711 and
+0.69624 V) and the fourth, code 9, reads 0.69557 V (trim bench, typ, extracted core, 15 ps
+converged step). The level of 0.69591 V between the third and fourth keeps code 7 against a
+best code of 8 in the trim bench's run at that level. The comparator decides 0.3 to 0.6 mV
+above the reading at the strobe, because of the latch's kickback on vdet, so in that run
+only codes 7 and 8 beat the level.
 
 .. image:: trim_readings.png
+
+6.3 Coil tolerance
+------------------
+
+The coils are parts with a tolerance, and the trim is judged over nine coil cases: the gate
+coil at 0.95, 1.00 and 1.05 of its nominal 11.8 nH, each with all three coils at Q 8, 10 and
+12. The table gives the worst in-band S11 in dB at the worst code that the production search
+kept, at the transistors' best code and at code 8, in that order (model bench, 24 draws of
+the search on the model, S11 from the extracted core).
+
+===========  =====================  =====================  =====================  =====================
+Lg, Q        typ                    slow_hot               slow_cold              fast_cold
+===========  =====================  =====================  =====================  =====================
+0.95, 8      -10.5 / -22.2 / -17.8  -11.9 / -24.6 / -24.6  -12.7 / -23.0 / -23.0  -9.2 / -22.2 / -13.9
+0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.2 / -21.2  -15.4 / -20.6 / -20.6  -13.8 / -20.8 / -13.8
+0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -17.9 / -18.5 / -18.5  -13.4 / -19.0 / -13.4
+1.00, 8      -13.1 / -22.3 / -22.3  -15.3 / -22.8 / -16.7  -16.4 / -21.3 / -16.0  -11.3 / -22.9 / -18.5
+1.00, 10     -19.3 / -20.8 / -20.8  -19.7 / -21.2 / -15.6  -16.7 / -22.0 / -15.1  -18.7 / -22.9 / -18.7
+1.00, 12     -18.9 / -18.9 / -18.9  -14.6 / -19.3 / -14.6  -14.2 / -21.0 / -14.2  -21.0 / -21.0 / -18.1
+1.05, 8      -16.9 / -21.4 / -15.7  -20.7 / -20.7 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.3 / -20.3
+1.05, 10     -19.4 / -23.1 / -15.0  -18.8 / -21.8 / -12.0  -23.7 / -23.7 / -11.7  -17.5 / -21.3 / -19.9
+1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -20.9 / -11.4  -16.7 / -22.3 / -11.1  -18.6 / -20.9 / -18.6
+===========  =====================  =====================  =====================  =====================
+
+The procedure keeps every draw within one code of the best at every corner only with the
+nominal coils. The worst kept code is 4 steps off at typ, 3 at slow_hot and slow_cold and 7 at
+fast_cold, and the kept S11 reaches -9.23 dB at fast_cold with the gate coil 5 % low and Q 8,
+while code 8 stays at -11.1 dB or better in every case. With the coils at Q 10, the procedure
+absorbs a gate coil from nominal to 3 % high at every corner, but with a gate coil 0.5 % low
+at typ, or 1 % low at slow_hot and slow_cold, some draws keep a code two steps off
+(``make lg-window``, model bench, extracted core). A source coil 5 % high adds errors of two
+or three codes at slow_cold (``make coil-tolerance``). The coils around the macro must
+therefore be held much tighter than the usual 5 % until the input network is redesigned.
 
 7 Controller
 ============
@@ -275,6 +317,8 @@ f_trim, and the comparator's ``.noise`` and a slow ramp for its offset.
 The model bench compares the model's S21 at 2.45 GHz with the transistors' at every code, and
 runs the production search of section 6.2 on the model with trim_ctrl in Icarus 24 times with
 seeded comparator noise, against the best code of the transistors' exhaustive S11 sweep.
+That sweep runs at the corner's own supply and temperature, so its best code at slow_hot is 7,
+where section 4.3, whose codes are chosen at 1.20 V and 27 C, gives 6.
 
 ===========  =============  ================  ==============  ==========  ===============
 Corner       S21 error      Best code (S11)   Kept codes      Code error  Within one code
@@ -284,15 +328,6 @@ slow_hot     0.079 dB       7                 6, 7            1           100 %
 slow_cold    0.062 dB       6                 5, 6            1           100 %
 fast_cold    0.061 dB       9                 8               1           100 %
 ===========  =============  ================  ==============  ==========  ===============
-
-8.3 Coil tolerance
-------------------
-
-The trim is shown within one code of the best at every corner with nominal coils. With Lg
-and Ls 5 % off nominal (``make coil-tolerance``, model bench, extracted core) it holds at
-every corner with Lg 5 % high. With Lg 5 % low it keeps a code two or three steps off at
-fast_cold, and with Ls 5 % high as well, at slow_cold in most draws. A gate coil that can be
-5 % low is therefore not covered by the trim.
 
 9 Layout
 ========
@@ -325,15 +360,16 @@ pair is interdigitated between well ties.
 Every figure of the specification that is not met is listed, with its reason, in
 ``signoff/pending``, which CI prints.
 
-The open items are the two goals on the detected peak, which the trade study of the design
-notes (section 4.12) shows out of reach with this input network, the check of the trim
-deck's readings at a finer time step, and the kit's rules that the project does not measure
-with a script of its own, because the sign-off's DRC runs the kit's whole deck.
+The open items are the two goals on the detected peak and the two rows on the coil
+tolerance, which wait for the redesign of the input network, and the kit's rules that the
+project does not measure with a script of its own, because the sign-off's DRC runs the kit's
+whole deck. The table gives each figure with its run.
 
-==========================  ================================  =====================
-Item                        Figure                            Goal or state
-==========================  ================================  =====================
-Peak step, whole macro      1.72 mV at typ (trim bench)       >= 5 mV
-Peak drop at f_trim         0.298 % at typ (sparam bench)     >= 0.3 %
-Trim deck time step         30 ps; at 20 ps 5 mV lower         fixed level not shown
-==========================  ================================  =====================
+==========================  ===================================================  =====================
+Item                        Figure                                               Limit or goal
+==========================  ===================================================  =====================
+Peak step, whole macro      1.145 mV at typ (trim bench, 15 ps)                  >= 5 mV
+Peak drop at f_trim         0.298 % at typ (sparam bench)                        >= 0.3 %
+Trim over the coil cases    7 codes at fast_cold (model bench)                   <= 1 code
+S11 at the kept code        -9.23 dB at fast_cold (model bench)                  <= -10 dB, goal -12 dB
+==========================  ===================================================  =====================

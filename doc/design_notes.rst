@@ -67,6 +67,25 @@ source does not read 290 K.
 Each analysis opens a new plot, and values computed in an earlier plot were lost when plots
 were destroyed. The benches keep the corner's temperature and supply in the ``const`` plot.
 
+1.9 Failed measurements reused in loops
+---------------------------------------
+
+The model bench's detector and comparator decks measure inside loops. A point with no signal
+kept the previous point's value and the run still ended with status 0, a window past the end
+of the run read 0 with no error, and the comparator's reset to 0 was itself a legal reading
+(scratch copies of both decks, typ, schematic). Every measured value now starts at -1, and a
+value left out of range prints an error and ends the run with status 1.
+
+1.10 One fused code at every corner
+-----------------------------------
+
+The tran bench ran bank code 7 at every corner, although the production search on the model
+keeps 7 at typ and slow_hot, 5 at slow_cold and 8 at fast_cold (model bench, 24 draws,
+extracted core). The board file holds the kept code of each corner, the deck picks it from the
+supply and the temperature, stops at a corner it does not know, and prints the code read back
+from the bank pins. At fast_cold the tone gain reads 15.73 dB at code 8 against 15.96 dB at
+code 7 (tran bench, extracted core).
+
 2 Amplifier
 ===========
 
@@ -353,17 +372,70 @@ A third run, at 20 ps with the final detector and the tester level of 0.7075 V, 
 about 70 minutes on a loaded machine (trim bench, typ, extracted core, outside CI). Every
 reading fell by 4.5 to 5.5 mV against the 30 ps run, and the three highest codes stayed 6 to
 8 with code 5 fourth, so their centre is still code 7. The fixed level then lay above every
-reading, the sweep ended empty and code_error was 16. The kept code's shape holds at the finer
-step, but the level that the bench fixes does not carry over, so the item stays open.
+reading, the sweep ended empty and code_error was 16. The kept code's shape held at the finer
+step, but the level that the bench fixed did not carry over. Section 4.15 settles the step.
 
 4.14 Tester level after the detector's load change
 --------------------------------------------------
 
 When the detector's load was raised by 2 % (section 6.1), the tester level was first scaled
 by the same factor to 0.7109 V. The trim bench then read every code below it, so the sweep
-ended empty and code_error was 16 (trim bench, typ, extracted core). The readings had risen
-by only 1.5 %, not by the 2 % of the load, to 0.7082 and 0.7069 V for the third and fourth
-highest codes. The level is now 0.7075 V, set between those two readings of that run.
+ended empty and code_error was 16 (trim bench, typ, extracted core, 30 ps step). The readings
+had risen by only 1.5 %, not by the 2 % of the load. The level was then set between the third
+and fourth readings of that run, and section 4.15 replaces it.
+
+4.15 Converged trim deck
+------------------------
+
+Held-code runs of the whole macro (code 7 and 8, typ, extracted core, read 400 ns after
+test_en with the clock running) showed that the reading did not converge at a relative
+tolerance of 1e-3, and that the 30 ps trapezoidal step read the 2.01 GHz tone about 12 mV
+high, because the rule shows a tone f as tan(pi f h) / (pi h). The deck now runs the
+trapezoidal rule at reltol 1e-4 with both tones pre-warped to atan(pi f h) / (pi h).
+
+Three failures were met on the way (held-code runs of the trim deck, typ, extracted core):
+
+- With the controller's bridges in the deck, the truncation-error control cut the 20 ps step
+  to 6.5 ps twice in every period of the tone, so only 27 % of the run was at the step that the
+  pre-warp assumes, and code 8 read 1.4 mV low against a 10 ps run. trtol had no effect.
+  chgtol of 1e-8 keeps the step uniform at reltol 1e-4 and 1e-5. Every run prints
+  full_step_share, and the bench fails below 0.98.
+- With a uniform 20 ps step, code 8 still moved 0.059 mV at half the step, over the 0.05 mV
+  that counts as converged. At 15 ps it moves 0.019 mV (7.5 ps rerun), so the deck runs at
+  15 ps. Reltol 1e-5 moves it by less than the 1 uV printed.
+- KLU read the same within 1 uV and ran 10 % faster, so the deck uses it. It is not used in any
+  deck with ``.noise``.
+
+The trim bench runs the co-simulated sweep, and beside it held-code references of the six
+codes that an AC run at f_trim with test mode on predicts highest, the half-step and fine
+tolerance reruns of the highest, and any of the sweep's four highest codes that the
+prediction missed. The references hold their code through bank_code with the controller
+co-simulated, and are read 248 ns after the same clock edge as the sweep's reads. In the run
+below the prediction matched the references' order, and the references added no wall time.
+
+The table gives the readings of the six highest codes in the sweep and in the references
+(trim bench, typ, extracted core, 15 ps).
+
+=====  =============  =============
+Code   Sweep (V)      Reference (V)
+=====  =============  =============
+5      0.694623       0.694625
+6      0.696241       0.696240
+7      0.697107       0.697100
+8      0.697386       0.697365
+9      0.695570       0.695563
+10     0.692195       0.692197
+=====  =============  =============
+
+reading_error_mv is 0.021 (code 8), against the row's 0.2 mV. The tester level is 0.69591 V,
+halfway between codes 6 and 9 of scratch held-code runs at the same settings. With it the
+sweep kept code 7 against a best code of 8, so code_error is 1, and the kept gain was
+15.32 dB. Only codes 7 and 8 beat the level, although code 6 reads 0.33 mV above it, because
+the comparator decides 0.3 to 0.6 mV above the reading: vdet carries about 16 mV of the
+latch's kickback at each clock edge and still falls about 0.11 mV/ns at the read point (code
+7 held, level stepped 0.3 mV apart). The second neighbours of the peak read 1.145 mV below it,
+so trim_peak_step stays open. The whole bench took 51.5 minutes, the sweep alone 51.4, against
+about 45 minutes for the 30 ps deck.
 
 5 Layout
 ========
@@ -597,6 +669,92 @@ and the comparator's largest step (``make model-tight``, extracted core). The de
 square-law gain moved by 0.06 %. The best code stayed 8, the draws kept code 7 (22) and 8
 (2), against 7 (23) and 8 (1) at the normal settings, the code error stayed 1 and the S21
 error 0.037 dB.
+
+With the nine coil cases in the bench, a second tight run at typ gave the same worst figures
+as the normal settings, trim_coils 4 and s11_kept_coils -10.49 dB, and the same best code in
+every case. Only the case of nominal Lg and Q 8 moved, from a worst code error of 3 to 4
+(``make model-tight``, extracted core).
+
+7.9 Trim over the coil cases
+----------------------------
+
+The coils are parts with a tolerance, so the model bench judges the trim over nine cases: the
+gate coil at 0.95, 1.00 and 1.05 of nominal, each with all three coils at Q 8, 10 and 12. The
+blocks are run once at each corner, and the whole macro's S11 sweep and the model's search of
+24 seeded draws are run for each case. The row trim_coils takes the worst distance from a
+kept code to the transistors' best code, and s11_kept_coils the transistors' worst in-band S11
+at a kept code, both over every case and draw. The table gives the best code, the codes that
+the draws kept and the worst code error of each case (model bench, extracted core, detector
+and comparator on the schematic).
+
+===========  ==============  ==============  ==============  ==============
+Lg, Q        typ             slow_hot        slow_cold       fast_cold
+===========  ==============  ==============  ==============  ==============
+0.95, 8      9 / 5-8 / 4     8 / 5-6 / 3     8 / 5 / 3       12 / 5-8 / 7
+0.95, 10     9 / 8 / 1       8 / 7 / 1       8 / 6-8 / 2     11 / 8 / 3
+0.95, 12     9 / 9 / 0       8 / 8 / 0       8 / 7-8 / 1     11 / 8-9 / 3
+1.00, 8      8 / 5-6 / 3     7 / 5 / 2       6 / 5 / 1       9 / 5 / 4
+1.00, 10     8 / 7-8 / 1     7 / 6-7 / 1     6 / 5-6 / 1     9 / 8 / 1
+1.00, 12     8 / 8 / 0       7 / 7-8 / 1     6 / 6-8 / 2     9 / 9 / 0
+1.05, 8      6 / 5 / 1       5 / 5 / 0       5 / 4 / 1       8 / 5 / 3
+1.05, 10     6 / 6-7 / 1     5 / 5-6 / 1     5 / 5 / 0       7 / 6-8 / 1
+1.05, 12     6 / 8 / 2       5 / 7 / 2       5 / 5-6 / 1     7 / 8 / 1
+===========  ==============  ==============  ==============  ==============
+
+The worst code error is 4 at typ, 3 at slow_hot and slow_cold and 7 at fast_cold, against the
+row's 1. Only the nominal coils keep every draw within one code at every corner. At Q 8 with
+the nominal gate coil the draws keep code 5 or 6 at every corner, while the best code stays
+where it is at Q 10, up to four codes away. A gate coil 5 % low at fast_cold moves the best
+code to 11 while the trim keeps 8 at Q 10. The next table gives
+the worst in-band S11 in dB at the worst kept code, at the best code and at code 8, for the
+same runs.
+
+===========  =====================  =====================  =====================  =====================
+Lg, Q        typ                    slow_hot               slow_cold              fast_cold
+===========  =====================  =====================  =====================  =====================
+0.95, 8      -10.5 / -22.2 / -17.8  -11.9 / -24.6 / -24.6  -12.7 / -23.0 / -23.0  -9.2 / -22.2 / -13.9
+0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.2 / -21.2  -15.4 / -20.6 / -20.6  -13.8 / -20.8 / -13.8
+0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -17.9 / -18.5 / -18.5  -13.4 / -19.0 / -13.4
+1.00, 8      -13.1 / -22.3 / -22.3  -15.3 / -22.8 / -16.7  -16.4 / -21.3 / -16.0  -11.3 / -22.9 / -18.5
+1.00, 10     -19.3 / -20.8 / -20.8  -19.7 / -21.2 / -15.6  -16.7 / -22.0 / -15.1  -18.7 / -22.9 / -18.7
+1.00, 12     -18.9 / -18.9 / -18.9  -14.6 / -19.3 / -14.6  -14.2 / -21.0 / -14.2  -21.0 / -21.0 / -18.1
+1.05, 8      -16.9 / -21.4 / -15.7  -20.7 / -20.7 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.3 / -20.3
+1.05, 10     -19.4 / -23.1 / -15.0  -18.8 / -21.8 / -12.0  -23.7 / -23.7 / -11.7  -17.5 / -21.3 / -19.9
+1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -20.9 / -11.4  -16.7 / -22.3 / -11.1  -18.6 / -20.9 / -18.6
+===========  =====================  =====================  =====================  =====================
+
+s11_kept_coils is -10.49, -11.93, -12.71 and -9.23 dB at typ, slow_hot, slow_cold and
+fast_cold, so it misses the -10 dB limit at fast_cold (Lg 0.95, Q 8) and the -12 dB goal at
+typ and fast_cold. The untrimmed code 8 stays at -11.1 dB or better in every case, so for these
+coils the trim gains nothing over code 8, and in the worst cases it loses.
+
+The model bench also prints the tracking, the move of the detected peak for each code that the
+best code moves between Lg 0.95 and 1.05 at Q 10. The detected peak is interpolated with a
+parabola through the largest of the model's drain amplitudes at f_trim and its neighbours. It
+reads 0.13, 0.69, 0.92 and 0.07 at typ, slow_hot, slow_cold and fast_cold. It varies this much
+because the detected peak moves by steps rather than smoothly: at slow_cold it lies at 7.74
+with Lg 0.95 and at 4.98 with Lg 1.05, while the best code moves from 8 to 5. These figures
+are the baseline against which the input network is to be redesigned.
+
+``make lg-window`` runs the same bench with the coils at Q 10 and the gate coil at 0.97 to
+1.03 of nominal. The table gives the best code and the worst code error of each gate coil
+(model bench, extracted core).
+
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+Corner     0.97      0.98      0.99      0.995     1.00      1.005     1.01      1.02      1.03
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+typ        9 / 2     8 / 0     8 / 0     8 / 2     8 / 1     7 / 0     7 / 1     7 / 0     7 / 0
+slow_hot   7 / 0     7 / 0     7 / 2     7 / 1     7 / 1     6 / 1     6 / 1     6 / 1     6 / 1
+slow_cold  7 / 2     7 / 2     7 / 2     6 / 1     6 / 1     6 / 1     6 / 1     6 / 1     5 / 0
+fast_cold  10 / 2    10 / 2    9 / 1     9 / 1     9 / 1     9 / 1     9 / 1     8 / 0     8 / 0
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+
+The trim holds a gate coil from nominal to 3 % high at every corner. Below nominal it fails
+in two ways. With a gate coil 0.5 % low at typ, and 1 % low at slow_hot, a single draw of 24
+keeps a code two below the best (6 against 8, and 5 against 7), while at typ a coil 1 to 2 %
+low and at slow_hot one 2 to 3 % low hold again. At slow_cold from 1 % low and at fast_cold
+from 2 % low the best code rises by one while most draws keep the same codes as at nominal
+(5 and 8), so the error is two.
 
 8 Controller flow
 =================

@@ -10,7 +10,8 @@ locked limits and the architecture alone, by hand calculation on an ideal small-
 model of the input network. A second reading of the plan added two cases (R9 and R10).
 A review of the first whole-macro design, by measurement on the schematic and in Icarus,
 added R11 to R18. The larger bank step that R11 led to was read against the specification
-by a reviewer who had no part in it, with the findings from R19 on.
+by a reviewer who had no part in it, with the findings R19 to R22. A review of the extracted
+design by measurement added R23 to R27.
 Each finding below has a failing case, a fix and the run that covers it. A covering run
 named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
 
@@ -33,9 +34,9 @@ The table lists every finding with its severity and present state.
        2.45 GHz peaks about 19 % of Ctot below the code of best S11, so a trim tone at
        2.45 GHz keeps a code four to nine steps off.
      - serious
-     - The trim tone sits below the band at f_trim, one value for every part, chosen at
-       typical from the transistors. With f_trim at 2.07 GHz the trim keeps code 7 against
-       a best code of 8 (trim bench, typ, schematic). At 2.45 GHz the detected peak would
+     - The trim tone sits below the band at f_trim, one value for every part, chosen from
+       the extracted core. With f_trim at 2.01 GHz the trim keeps code 7 against a best
+       code of 8 (trim bench, typ, extracted core, 15 ps converged step). At 2.45 GHz the detected peak would
        sit at code 0 (sparam bench data, typ, schematic).
      - trim bench (transistors, typical); model bench at every corner (trim_model)
    * - R2
@@ -124,13 +125,13 @@ The table lists every finding with its severity and present state.
      - The bank step is about 8 % of Ctot (23 fF units), which with f_trim at 2.01 GHz
        gives a drop of 0.30 to 0.43 % at the corners and keeps the detected peak within one
        code over a 60 MHz window (sparam bench, extracted core; trade study in the design
-       notes). The time step is not mended: runs of the trim deck at 10 ps and at 5 ps did
-       not finish within 90 minutes on the extracted core, so the deck stays at 30 ps, where
-       its readings belong to about 2.04 GHz. A run at 20 ps kept the same three highest
-       codes and centre, but read every code about 5 mV lower, below the fixed level. This stays open (trim_time_step), with the
-       drop below the 5 mV step of R3.
+       notes). The time step is mended: the trim deck runs the
+       trapezoidal rule at 15 ps and reltol 1e-4 with a uniform step and pre-warped
+       tones, and held-code references agree with the sweep within 0.021 mV (design notes
+       4.15). The drop stays below the 5 mV step of R3.
      - sparam bench rows peak_offset (at most 1, every corner) and peak_drop (printed,
-       goal 0.3 %); trim bench at typ; the reruns at 5 ps and 20 ps recorded in the design notes
+       goal 0.3 %); trim bench rows reading_error, reference_converged_step and
+       reference_converged_reltol at typ
    * - R12
      - trim_ctrl's bank multiplexer and done followed the synchronised test_en, so the bank
        kept the test code for two edges after test_en fell, and for good if the tester
@@ -181,11 +182,13 @@ The table lists every finding with its severity and present state.
      - minor
      - The datasheet requires the SoC's pad to protect the three pins. With the kit's
        2 kV diodes to both rails and 30 fF estimated for an 80 um pad (the kit's pad model
-       is empty) at rf_in, the best code moves from 8 to 1 at typ, slow_hot and fast_cold,
-       the trimmed S11 stays at -13.1 dB or better, and the detected peak stays within one
-       code (sparam bench, extracted core). The bank still covers it, with one code to
-       spare, so a part with such a pad needs Lg re-centred.
-     - one sparam run at typical with the pad load, recorded in the design notes
+       is empty), about 90 fF in all at rf_in, the best code moves from 8 to 1 at typ,
+       slow_hot and fast_cold (slow_cold was not run), the trimmed S11 stays at -13.1 dB
+       or better, and the detected peak stays within one code (sparam bench, extracted
+       core). The bank still covers it, with one code to spare, so a part with such a pad
+       needs Lg re-centred.
+     - one sparam run at each of typ, slow_hot and fast_cold with the pad load, recorded
+       in the design notes
    * - R18
      - ``make typical`` ended with the trim's figures cut off, so the kept code and
        code_error never reached the screen.
@@ -201,9 +204,11 @@ The table lists every finding with its severity and present state.
      - serious
      - sparam prints kept_code and kept_offset, the code that the controller's rule keeps
        on S21 at f_trim, and kept_offset is a row at every corner. The coil tolerance is
-       not held and stands in the list of open items (coil_tolerance). The cause, the
-       gate's capacitance to ground of R2, is open too (gate_to_ground).
-     - sparam bench row kept_offset; the Lg study in the design notes
+       judged by the rows trim_coils and s11_kept_coils (R27), which are missed today and
+       stand in the open items with their figures. The gate's capacitance to ground is a
+       recorded deviation from the plan (R2).
+     - sparam bench row kept_offset; model bench rows trim_coils and s11_kept_coils at
+       every corner
    * - R20
      - The trim deck's readings do not follow abs(S21) squared at f_trim: the residual
        falls by about 0.84 mV a code, more than the 1.1 mV between the third and fourth
@@ -225,3 +230,50 @@ The table lists every finding with its severity and present state.
      - minor
      - The units are 3.9 um (23 fF) and the fixed capacitor 3.0 um. DRC is clean.
      - drc of signoff/cap_bank.toml
+   * - R23
+     - The tran bench ran bank code 7 at every corner, but the production search keeps 5
+       at slow_cold and 8 at fast_cold (model bench, extracted core), so main_corners
+       judged a code that no part keeps there.
+     - minor
+     - The board file holds the kept code of each corner. The deck picks it from the
+       supply and the temperature, stops at any other corner, and prints the code read
+       back from the bank pins (15.73 dB at code 8, tran bench, fast_cold, extracted core).
+     - tran bench row main_corners at every corner, with bank_code printed
+   * - R24
+     - The model bench's detector and comparator decks measure in loops, and a failed
+       measurement kept the previous point's value (the comparator reset it to 0, a legal
+       reading), so a missing point passed with status 0.
+     - minor
+     - Every measured value starts at -1, and a value left out of range ends the run with
+       an error (design notes 1.9).
+     - model bench at every corner; scratch runs with a missing point and a window past
+       the end of the run, recorded in the design notes
+   * - R25
+     - R19 named coil_tolerance and gate_to_ground as open items, but the list of open
+       items held neither.
+     - minor
+     - R19 names the coil rows, which stand in the open items with their figures, and R2
+       records the gate's capacitance to ground as a deviation from the plan.
+     - ``signoff/pending`` as printed by CI
+   * - R26
+     - Stale figures: the core's comment gave 16 dB and K above 3, R1 a trim tone of
+       2.07 GHz, R17 and the datasheet's application section different pad cases, and
+       the datasheet two best codes at slow_hot without saying why.
+     - minor
+     - The comment gives 15 dB and K above 2.7 (sparam bench, every corner, extracted
+       core), R1 gives 2.01 GHz, R17 and the datasheet give the same pad case and
+       corners, and the datasheet says that the model bench chooses its best code at the
+       corner's own supply and temperature.
+     - sparam and model benches at every corner
+   * - R27
+     - The trim was judged at nominal coils alone. On the model with 24 draws the kept
+       code is two codes off with Lg only 1 to 1.5 % off nominal at slow_cold and
+       fast_cold, and four codes off with all three coils at Q 8.
+     - serious
+     - The coils are parts of the board file, with their tolerance cases. The rows
+       trim_coils and s11_kept_coils judge the trim over nine coil cases at every
+       corner. Both are missed (worst 7 codes and -9.23 dB at fast_cold, design notes
+       7.9) and stand in the open items until the input network is redesigned.
+     - model bench rows trim_coils and s11_kept_coils at every corner; ``make lg-window``
+       outside CI
+

@@ -42,10 +42,10 @@ named in each row.
 | Stage current error untrimmed (printed) | at most 5 % | 4.27 % | bias | slow_cold | extracted core |
 | Replica loop overshoot after a 5 % step of iref | at most 5 % | 0 % | bias_loop | every corner | extracted core |
 | Replica loop error after start-up | at most 0.5 % | 0.0001 % | bias_loop | typ | extracted core |
-| Kept code against best code, co-simulated logic | at most 1 | 1 (kept 7, best 8) | trim | typ | extracted core |
+| Kept code against best code, co-simulated logic | at most 1 | 1 (kept 7, best 8) | trim, 15 ps step | typ | extracted core |
 | Kept code against best code, on the model | at most 1 | 1 | model | every corner | model, from extracted blocks |
 | Supply power, detector and comparator off | at most 12 mW | 6.68 mW | power | typ | extracted core |
-| Tone gain at the kept code | at least 10 dB | 15.21 dB | trim | typ | extracted core |
+| Tone gain at the kept code | at least 10 dB | 15.32 dB | trim, 15 ps step | typ | extracted core |
 | Tone gain from power-up | at least 10 dB | 14.03 dB | tran | slow_hot | extracted core |
 | Model S21 against transistors | at most 1 dB | 0.079 dB | model | slow_hot | model against extracted core |
 | Controller bench around the model, failures | 0 | 0 | logic | Icarus | RTL and model |
@@ -60,14 +60,16 @@ The project adds rows of its own on the trim. The detected peak at f_trim, 2.01 
 within one code of the best code at every corner (peak_offset, worst 1 at fast_cold), and so
 does the code that the controller's rule keeps on S21 (kept_offset, worst 1 at typ and
 fast_cold). The peak's drop to its nearer second neighbour is 0.30 % at typical, a hair under
-its 0.3 % goal. Each drawn block has a configuration of its own: the core's S21 with a
+its 0.3 % goal. The trim bench runs the trapezoidal rule at a uniform 15 ps step with
+pre-warped tones, and held-code references of its highest codes agree with the sweep within
+0.021 mV (reading_error, at most 0.2 mV). Each drawn block has a configuration of its own: the core's S21 with a
 stand-in bank, the bank's step error and the mirror's current error, all extracted.
 
 The design-review bounds of the test mode are held as goals. The detector rises 433 mV at its
 worst corner (slow_hot) and steps 5.98 mV for a power 1.5 % below the peak, its ripple is
 0.062 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV
 (slow_hot), all from the detector and comparator benches on the schematic. On the whole macro
-the second neighbours of the detected peak read only 1.72 mV below it at typical (trim
+the second neighbours of the detected peak read only 1.145 mV below it at typical (trim
 bench), against 5 mV wanted, so that goal is open. Every open item is listed in
 `signoff/pending`.
 
@@ -75,7 +77,10 @@ The real-number model (`model/foslar_model.sv`) takes its parameters from runs o
 alone at each corner and agrees with the extracted transistors within 0.08 dB on S21 at
 2.45 GHz over all sixteen codes. The production search on the model with trim_ctrl in Icarus,
 24 times with seeded comparator noise, keeps a code within one step of the best at every
-corner. The controller goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`) at the
+corner with nominal coils. Over nine coil cases (Lg 5 % low, nominal and 5 % high, each at a
+coil Q of 8, 10 and 12) it keeps codes up to 7 steps off, and the S11 at the kept code reaches
+-9.23 dB at fast_cold (rows trim_coils and s11_kept_coils, model bench), so both rows are open
+until the input network is redesigned. The controller goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`) at the
 slow and fast Liberty corners with a 5 % derate. The datasheet (`doc/datasheet.rst`) gives
 every figure at every corner and the production trim procedure.
 
@@ -104,8 +109,9 @@ make test
 `make unit` runs only the measurement tests and the controller bench, `make layout` draws the
 three blocks into `build/gds`, `make plots` renders their pictures in `doc/`, and
 `make sim BENCH=sparam CORNER=slow_cold` runs one bench at one corner. `make crossings` runs
-each block's shortest bench at the crossings of the specification's ranges, and
-`make coil-tolerance` the model's trim with the coils 5 % off nominal, both outside CI.
+each block's shortest bench at the crossings of the specification's ranges,
+`make coil-tolerance` the model's trim with Lg and Ls 5 % off nominal, and `make lg-window`
+the model's trim with the gate coil from 3 % low to 3 % high, all outside CI.
 `make model-tight` reruns the model bench at typ with tighter solver settings, and
 `make datasheet-plots` draws the datasheet's plots from a finished sign-off run. CI
 (`.ci/run`) installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and

@@ -65,7 +65,7 @@ Reference current iref     200 uA                  pushed into iref
 Test clock clk             20 MHz                  test mode only
 Tester level               0.2 to 1.0 V            test mode only
 Trim tone                  -33 dBm at 2.01 GHz     available power from 50 ohm, test mode only
-Coils Lg, Ls, Ld           11.8, 0.35, 7.5 nH      Q of 10 at 2.45 GHz
+Coils Lg, Ls, Ld           11.8, 0.35, 7.5 nH      Q of 10 at 2.45 GHz, tolerance in 6.3
 =========================  ======================  =============================================
 
 4 Performance

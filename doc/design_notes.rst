@@ -435,7 +435,10 @@ the comparator decides 0.3 to 0.6 mV above the reading: vdet carries about 16 mV
 latch's kickback at each clock edge and still falls about 0.11 mV/ns at the read point (code
 7 held, level stepped 0.3 mV apart). The second neighbours of the peak read 1.145 mV below it,
 so trim_peak_step stays open. The whole bench took 51.5 minutes, the sweep alone 51.4, against
-about 45 minutes for the 30 ps deck.
+about 45 minutes for the 30 ps deck. In the CI run on a clean clone (8 cores) the same bench
+took 52.7 minutes and gave the same figures, the spec check of ``signoff/foslar.toml`` 54
+minutes, its planted faults another 12 minutes (each model bench now runs nine coil cases),
+and the whole of ``.ci/run`` 67 minutes, over the hour aimed at.
 
 5 Layout
 ========

@@ -16,12 +16,26 @@ COSIM   := build/rtl/trim_ctrl_cosim.vvp
 LOGICTB := build/tb/trim_ctrl_tb.vvp
 MODELTB := build/tb/trim_model_tb.vvp
 
-.PHONY: all rtl layout plots datasheet-plots logic logic-figures flow-figures unit test signoff typical sim crossings coil-tolerance lg-window model-tight clean
+.PHONY: all packages rtl layout plots datasheet-plots logic logic-figures flow-figures unit test signoff typical sim crossings coil-tolerance lg-window model-tight clean
 
 LAYOUTS := lna_core cap_bank bias_mirror
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 
 all: rtl layout
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+# Benches, scripts and tests import these; CI installs from the same list
+PACKAGES := build/packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -35,7 +49,7 @@ doc/layout_%.png: build/gds/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # Datasheet plots from a finished sign-off run; nothing is simulated
-datasheet-plots:
+datasheet-plots: $(PACKAGES)
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc
 
 # The kit's PCells load from KLAYOUT_PATH; no GDS is kept in git
@@ -85,20 +99,20 @@ flow-figures:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit: rtl logic
+unit: rtl logic $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, the macro last, and any FAIL fails make
 CONFIGS := $(LAYOUTS:%=signoff/%.toml) $(CONFIG)
 
-signoff: rtl layout
+signoff: rtl layout $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
 TYPICAL := build/signoff/foslar.sim
 
-typical: rtl layout
+typical: rtl layout $(PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ
 	$(SIGNOFF) sim $(CONFIG) tran --corner typ
 	$(SIGNOFF) sim $(CONFIG) power --corner typ
@@ -107,7 +121,7 @@ typical: rtl layout
 	@grep -hE '^gain_db = ' $(TYPICAL).tran/spec/tran/typ/run.log
 	@grep -hE '^supply_mw = ' $(TYPICAL).power/spec/power/typ/run.log
 
-sim: rtl layout
+sim: rtl layout $(PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Crossings of the specification's ranges, outside CI. Each bench runs its
@@ -115,7 +129,7 @@ sim: rtl layout
 CROSS_BENCHES := sparam noise bias bias_loop detector comparator
 CROSS_CORNERS := ss_cold_bcs ss_hot_bcs ff_hot_low_bcs ff_hot_low_wcs ff_cold_wcs tt_wcs tt_bcs
 
-crossings: rtl layout
+crossings: rtl layout $(PACKAGES)
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do \
 	    ( for corner in $(CROSS_CORNERS); do \
@@ -129,7 +143,7 @@ crossings: rtl layout
 COIL_CASES   := 0.95:0.95 1.05:1.05 0.95:1.05 1.05:0.95
 COIL_CORNERS := typ slow_hot slow_cold fast_cold
 
-coil-tolerance: rtl layout
+coil-tolerance: rtl layout $(PACKAGES)
 	@mkdir -p build/coil
 	@for corner in $(COIL_CORNERS); do \
 	    ( for case in $(COIL_CASES); do \
@@ -146,22 +160,22 @@ coil-tolerance: rtl layout
 # outside CI; the corners run side by side
 LG_FACTORS := 0.97,0.98,0.99,0.995,1.0,1.005,1.01,1.02,1.03
 
-lg-window: rtl layout
+lg-window: rtl layout $(PACKAGES)
 	@mkdir -p build/lg_window
 	@for corner in $(COIL_CORNERS); do \
-	    MODEL_LG_FACTORS=$(LG_FACTORS) $(SIGNOFF) sim $(CONFIG) model --corner $$corner \
+	    MODEL_LG_FACTORS=$(LG_FACTORS) $(SIGNOFF) sim $(CONFIG) model_coils --corner $$corner \
 	        --out build/lg_window/$$corner > build/lg_window/$$corner.log 2>&1 & \
 	done; wait
-	@for log in build/lg_window/*/spec/model/*/command.log; do \
+	@for log in build/lg_window/*/spec/model_coils/*/command.log; do \
 	    echo "$$log:"; grep -hE '^lg[0-9]+_q[0-9]+_(best_code|code_error) = ' $$log | tr '\n' ' '; echo; \
 	done
 
-# The model bench at typ with a tenth of the tolerance and a quarter of the step.
+# The model benches at typ with a tenth of the tolerance and a quarter of the step.
 # A missed row does not stop the target, which prints the codes it compares.
-model-tight: rtl layout
-	-MODEL_TIGHT=1 $(SIGNOFF) sim $(CONFIG) model --corner typ --out build/signoff/model_tight
+model-tight: rtl layout $(PACKAGES)
+	-MODEL_TIGHT=1 $(SIGNOFF) sim $(CONFIG) model model_coils --corner typ --out build/signoff/model_tight
 	@grep -hE '^(best_code|model_best_code|code_error|within_one_pct|s21_error_db|coils_code_error|coils_s11_kept_db) = ' \
-	    build/signoff/model_tight/spec/model/typ/command.log
+	    build/signoff/model_tight/spec/model/typ/command.log build/signoff/model_tight/spec/model_coils/typ/command.log
 
 clean:
 	rm -rf build

@@ -64,7 +64,7 @@ Egr      gr        0          vbias          0  1
 Edr      dr        0          xbias.drain_r  0  1
 Xsenser  dr gr 0 0            sg13_lv_nmos   w=4u l=0.13u
 Egc      gc        0          vdd            0  1
-Edc      dc        0          vbias          0  1
+Edc      dc        0          xbias.stack    0  1
 Esc      sc        0          xbias.drain_r  0  1
 Xsensec  dc gc sc 0           sg13_lv_nmos   w=4u l=0.13u
 
@@ -158,6 +158,35 @@ op
 let probe = i(vstage)
 set stage_untrim = "$&probe"
 
+* ------------------------------------------------------------------------------
+* Supply drift at the corner's process and temperature, trimmed code
+* ------------------------------------------------------------------------------
+
+* The stage current at the kept code at 1.08, 1.20 and 1.32 V, with the trim
+* bits at the supply as the fuses drive them. The drift is the larger step
+* from 1.20 V to either end, against the 5 mA target.
+setplot const
+let drift = vector(3)
+let step = 0
+while step < 3
+  let supply = 1.08 + 0.12 * step
+  alter vsupply dc = $&supply
+  let level0 = supply * (code - 2 * floor(code / 2))
+  let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let level3 = supply * floor(code / 8)
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+  alter vt3 dc = $&level3
+  op
+  let probe = i(vstage)
+  set stage_supply = "$&probe"
+  setplot const
+  let drift[step] = $stage_supply
+  let step = step + 1
+end
+
 * Back at 1.20 V and 27 C the chosen code must repeat its sweep value,
 * which shows that the mismatch sample and the temperature were restored.
 option temp=27
@@ -186,7 +215,11 @@ let err_untrim_pct = 100 * abs($stage_untrim - target) / target
 let mirror_ua      = 1e6 * $mirror
 let repeat_pct     = 100 * abs($stage_repeat - sweep[best]) / target
 let sweep_ma       = 1e3 * sweep
+let drift_ma       = 1e3 * drift
+let drift_step       = abs(drift - drift[1])
+let supply_drift_pct = 100 * vecmax(drift_step) / target
 print sweep_ma
+print drift_ma
 echo judged at $temp_check C and $vdd_corner V
 echo trim_code = $&trim_code
 echo stage_ma = $&stage_ma
@@ -194,6 +227,7 @@ echo err_trim_pct = $&err_trim_pct
 echo err_untrim_pct = $&err_untrim_pct
 echo mirror_ua = $&mirror_ua
 echo repeat_pct = $&repeat_pct
+echo supply_drift_pct = $&supply_drift_pct
 let m1_margin_mv       = 1e3 * $margin_m1
 let replica_margin_mv  = 1e3 * $margin_replica
 let cascode_margin_mv  = 1e3 * $margin_cascode

@@ -29,6 +29,17 @@ Xbuf3    t3        t3_in      vdd  0  sg13g2_buf_1
 
 Xbias    iref t0 t1 t2 t3 vbias vdd_bias 0  bias_mirror
 
+* ------------------------------------------------------------------------------
+* Level-shift current sense
+* ------------------------------------------------------------------------------
+
+* A copy of XQ at its terminal voltages. Net names hold in the extracted
+* netlist, device names do not.
+Vsense   vdd       vdd_sense  dc 0
+Egq      gq        0          xbias.stack    0  1
+Edq      dq        0          xbias.q_d      0  1
+Xsenseq  dq gq vdd_sense vdd_sense  sg13_lv_pmos  w=40u l=1u ng=4
+
 .control
 set num_threads=1
 op
@@ -37,18 +48,22 @@ op
 * Figures
 * ------------------------------------------------------------------------------
 
-* The replica current is not on a pin. It is read as the supply current
-* less the leg current, and the leg current is taken as iref, which the 33
-* leg units copy at code 8. A leg error is then counted twice, once in
-* the legs and once in the replica that the turn-around copies from them.
-let reference    = 200e-6
+* The replica current is not on a pin. The supply carries the legs, the
+* replica and three times the level-shift current (XQ, and its copies
+* into sum and out of vbias, which XPD and XPO pass on). The leg current is
+* taken as 33/32 of iref, which the legs copy at code 8, so a leg error is
+* counted twice, once in the legs and once in the replica.
+let reference    = 200e-6 * 33 / 32
+let shift        = i(vsense)
 let supply       = i(vmirror)
-let replica      = supply - reference
+let replica      = supply - reference - 3 * shift
 let mirror_error = 100 * abs(replica - reference) / reference
 let supply_ua    = 1e6 * supply
 let vbias_mv     = 1e3 * v(vbias)
 echo supply_ua = $&supply_ua
+let shift_ua     = 1e6 * shift
 echo vbias_mv = $&vbias_mv
+echo shift_ua = $&shift_ua
 echo mirror_error = $&mirror_error
 
 .endc

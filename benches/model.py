@@ -454,13 +454,21 @@ def main():
     extra = macro_kit_cells(netlist)
     text = BOARD.read_text()
 
-    # The coils sit off the core, so the blocks are run once for every coil case,
-    # while the whole macro's S11 sweeps of the cases run beside them
+    # The nominal coils alone, or with --coils the tolerance cases (or the gate-coil
+    # window), so that a fault on the nominal trim does not rerun every case
     nominal = {"lg": board("lg", text) * coil_scale("lg"),
                "ls": board("ls", text) * coil_scale("ls")}
     nominal_quality = board("q_coil", text)
     window = os.environ.get("MODEL_LG_FACTORS")
-    cases = lg_window_cases(window, nominal_quality) if window else coil_cases(text)
+    if "--coils" not in sys.argv[1:]:
+        cases = [(1.0, nominal_quality)]
+    elif window:
+        cases = lg_window_cases(window, nominal_quality)
+    else:
+        cases = coil_cases(text)
+
+    # The coils sit off the core, so the blocks are run once for every coil case,
+    # while the whole macro's S11 sweeps of the cases run beside them
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweeps = [pool.submit(transistor_case, lg_factor, quality, nominal, header, netlist,
                               extra, folder)
@@ -473,12 +481,18 @@ def main():
         coils = case_coils(case["lg_factor"], case["quality"], nominal)
         log = run_model(vvp, {**parameters, **coils}, folder, f"model_{case['name']}")
         case.update(model_results(log))
-    centre = [case for case in cases
-              if case["lg_factor"] == 1.0 and case["quality"] == nominal_quality]
-    if len(centre) != 1:
-        raise ValueError("the coil cases hold no single nominal case")
-    centre = centre[0]
 
+    if len(cases) > 1:
+        for case in cases:
+            print_case(case)
+        coils = coil_figures(cases, nominal_quality)
+        print(f"coils_code_error = {coils['code_error']}")
+        print(f"coils_s11_kept_db = {coils['s11_kept_db']:.3f}")
+        print(f"coils_s11_code{UNTRIMMED}_db = {coils['s11_reset_db']:.3f}")
+        print(f"tracking = {coils['tracking']:.3f}")
+        return
+
+    centre = cases[0]
     best = best_code(centre["s11"])
     worst, within_one = trim_figures(centre["draws"], best)
     for name in ("gm", "c_gs", "c_g", "c_s", "alpha", "g_d", "c_d", "c_out",
@@ -493,14 +507,6 @@ def main():
     print(f"kept codes of the draws: {' '.join(str(r['kept']) for r in centre['draws'])}")
     print(f"code_error = {worst}")
     print(f"within_one_pct = {within_one:.1f}")
-
-    for case in cases:
-        print_case(case)
-    coils = coil_figures(cases, nominal_quality)
-    print(f"coils_code_error = {coils['code_error']}")
-    print(f"coils_s11_kept_db = {coils['s11_kept_db']:.3f}")
-    print(f"coils_s11_code{UNTRIMMED}_db = {coils['s11_reset_db']:.3f}")
-    print(f"tracking = {coils['tracking']:.3f}")
 
 
 if __name__ == "__main__":

@@ -27,31 +27,30 @@ Xbufon en_on on_in vdd 0 sg13g2_buf_1
 Voff   off_src 0 0
 Roff   off_src off_in 100
 Xbufof en_off off_in vdd 0 sg13g2_buf_1
-Vclk   clk_src 0 0
-Rclk   clk_src clk_in 100
-Xbufck clk clk_in vdd 0 sg13g2_buf_1
-Vlev   lev_src 0 0.6
-Rlev   lev_src lev 1k
 
 * ------------------------------------------------------------------------------
-* Swept amplitude, each detector with its comparator as load
+* Swept amplitude, each detector with the comparator's input as load
 * ------------------------------------------------------------------------------
 
-.subckt tone_detector en lev clk vdd amplitude=0
+* The comparator's clock is low here, so it loads vdet with only its input
+* capacitance, 12 fF at 0.3 to 1.0 V (AC run at typ). A capacitor takes its
+* place because eight idle latches took three quarters of the run, and the
+* law read the same within 2 uV (typ).
+.subckt tone_detector en vdd amplitude=0
 Vtone  source 0 SIN({vdd} {amplitude} {f_trim})
 Rtank  source sense {r_ld}
 Xdet   sense en vdet vdd 0 detector
-Xcmp   vdet lev clk en cmp vdd 0 comparator
+Ccmp   vdet   0     12f
 .ends tone_detector
 
-Xa0    en lev clk vdd tone_detector amplitude=0
-Xa1    en lev clk vdd tone_detector amplitude=30m
-Xa2    en lev clk vdd tone_detector amplitude=50m
-Xa3    en lev clk vdd tone_detector amplitude=70m
-Xa4    en lev clk vdd tone_detector amplitude=90m
-Xa5    en lev clk vdd tone_detector amplitude=110m
-Xa6    en lev clk vdd tone_detector amplitude=130m
-Xa7    en lev clk vdd tone_detector amplitude=150m
+Xa0    en vdd tone_detector amplitude=0
+Xa1    en vdd tone_detector amplitude=30m
+Xa2    en vdd tone_detector amplitude=50m
+Xa3    en vdd tone_detector amplitude=70m
+Xa4    en vdd tone_detector amplitude=90m
+Xa5    en vdd tone_detector amplitude=110m
+Xa6    en vdd tone_detector amplitude=130m
+Xa7    en vdd tone_detector amplitude=150m
 
 * ------------------------------------------------------------------------------
 * Load on ld, on and off

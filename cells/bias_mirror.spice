@@ -5,11 +5,11 @@
 .subckt bias_mirror iref t0 t1 t2 t3 vbias vdd vss
 
 * ------------------------------------------------------------------------------
-* Reference, 33 units
+* Reference, 32 units
 * ------------------------------------------------------------------------------
 
-* Every leg is made of this 0.5 um by 2 um unit. Its 3.9 mV threshold sigma
-* keeps the main leg within a quarter of a trim step.
+* Unit of every leg, 1 um2 for 3.9 mV of threshold sigma. It runs in triode
+* with 0.2 to 0.3 V on its drain, so every leg must see the reference's drain.
 XMR1     ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR2     ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR3     ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -42,21 +42,18 @@ XMR29    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR30    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR31    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR32    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
-XMR33    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 
-* Always-on copy of the leg switches, so both sides see the same drop
-XSR      ref_c   vdd     ref_d   vss   sg13_lv_nmos w=66u l=0.13u ng=33
-
-* Wide diode over the units sets their drain near 0.3 V at every supply.
-* It must match XCL, which holds the legs at the same voltage.
-XCR      iref    iref    ref_c   vss   sg13_lv_nmos w=200u l=0.5u ng=50
+* Switch and cascode at 2 um and 1 um a unit, as in every leg, so every
+* unit sees the same drain voltage
+XSR      ref_c   vdd     ref_d   vss   sg13_lv_nmos w=64u l=0.13u ng=8
+XCR      iref    iref    ref_c   vss   sg13_lv_nmos w=64u l=1u ng=8
 
 * ------------------------------------------------------------------------------
 * Trim legs, 25 + 1, 2, 4, 8 units
 * ------------------------------------------------------------------------------
 
-* Switches are 2 um wide per unit, so every leg drops the same few millivolts.
-* Code 8 adds 8 units to the 25 of the main leg, which equals the reference.
+* Code 8 puts 33 units on sum against the reference's 32, which centres the
+* stage current on 5 mA at code 8
 
 * Main leg
 XMA1     leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -84,7 +81,7 @@ XMA22    leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMA23    leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMA24    leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMA25    leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
-XSA      legs    vdd     leg_m   vss   sg13_lv_nmos w=50u l=0.13u ng=25
+XSA      legs    vdd     leg_m   vss   sg13_lv_nmos w=50u l=0.13u ng=5
 
 * Bit 0
 XMB0_1   leg_0   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -93,14 +90,14 @@ XSB0     legs    t0      leg_0   vss   sg13_lv_nmos w=2u l=0.13u ng=1
 * Bit 1
 XMB1_1   leg_1   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB1_2   leg_1   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
-XSB1     legs    t1      leg_1   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+XSB1     legs    t1      leg_1   vss   sg13_lv_nmos w=4u l=0.13u ng=1
 
 * Bit 2
 XMB2_1   leg_2   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB2_2   leg_2   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB2_3   leg_2   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB2_4   leg_2   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
-XSB2     legs    t2      leg_2   vss   sg13_lv_nmos w=8u l=0.13u ng=4
+XSB2     legs    t2      leg_2   vss   sg13_lv_nmos w=8u l=0.13u ng=1
 
 * Bit 3
 XMB3_1   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -111,29 +108,55 @@ XMB3_5   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB3_6   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB3_7   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB3_8   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
-XSB3     legs    t3      leg_3   vss   sg13_lv_nmos w=16u l=0.13u ng=8
+XSB3     legs    t3      leg_3   vss   sg13_lv_nmos w=16u l=0.13u ng=2
 
-* Leg cascode
-XCL      sum     iref    legs    vss   sg13_lv_nmos w=200u l=0.5u ng=50
+* Leg cascode as wide as the reference's, so at code 8 both run at the same
+* current density and the units of both see the same drain
+XCL      sum     iref    legs    vss   sg13_lv_nmos w=66u l=1u ng=8
 
 * ------------------------------------------------------------------------------
 * Turn-around, 1:1
 * ------------------------------------------------------------------------------
 
-* Low overdrive keeps XPO saturated with under 0.4 V across it at 1.08 V
-XPD      sum     sum     vdd     vdd   sg13_lv_pmos w=400u l=2u ng=20
-XPO      vbias   sum     vdd     vdd   sg13_lv_pmos w=400u l=2u ng=20
+* Long and wide for matching, ten fingers of 10 um, the widest finger the
+* kit's models cover. The loop below holds XPO's drain one PMOS threshold
+* under vdd, so XPO stays saturated at every corner.
+XPD      sum     sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
+XPO      stack   sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
 
 * ------------------------------------------------------------------------------
 * Replica of M1 and M2, one finger of 4 um
 * ------------------------------------------------------------------------------
 
-* XM2R has its gate at vdd like M2, so the drain of XM1R follows the drain
-* of M1 as the supply moves. The loop closes from the top of the stack.
+* XM2R has its gate at vdd like M2, so drain_r follows the drain of M1.
 XM1R     drain_r vbias   vss     vss   sg13_lv_nmos w=4u l=0.13u ng=1
-XM2R     vbias   vdd     drain_r vss   sg13_lv_nmos w=4u l=0.13u ng=1
+XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=4u l=0.13u ng=1
 
-* 0.6 pF filters mirror noise ahead of the gate feed
-XCB      vbias   vss     cap_cmim w=20u l=20u
+* ------------------------------------------------------------------------------
+* Level shift from stack to vbias
+* ------------------------------------------------------------------------------
+
+* vbias = stack - RS * (Iq - In). XQ senses XPO's drain: its current Iq
+* falls steeply as stack rises, so the loop settles with stack one XQ
+* source-gate voltage under vdd, about 0.4 V, which leaves XM2R 0.1 V or
+* more above saturation. The shift runs from about -0.1 V at slow_cold to
+* +0.3 V at fast_cold.
+XQ       q_d     stack   vdd     vdd   sg13_lv_pmos w=40u l=1u ng=4
+XQN      q_d     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
+XSV      vbias   q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
+* XSN draws Iq from sum too, so XPO supplies the Iq that leaves the stack
+* through XRS, and the replica keeps the legs' current
+XSN      sum     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
+
+* In, 1/40 of XPD's current, lets the shift go below zero. XPN2 feeds sum
+* the same In, so XPO carries In less and the stack gets it back through XRS.
+XPN      vbias   sum     vdd     vdd   sg13_lv_pmos w=2.5u l=1u ng=1
+XPN2     sum     sum     vdd     vdd   sg13_lv_pmos w=2.5u l=1u ng=1
+
+* 50 kohm: In * RS is about 0.25 V
+XRS      stack   vbias   vss   rhigh w=0.5u l=18u
+
+* 0.6 pF across RS makes vbias follow stack at the loop's crossover
+XCB      stack   vbias   cap_cmim w=20u l=20u
 
 .ends bias_mirror

@@ -86,6 +86,19 @@ supply and the temperature, stops at a corner it does not know, and prints the c
 from the bank pins. At fast_cold the tone gain reads 15.73 dB at code 8 against 15.96 dB at
 code 7 (tran bench, extracted core).
 
+1.11 Run time of the model bench
+--------------------------------
+
+The model bench ran the nine coil cases at every corner, and so did each of the two planted
+detector faults, which only need the nominal trim. Of its 5.3 CPU minutes at typ, 1.9 went to
+the detector law deck, and three quarters of that to the eight idle comparators that loaded
+the detectors (typ, extracted core). The comparator's clock is low in that deck, so it loads
+vdet with its input capacitance alone, 12 fF at 0.3 to 1.0 V (AC run, typ). A 12 fF
+capacitor in its place read the same law within 2 uV in 32 s against 116 s (scratch runs of
+the deck, typ). The model bench now runs the nominal coils in 1.4 CPU minutes, and the bench
+model_coils the nine coil cases in 2.8 (typ, extracted core).
+
+
 2 Amplifier
 ===========
 
@@ -178,24 +191,61 @@ the reference units into triode, so the units are 0.5 um by 2 um and the cascode
 -------------------------------
 
 A PMOS turn-around of 5 um by 1 um, ten fingers, was near triode at 1.08 V, and the ratio
-moved by 1.2 % (bias bench, schematic). It is 400 um by 2 um. A level shift between the top of the replica stack
-and the gate of its M1 was tried to keep the cascode saturated at 1.32 V, and dropped,
-because it made the low-supply drift worse.
+moved by 1.2 % (bias bench, schematic). It became 400 um by 2 um in 20 fingers of 20 um.
+Fingers that wide lie outside the kit's models, which the PCell limits to 10 um. In the
+models a PMOS of 100 um by 1 um at 200 uA and -40 C (ss) needs 0.623 V of source-gate voltage
+in ten fingers, 0.645 V in five and 0.828 V in two (scratch op runs), so the models were not
+trusted past 10 um. XPD and XPO are now
+100 um by 1 um in ten fingers of 10 um, and no device of the macro has a wider finger.
 
 3.4 Headroom of M1 and the replica
 ----------------------------------
 
 The bias bench prints Vds - Vdsat of M1, of the replica's M1 and of the replica cascode, from
 sense copies of one 4 um finger at their terminal voltages, and the drain difference of M1 and
-the replica. On the extracted core M1 keeps 62 mV at slow_cold and the replica cascode
-is 151 mV inside triode at fast_cold, where drain_r sits 67 mV below M1's drain (bias bench).
-The cascode's drain is the gate voltage of M1, so it works at the edge of saturation by
-construction. The offset it leaves is removed by the trim at 1.20 V and 27 C, and what drifts
-from there is held by the bias rows at every corner. The reference and leg units are 2 um long
-and sit 30 to 45 mV inside triode at every corner. Both sides are held at the same drain
-voltage by XCR and XCL, so the ratio holds, and the units' mismatch is judged by the bias rows
-over 30 samples. A level shift that would have lifted M1's drain was dropped for the reason in
-section 3.3.
+the replica. M1's drain is set by M2's gate at vdd, so M1 keeps only about 60 mV at slow_cold.
+The reference and leg units are 2 um long and run in triode, about 0.24 V on the drain at
+typical. Their ratio holds because XCR and XCL hold both sides at the same drain voltage, and
+the units' mismatch is judged by the bias rows over 30 samples.
+
+3.5 Replica cascode in triode
+-----------------------------
+
+With the replica's M1 gate on the drain of its cascode, the cascode's drain is M1's gate
+voltage, so it sat at the edge of saturation by construction. Its margin was -1.66 mV at
+typical and -151 mV at fast_cold (bias bench, extracted mirror). The stack's top must sit
+about 0.4 V under vdd at every corner. Lower, the cascode leaves saturation at fast_cold.
+Higher, XPO is left with under 0.3 V at slow_cold, and its ratio to XPD falls by 3 to 4 %.
+Three level shifts between the stack's top and vbias were tried (bias bench, schematic):
+
+- A resistor with a fixed current lifted the stack at every corner alike. At slow_cold XPO
+  went into triode and the trimmed error reached 7 to 8 %, over the 5 % limit.
+- A current that grows with the supply, from a resistor and two unit diodes, gave only
+  76 mV of shift at fast_cold, where the cascode kept -83 mV, and could not go below zero,
+  so XPO kept 0.28 V at slow_cold and the trimmed error was 4.73 %.
+- The loop now holds the stack one PMOS source-gate voltage under vdd. XQ senses the stack
+  and its current, mirrored by XQN into XSV, pulls vbias down through XRS, while XPN, a
+  fortieth of XPD, lifts it. The shift runs from -0.13 V at slow_cold to +0.28 V at
+  fast_cold, the cascode keeps 107 to 146 mV, and XPO 0.38 V or more. XSN and XPN2 return
+  both currents to sum, so the replica carries the legs' current.
+
+3.6 Legs off the reference's drain
+----------------------------------
+
+At code 8 the leg cascode carried 33 units of current in a device drawn for 40, so the leg
+units' drains sat 15 mV under the reference's (0.235 V) and code 8 gave 3.3 % less than the
+target at typical (bias bench, schematic). Both cascodes now run at the same current density
+at code 8, and the reference holds 32 units against the legs' 33, which centres code 8 on
+5 mA. Code 8 is the kept code at every corner.
+
+3.7 Supply drift
+----------------
+
+The trimmed stage current moved by 2.0 % from 1.08 to 1.32 V (bias bench, typical,
+schematic), 1.8 % of it from the leg cascode, whose drain follows the PMOS diode and vdd,
+and whose source moved 8 mV with it at L = 0.5 um. At L = 1 um, with twice the width, the
+current moves 0.71 % down and 0.68 % up from its value at 1.20 V. The bench prints the
+larger of the two against the 5 mA target as supply_drift_pct.
 
 4 Test mode
 ===========
@@ -503,6 +553,54 @@ Placing Cdc beside the tie ring and Rb under the gate strap cut the gate's capac
 from 9.24 to 8.66 fF (lna_core extraction). The side-by-side Metal1 stripes of the 4 um fingers
 couple drain1 to src and to ld by about 13.7 fF each, which costs about 0.3 dB of S21 (core
 bench, typ, extracted against schematic).
+
+5.8 Mirror drawn finger by finger
+---------------------------------
+
+An extracted layout is simulated finger by finger, and the mirror's 2 um switch fingers,
+4 um cascode fingers and 20 um PMOS fingers made 306 of the 422 MOS instances in the trim
+deck. A held-code run of that deck took 4.5 minutes with the extracted mirror and 2.4 minutes
+with its schematic (code 7, typ, extracted core). The mirror is now drawn with fingers of 8 to
+10 um, and its 72 units stay single devices with their own mismatch. The extracted blocks hold
+these MOS instances (signoff's extraction, counted in the netlists of the tran bench, typ):
+
+============  =============  ============================================================
+Block         MOS instances  Of which
+============  =============  ============================================================
+bias_mirror   158            72 units, 13 unit dummies, 18 switch fingers, 16 cascode
+                             fingers, 22 PMOS pair fingers with 2 dummies, 4 replica
+                             with 2 dummies, 13 level-shift devices and dummies
+lna_core      54             25 fingers each of M1 and M2, 4 dummies
+cap_bank      15             bank switch fingers, 4 um each
+============  =============  ============================================================
+
+The tran bench at typ took 3.5 CPU minutes against 5.3 with the old mirror, and read the same
+tone gain within 0.02 dB (15.35 dB).
+
+5.9 Mirror wiring
+-----------------
+
+Two faults were met while drawing the mirror (signoff/bias_mirror.toml):
+
+- LVS merged legs into iref. The Metal1 tab that joins the gate bars of XCR and XCL reached
+  the top of XCL's first source strip. XCL's bar now runs at its own height, 0.22 um above the
+  strips, and the tab lies over XCR's last finger only.
+- DRC M1.b. The 0.32 um Metal1 pad of the via on q_d came 0.17 um from XSV's source strip. The
+  via lands on the bare 0.26 um gate line, which keeps 0.2 um.
+
+The common-centroid unit array has five rows of 17 slots and centres bit 0. The main leg's 25
+units are then a second odd leg, so three of them (both ends of row 1 and the centre of row 4)
+balance each other, with dummies at their mirror positions, and every leg's centroid falls on
+the array's centre. One row of 22 PMOS fingers cannot put two ten-finger devices on one
+centroid with paired drains, so XPD has one finger beside each end dummy and four drain pairs,
+and XPO five drain pairs.
+
+The replica current error on the mirror alone is 4.87 % at slow_hot against the 5 % limit,
+and 1.54 % at typ (bias_mirror_check, extracted). At 1.08 V the PMOS diode holds sum 0.26 V
+under iref, so XCL has 0.17 V across it against 0.41 V for XCR and its source sits 11 mV under
+XCR's (bias bench, slow_hot, schematic). Units of 1 um by 2 um lowered iref and cut the error
+to 3.98 %, but they run deeper in triode, and the supply drift rose over its 1 % goal at every
+corner (1.04 to 1.11 %, bias bench, schematic), so the units stay 0.5 um by 2 um.
 
 6 Corner crossings
 ==================

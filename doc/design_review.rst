@@ -11,7 +11,8 @@ model of the input network. A second reading of the plan added two cases (R9 and
 A review of the first whole-macro design, by measurement on the schematic and in Icarus,
 added R11 to R18. The larger bank step that R11 led to was read against the specification
 by a reviewer who had no part in it, with the findings R19 to R22. A review of the extracted
-design by measurement added R23 to R27.
+design by measurement added R23 to R27, and a later review of the bias mirror and of CI
+added R28 to R32.
 Each finding below has a failing case, a fix and the run that covers it. A covering run
 named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
 
@@ -162,14 +163,10 @@ The table lists every finding with its severity and present state.
        cascode leaves saturation at the fast corners, and the reference and leg units run
        in triode.
      - minor
-     - Explained, not changed. M1's drain is set by M2's gate at vdd, and a level shift
-       that lifted it made the low-supply drift worse (design notes 3.3). The replica
-       cascode's drain is M1's gate, so it sits at the edge of saturation by design and
-       leaves it at the fast corners, where drain_r falls up to 67 mV below M1's drain. The
-       trim removes that offset at 1.20 V and 27 C, and the stage current stays within the
-       bias rows at every corner. The reference and leg units are long devices held at one
-       drain voltage by matched cascodes, so their ratio holds in triode (design notes
-       3.4).
+     - M1's drain is set by M2's gate at vdd and is not changed. The replica cascode is
+       now held in saturation at every corner (R28). The reference and leg units are long
+       devices held at one drain voltage by matched cascodes, so their ratio holds in
+       triode (design notes 3.4).
      - bias bench figures m1_margin_mv, replica_margin_mv, cascode_margin_mv and
        drain_split_mv at every corner and at the crossings
    * - R16
@@ -276,4 +273,45 @@ The table lists every finding with its severity and present state.
        7.9) and stand in the open items until the input network is redesigned.
      - model bench rows trim_coils and s11_kept_coils at every corner; ``make lg-window``
        outside CI
-
+   * - R28
+     - The replica cascode had -1.66 mV of saturation margin at typ and -151 mV at
+       fast_cold, because its drain was M1's gate, and a comment called the triode
+       reference units saturated.
+     - serious
+     - A level-shift loop holds the top of the replica stack one PMOS source-gate voltage
+       under vdd (design notes 3.5). The cascode keeps 107 mV at fast_cold and 110 mV
+       or more over 30 samples at typ (bias bench, extracted mirror and core). The
+       comments say that the units run in triode.
+     - bias bench row replica_cascode_margin at every corner, with its 50 mV goal
+   * - R29
+     - The stage current drifted about 1 % over the supply range, and no row judged it.
+     - minor
+     - The bias bench prints the larger step of the trimmed current from 1.20 V to 1.08
+       or 1.32 V. The leg cascode is 1 um long, and the drift is 0.87 % at slow_hot (bias
+       bench, extracted mirror and core, design notes 3.7).
+     - bias bench row bias_supply_drift at every corner, with its 1 % goal
+   * - R30
+     - Over 30 samples at slow_cold the trimmed error reached 4.04 %, against the 5 %
+       limit, and only typ was sampled.
+     - minor
+     - With XPO kept out of triode and both cascodes at one current density, the worst
+       of 30 samples at slow_cold is 1.46 % (bias bench, extracted mirror and core).
+     - bias bench row bias_mismatch_cold, 30 samples at slow_cold, with its 2.5 % goal
+   * - R31
+     - The extracted mirror held 306 of the 422 MOS instances of the trim deck, and CI
+       took 67 minutes and 209 CPU minutes on a clean clone, 130 minutes on two cores.
+     - serious
+     - The mirror is drawn with fingers of up to 10 um, the kit's model limit, and its 72
+       units stay single devices. Its extracted netlist holds 158 MOS instances. The
+       model bench runs the nominal coils, and model_coils the coil cases, so a fault on
+       the nominal trim reruns only the former. The detector law deck loads each
+       detector with the idle comparator's input capacitance instead of an idle latch.
+     - CI run times in the design notes (section 1.12)
+   * - R32
+     - On a fresh machine ``make typical`` stopped at ``import numpy`` in the trim bench,
+       because only CI installed the Python packages.
+     - minor
+     - ``requirements.txt`` lists the packages once. ``make packages`` installs them, and
+       every target that runs a bench, a test or the datasheet plots depends on it, as
+       does CI.
+     - CI on a clean clone with a Python that holds no packages beforehand

@@ -109,12 +109,16 @@ class Device:
     def right(self):
         return self.column(self.fingers) + 0.15
 
-    def strap(self, columns, y, extend_to=None, layer_width=WIRE):
-        """Via1 on each listed column and one Metal2 strap across them."""
-        xs = [self.column(k) for k in columns]
-        for x in xs:
+    def taps(self, columns, y):
+        """Via1 on each listed column, with no strap."""
+        for x in [self.column(k) for k in columns]:
             rect("Metal1", x - 0.105, y - 0.15, x + 0.105, y + 0.15)
             rect("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def strap(self, columns, y, extend_to=None, layer_width=WIRE):
+        """Via1 on each listed column and one Metal2 strap across them."""
+        self.taps(columns, y)
+        xs = [self.column(k) for k in columns]
         x1, x2 = min(xs) - 0.15, max(xs) + 0.15
         if extend_to is not None:
             x1, x2 = min(x1, extend_to - 0.15), max(x2, extend_to + 0.15)
@@ -143,35 +147,45 @@ class Device:
 # Floorplan
 # ------------------------------------------------------------------------------
 
-ARRAY_X = 4.0        # left edge of the unit array and the big devices
+ARRAY_X = 4.0        # left edge of the unit array, the band and the PMOS pair
 SLOT = 3.0           # unit pitch
 ROW = 4.8            # unit row pitch
 ROW_Y = 2.0          # first unit row
-SWITCH_Y = 28.0
-CASCODE_R_Y = 31.8
-CASCODE_L_Y = 37.6
-PMOS_Y = [45.5, 68.0]
-REPLICA_X = 61.8
+BAND_Y = 28.5        # switches and cascodes
+PMOS_Y = 43.0
+WELL_TIE_Y = [41.0, 54.6]
+DEVICE_Y = 29.5      # replica and level-shift row
+REPLICA_X = 61.5
+SHIFT_X = 67.0
+SENSE_X = 61.5       # XQ
+OFFSET_X = 68.6      # XPN and XPN2 with dummies
+CAP_X, CAP_Y = 62.0, 1.5
+RESISTOR_Y = 23.5
 
-IREF_X = 3.0         # Metal3 verticals beside the array
-SUM_X = 2.0
-VBIAS_X = 58.2
-VDD_X = 59.2
-VSS_X = 60.3         # Metal1 spine
+IREF_X = 3.0         # Metal3 verticals
+VDD_X = 58.0
+STACK_X = 60.0
+Q_D_X = 70.0
+VBIAS_X = 72.53      # over the XSV and XPN drains
+SUM_X = 78.53        # over the XSN drain
+VSS_X = 56.0         # Metal1 spine
 
 # ------------------------------------------------------------------------------
 # Unit array
 # ------------------------------------------------------------------------------
 
-# R reference, A main leg, 0 to 3 the trim bits, D dummy. Rows 3 and 4 mirror
-# rows 1 and 0, and every row mirrors about column 8, so each leg is centred
-# except for one R and one A beside the bit-0 unit.
-HALF_ROWS = [
-    "DRARARA3A3ARARARD",
+# R reference, A main leg, 0 to 3 the trim bits, D dummy; row 0 is at the
+# bottom. Every row mirrors about column 8, and rows 3 and 4 mirror rows 1
+# and 0, except for the A units at the ends of row 1 and the centre of row 4,
+# whose images are dummies. Those three A units balance one another, so the
+# centroid of every leg is the centre of the array.
+ROWS = [
+    "DRARARA3D3ARARARD",
     "DARAR3R212R3RARAD",
-    "DDRRARRR0ARRARRDD",
+    "DARRARRA0ARRARRAD",
+    "DDRAR3R212R3RARDD",
+    "DRARARA3A3ARARARD",
 ]
-ROWS = HALF_ROWS + HALF_ROWS[1::-1]
 DRAINS = {"R": "ref_d", "A": "leg_m", "0": "leg_0", "1": "leg_1", "2": "leg_2", "3": "leg_3"}
 
 unit = pcell("nmos", w=0.5e-6, l=2e-6, ng=1)
@@ -216,138 +230,165 @@ vwire("Metal1", IREF_X, first_gate - 0.13, last_gate + 0.13)
 via(IREF_X, last_gate, "Metal1", "Metal3")
 
 # ------------------------------------------------------------------------------
-# Switches
+# Switches and cascodes
 # ------------------------------------------------------------------------------
 
-# Order left to right: bits 0 to 3, main leg, reference. Drains of all but
-# the reference share one strap (legs).
-SWITCHES = [("t0", "leg_0", 1), ("t1", "leg_1", 2), ("t2", "leg_2", 4),
-            ("t3", "leg_3", 8), ("vdd", "leg_m", 25), ("vdd", "ref_d", 33)]
-switches = []
-x = ARRAY_X + 1.0
-for gate, source, fingers in SWITCHES:
-    device = Device("nmos", 2.0 * fingers, 0.13, fingers, x, SWITCH_Y)
-    switches.append(device)
-    evens = range(0, fingers + 1, 2)
-    device.strap(evens, SWITCH_Y + 0.5)
+# One band, left to right: XSR, XCR, XCL, XSA and the bit switches. Each
+# switch has its unit side on the even columns and its cascode side on the
+# odd ones, so ref_c and legs are each one Metal2 strap into the cascode
+# sources next door.
+switch_r = Device("nmos", 64.0, 0.13, 8, ARRAY_X + 1.0, BAND_Y)
+cascode_r = Device("nmos", 64.0, 1.0, 8, switch_r.right + 1.5, BAND_Y)
+cascode_l = Device("nmos", 66.0, 1.0, 8, cascode_r.right + 1.0, BAND_Y)
+
+LEG_SWITCHES = [("vdd", "leg_m", 50.0, 5), ("t3", "leg_3", 16.0, 2), ("t2", "leg_2", 8.0, 1),
+                ("t1", "leg_1", 4.0, 1), ("t0", "leg_0", 2.0, 1)]
+leg_switches = []
+x = cascode_l.right + 1.5
+for gate, source, width, fingers in LEG_SWITCHES:
+    leg_switches.append(Device("nmos", width, 0.13, fingers, x, BAND_Y))
+    x = leg_switches[-1].right + 1.5
+
+# Unit side down to the array buses on Metal4
+drops = [(switch_r, "ref_d")]
+drops += [(device, source) for device, (_, source, _, _) in zip(leg_switches, LEG_SWITCHES)]
+for device, source in drops:
+    device.strap(range(0, device.fingers + 1, 2), BAND_Y + 0.5)
     column = device.column(0)
-    via(column, SWITCH_Y + 0.5, "Metal2", "Metal4")
-    lowest = min(buses[source])
-    vwire("Metal4", column, lowest - 0.15, SWITCH_Y + 0.65)
+    via(column, BAND_Y + 0.5, "Metal2", "Metal4")
+    vwire("Metal4", column, min(buses[source]) - 0.15, BAND_Y + 0.65)
     for bus_y in buses[source]:
         via(column, bus_y, "Metal3", "Metal4", bare=("Metal3", "Metal4"))
-    x = device.right + 1.0
 
-for device in switches[:5]:
-    for k in range(1, device.fingers + 1, 2):
-        rect("Metal1", device.column(k) - 0.105, SWITCH_Y + 1.35,
-             device.column(k) + 0.105, SWITCH_Y + 1.65)
-        rect("Via1", device.column(k) - VIA / 2, SWITCH_Y + 1.5 - VIA / 2,
-             device.column(k) + VIA / 2, SWITCH_Y + 1.5 + VIA / 2)
-hwire("Metal2", switches[0].column(1) - 0.15, switches[4].column(25) + 0.15, SWITCH_Y + 1.5)
-reference_switch = switches[5]
-reference_switch.strap(range(1, 34, 2), SWITCH_Y + 1.5)
+# ref_c and legs
+strap_y = BAND_Y + 1.5
+switch_r.taps(range(1, 9, 2), strap_y)
+cascode_r.taps(range(0, 9, 2), strap_y)
+hwire("Metal2", switch_r.column(1) - 0.15, cascode_r.column(8) + 0.15, strap_y)
+cascode_l.taps(range(0, 9, 2), strap_y)
+for device in leg_switches:
+    device.taps(range(1, device.fingers + 1, 2), strap_y)
+hwire("Metal2", cascode_l.column(0) - 0.15, leg_switches[-1].column(1) + 0.15, strap_y)
 
-for (gate, _, _), device in zip(SWITCHES[:4], switches[:4]):
-    bar_y = device.gate_bar()
-    label("Metal1", device.finger(0), bar_y, gate)
+# XCR drain to the iref spine, and its gate tied to it
+drain_y = BAND_Y + 6.5
+cascode_r.strap(range(1, 8, 2), drain_y, extend_to=IREF_X)
+via(IREF_X, drain_y, "Metal2", "Metal3")
+vwire("Metal3", IREF_X, last_gate, drain_y + 0.15)
+label("Metal3", IREF_X, BAND_Y, "iref")
+bar_r = cascode_r.gate_bar()
+via(cascode_r.column(1), bar_r, "Metal1", "Metal2")
+vwire("Metal2", cascode_r.column(1), drain_y, bar_r)
 
-switches[4].gate_bar()
-bar_y = reference_switch.gate_bar()
-hwire("Metal1", switches[4].finger(0), VDD_X + 0.15, bar_y, 0.26)
-via(VDD_X, bar_y, "Metal1", "Metal3")
+# XCL drain up to sum, gate bar joined to XCR's
+cascode_l.strap(range(1, 8, 2), drain_y)
+sum_x = cascode_l.column(7)
+via(sum_x, drain_y, "Metal2", "Metal3")
+bar_l = cascode_l.gate_bar(extend_to=cascode_r.finger(7) + 0.35)
+rect("Metal1", cascode_r.finger(7) + 0.2, bar_r - 0.13, cascode_r.finger(7) + 0.6, bar_l + 0.13)
 
-# ------------------------------------------------------------------------------
-# Cascodes
-# ------------------------------------------------------------------------------
-
-cascode_r = Device("nmos", 200.0, 0.5, 50, ARRAY_X, CASCODE_R_Y)
-cascode_l = Device("nmos", 200.0, 0.5, 50, ARRAY_X, CASCODE_L_Y)
-evens, odds = range(0, 51, 2), range(1, 50, 2)
-
-# XCR: source ref_c, drain and gate iref
-cascode_r.strap(evens, CASCODE_R_Y + 1.0)
-cascode_r.strap(odds, CASCODE_R_Y + 3.0, extend_to=IREF_X)
-via(IREF_X, CASCODE_R_Y + 3.0, "Metal2", "Metal3")
-bar_y = cascode_r.gate_bar(extend_to=IREF_X)
-via(IREF_X, bar_y, "Metal1", "Metal3")
-
-# XCL: source legs, drain sum, gate iref
-cascode_l.strap(evens, CASCODE_L_Y + 1.0)
-cascode_l.strap(odds, CASCODE_L_Y + 3.0, extend_to=SUM_X)
-via(SUM_X, CASCODE_L_Y + 3.0, "Metal2", "Metal3")
-bar_y = cascode_l.gate_bar(extend_to=IREF_X)
-via(IREF_X, bar_y, "Metal1", "Metal3")
-vwire("Metal3", IREF_X, last_gate, bar_y + 0.15)
-label("Metal3", IREF_X, CASCODE_R_Y, "iref")
-
-# ref_c and legs up from the switch drains
-ref_c_x = reference_switch.column(17)
-via(ref_c_x, SWITCH_Y + 1.5, "Metal2", "Metal3")
-via(ref_c_x, CASCODE_R_Y + 1.0, "Metal2", "Metal3")
-vwire("Metal3", ref_c_x, SWITCH_Y + 1.5, CASCODE_R_Y + 1.0)
-legs_x = switches[4].column(13)
-via(legs_x, SWITCH_Y + 1.5, "Metal2", "Metal3")
-via(legs_x, CASCODE_L_Y + 1.0, "Metal2", "Metal3")
-vwire("Metal3", legs_x, SWITCH_Y + 1.5, CASCODE_L_Y + 1.0)
+# Gates: XSR and XSA on vdd over one Metal2 line, the bits labelled
+vdd_y = leg_switches[0].gate_bar()
+bar = switch_r.gate_bar()
+via(switch_r.column(1), bar, "Metal1", "Metal2")
+vwire("Metal2", switch_r.column(1), bar, vdd_y)
+via(leg_switches[0].column(1), vdd_y, "Metal1", "Metal2")
+hwire("Metal2", switch_r.column(1) - 0.15, VDD_X + 0.15, vdd_y)
+via(VDD_X, vdd_y, "Metal2", "Metal3")
+for (gate, _, _, _), device in zip(LEG_SWITCHES[1:], leg_switches[1:]):
+    bar = device.gate_bar()
+    label("Metal1", device.finger(0), bar, gate)
 
 # ------------------------------------------------------------------------------
 # Turn-around pair
 # ------------------------------------------------------------------------------
 
-# Two rows of ten drain pairs, XPD and XPO alternating and swapped between
-# the rows, so both have the same centroid. All gates are on sum. The end
-# fingers are dummies on vdd.
-for row, y in enumerate(PMOS_Y):
-    pmos = Device("pmos", 440.0, 2.0, 22, ARRAY_X, y)
-    sum_drains = [2 * k + 2 for k in range(10) if (k + row) % 2 == 0]
-    vbias_drains = [2 * k + 2 for k in range(10) if (k + row) % 2 == 1]
-    sources = [0] + list(range(1, 22, 2)) + [22]
-    pmos.strap(sources, y + 3.0, extend_to=VDD_X, layer_width=0.5)
-    pmos.strap(vbias_drains, y + 10.0, extend_to=VBIAS_X, layer_width=0.5)
-    pmos.strap(sum_drains, y + 17.0, extend_to=SUM_X, layer_width=0.5)
-    via(VDD_X, y + 3.0, "Metal2", "Metal3")
-    via(VBIAS_X, y + 10.0, "Metal2", "Metal3")
-    via(SUM_X, y + 17.0, "Metal2", "Metal3")
-    bar_y = pmos.gate_bar(fingers=range(1, 21), extend_to=SUM_X)
-    via(SUM_X, bar_y, "Metal1", "Metal3")
+# One row of 22 fingers, drains on the odd columns: XPD (D) on columns 1, 5,
+# ..., 21 and XPO (O) on 3, 7, ..., 19, sources on the even columns between.
+#
+#   column  0  1  2  3  4  5  6 ... 17 18 19 20 21 22
+#   net     D  D  S  O  S  D  S ...  D  S  O  S  D  D
+#
+# XPD has a single finger beside each end and four drain pairs, XPO five
+# drain pairs, so each has ten fingers, half of them facing each way, centred
+# on the row. The end fingers are dummies with drain, source and gate on sum,
+# so LVS drops them.
+pair = Device("pmos", 220.0, 1.0, 22, ARRAY_X, PMOS_Y)
+source_y, stack_y, sum_y = PMOS_Y + 0.6, PMOS_Y + 5.0, PMOS_Y + 8.5
+pair.taps(range(2, 21, 2), source_y)
+pair.strap(range(3, 20, 4), stack_y, extend_to=STACK_X, layer_width=0.4)
+pair.strap([0, 1, 5, 9, 13, 17, 21, 22], sum_y, extend_to=SUM_X, layer_width=0.4)
+via(STACK_X, stack_y, "Metal2", "Metal3")
+via(sum_x, sum_y, "Metal2", "Metal3")
+vwire("Metal3", sum_x, drain_y, sum_y)
+bar = pair.gate_bar()
+for k in (1, 21):
+    via(pair.column(k), bar, "Metal1", "Metal2")
+    vwire("Metal2", pair.column(k), sum_y, bar)
 
-    # Dummy gates contacted below the row and strapped to their own sources
-    for finger, left in ((0, 0), (21, 21)):
-        gate_x = pmos.finger(finger)
-        rect("GatPoly", gate_x - 1.0, y - 0.5, gate_x + 1.0, y)
-        rect("Cont", gate_x - 0.08, y - 0.43, gate_x + 0.08, y - 0.27)
-        rect("Metal1", pmos.column(left) - 0.08, y - 0.48, pmos.column(left + 1) + 0.08, y - 0.22)
-        for column in (left, left + 1):
-            rect("Metal1", pmos.column(column) - 0.08, y - 0.48, pmos.column(column) + 0.08, y)
-pmos_right = pmos.right
+# ------------------------------------------------------------------------------
+# Level-shift PMOS
+# ------------------------------------------------------------------------------
 
-vwire("Metal3", SUM_X, CASCODE_L_Y + 3.0, bar_y + 0.15)
+# XQ: sources vdd, drains q_d, gate stack
+sense = Device("pmos", 40.0, 1.0, 4, SENSE_X, PMOS_Y)
+sense.taps([0, 2, 4], source_y)
+sense.strap([1, 3], PMOS_Y + 3.0, extend_to=Q_D_X)
+via(Q_D_X, PMOS_Y + 3.0, "Metal2", "Metal3")
+sense_bar = sense.gate_bar(extend_to=STACK_X)
+via(STACK_X, sense_bar, "Metal1", "Metal3")
 
-# Well ties below, between and above the rows, each 1 um wide (NBL.a)
-well_tie = pcell("ntap1", w=1e-6, l=50e-6)
-tie_ys = [PMOS_Y[0] - 2.0, PMOS_Y[0] + 20.8, PMOS_Y[1] + 21.0]
-for tie_y in tie_ys:
-    place(well_tie, ARRAY_X + 51.5, tie_y, 90)
-    via(ARRAY_X + 50.5, tie_y + 0.5, "Metal1", "Metal2")
-    hwire("Metal2", ARRAY_X + 50.5, VDD_X + 0.15, tie_y + 0.5)
-    via(VDD_X, tie_y + 0.5, "Metal2", "Metal3")
-rect("NWell", ARRAY_X - 0.31, tie_ys[0] - 0.24, pmos_right + 0.31, tie_ys[-1] + 1.24)
+# XPN and XPN2 between dummies, sources on the left, gates on sum
+offset_unit = pcell("pmos", w=2.5e-6, l=1e-6, ng=1)
+slots = [OFFSET_X + k * 2.4 for k in range(4)]
+for x in slots:
+    place(offset_unit, x, PMOS_Y)
+    rect("Metal1", x + 0.045, source_y - 0.15, x + 0.255, source_y + 0.15)
+    rect("Via1", x + 0.15 - VIA / 2, source_y - VIA / 2, x + 0.15 + VIA / 2, source_y + VIA / 2)
+for x in (slots[0], slots[3]):
+    gate_x = x + 0.84
+    rect("GatPoly", gate_x - 0.5, PMOS_Y - 0.5, gate_x + 0.5, PMOS_Y)
+    rect("Cont", gate_x - 0.08, PMOS_Y - 0.43, gate_x + 0.08, PMOS_Y - 0.27)
+    rect("Metal1", x + 0.07, PMOS_Y - 0.48, x + 1.61, PMOS_Y - 0.22)
+    for strip in (0.15, 1.53):
+        rect("Metal1", x + strip - 0.08, PMOS_Y - 0.48, x + strip + 0.08, PMOS_Y)
 
-vwire("Metal3", VDD_X, SWITCH_Y + 2.0, tie_ys[-1] + 0.7)
-vwire("Metal3", VBIAS_X, CASCODE_R_Y + 4.2, PMOS_Y[1] + 10.15)
-label("Metal3", VDD_X, PMOS_Y[0] + 6.0, "vdd")
-label("Metal3", VBIAS_X, PMOS_Y[0] + 6.0, "vbias")
+bar_y = PMOS_Y + 2.85
+rect("GatPoly", slots[1] + 0.24, PMOS_Y + 2.6, slots[2] + 1.44, PMOS_Y + 3.02)
+for x in slots[1:3]:
+    rect("Cont", x + 0.76, PMOS_Y + 2.77, x + 0.92, PMOS_Y + 2.93)
+drain_vbias, drain_sum = slots[1] + 1.53, slots[2] + 1.53
+hwire("Metal1", slots[1] + 0.24, drain_sum + 0.16, bar_y, 0.26)
+for x in (drain_vbias, drain_sum):
+    via(x, PMOS_Y + 1.8, "Metal1", "Metal2")
+via(drain_vbias, PMOS_Y + 1.8, "Metal2", "Metal3")
+via(drain_sum, bar_y, "Metal1", "Metal2")
+vwire("Metal2", drain_sum, PMOS_Y + 1.8, sum_y)
+hwire("Metal2", pair.column(2) - 0.15, slots[3] + 0.3, source_y, 0.4)
+via(VDD_X, source_y, "Metal2", "Metal3")
+
+# ------------------------------------------------------------------------------
+# Well and ties
+# ------------------------------------------------------------------------------
+
+tie_right = slots[3] + 2.0
+well_tie = pcell("ntap1", w=1e-6, l=(tie_right - ARRAY_X) * 1e-6)
+for tie_y in WELL_TIE_Y:
+    place(well_tie, tie_right, tie_y, 90)
+    via(VDD_X, tie_y + 0.5, "Metal1", "Metal3")
+rect("NWell", ARRAY_X - 0.4, WELL_TIE_Y[0] - 0.5, tie_right + 0.4, WELL_TIE_Y[1] + 1.4)
+vwire("Metal3", VDD_X, DEVICE_Y - 0.5, WELL_TIE_Y[1] + 0.65)
+label("Metal3", VDD_X, PMOS_Y + 6.0, "vdd")
 
 # ------------------------------------------------------------------------------
 # Replica with dummies
 # ------------------------------------------------------------------------------
 
-y = CASCODE_R_Y
+y = DEVICE_Y
+rail_y = y - 1.25
 dummy = pcell("nmos", w=4e-6, l=0.13e-6, ng=1)
 replica = Device("nmos", 8.0, 0.13, 2, REPLICA_X + 1.41, y)
-rail_y = y - 1.25
-hwire("Metal1", VSS_X, REPLICA_X + 4.9, rail_y)
+hwire("Metal1", VSS_X, SHIFT_X + 4 * SLOT + 2.68, rail_y)
 for x in (REPLICA_X, REPLICA_X + 3.33):
     place(dummy, x, y)
     rect("Metal1", x + 0.07, rail_y, x + 0.23, y + 4.0)
@@ -359,16 +400,21 @@ for x in (REPLICA_X, REPLICA_X + 3.33):
 # XM1R source to the rail
 rect("Metal1", replica.column(0) - 0.08, rail_y, replica.column(0) + 0.08, y)
 
-# XM1R gate and XM2R drain on vbias, from the top
-gate_x = replica.finger(0)
-rect("GatPoly", gate_x - 0.15, y + 4.1, gate_x + 0.15, y + 4.52)
-rect("Cont", gate_x - 0.08, y + 4.27, gate_x + 0.08, y + 4.43)
-via(gate_x, y + 4.35, "Metal1", "Metal2")
+# XM2R drain on stack
 drain_x = replica.column(2)
 via(drain_x, y + 3.4, "Metal1", "Metal2")
-vwire("Metal2", drain_x, y + 3.4, y + 4.5)
-hwire("Metal2", VBIAS_X - 0.15, drain_x + 0.15, y + 4.35)
-via(VBIAS_X, y + 4.35, "Metal2", "Metal3")
+hwire("Metal2", STACK_X - 0.15, drain_x + 0.15, y + 3.4)
+via(STACK_X, y + 3.4, "Metal2", "Metal3")
+
+# XM1R gate on vbias, from the top. The Metal2 tracks at this height also
+# take the XSV and XSN drains.
+gate_x = replica.finger(0)
+track_y = y + 4.35
+rect("GatPoly", gate_x - 0.15, y + 4.1, gate_x + 0.15, y + 4.52)
+rect("Cont", gate_x - 0.08, y + 4.27, gate_x + 0.08, y + 4.43)
+via(gate_x, track_y, "Metal1", "Metal2")
+hwire("Metal2", gate_x - 0.15, VBIAS_X + 0.15, track_y)
+via(VBIAS_X, track_y, "Metal2", "Metal3")
 
 # XM2R gate on vdd, from below
 gate_x = replica.finger(1)
@@ -379,34 +425,80 @@ hwire("Metal2", VDD_X - 0.15, gate_x + 0.15, y - 0.35)
 via(VDD_X, y - 0.35, "Metal2", "Metal3")
 
 # ------------------------------------------------------------------------------
-# Filter capacitor
+# Level-shift NMOS
 # ------------------------------------------------------------------------------
 
-# Top plate (vbias) leaves on TopMetal1 outside the Metal5 bottom plate
-cap_x, cap_y = 62.8, PMOS_Y[0] + 0.5
-place(pcell("cmim", w=20e-6, l=20e-6), cap_x, cap_y)
-feed_y = cap_y + 12.0
-via(VBIAS_X, feed_y, "Metal3", "Metal5")
-rect("Metal5", VBIAS_X - 0.35, feed_y - 0.35, VBIAS_X + 0.35, feed_y + 0.35)
-rect("TopVia1", VBIAS_X - 0.21, feed_y - 0.21, VBIAS_X + 0.21, feed_y + 0.21)
-rect("TopMetal1", VBIAS_X - 1.0, feed_y - 1.0, cap_x + 2.0, feed_y + 1.0)
+# XSV and XSN either side of XQN, dummies at the ends, all gates on q_d
+SHIFT_ROW = ["D", "vbias", "q_d", "sum", "D"]
+shift_unit = pcell("nmos", w=2e-6, l=2e-6, ng=1)
+for slot, drain in enumerate(SHIFT_ROW):
+    x = SHIFT_X + slot * SLOT
+    place(shift_unit, x, y)
+    rect("Metal1", x + 0.07, rail_y - 0.15, x + 0.23, y)
+    if drain == "D":
+        rect("Metal1", x + 2.45, rail_y - 0.15, x + 2.61, y)
+        rect("GatPoly", x + 0.34, rail_y - 0.15, x + 2.34, y)
+        rect("Cont", x + 1.26, rail_y - 0.08, x + 1.42, rail_y + 0.08)
+        continue
+    rect("GatPoly", x + 0.34, y + 1.8, x + 2.34, y + 2.48)
+    rect("Cont", x + 1.26, y + 2.25, x + 1.42, y + 2.41)
+    drain_x = x + 2.53
+    if drain == "q_d":
+        rect("Metal1", drain_x - 0.08, y + 1.9, drain_x + 0.08, y + 2.46)
+    else:
+        via(drain_x, y + 1.0, "Metal1", "Metal2")
+        vwire("Metal2", drain_x, y + 1.0, track_y)
+q_d_y = y + 2.33
+hwire("Metal1", Q_D_X - 0.16, SHIFT_X + 3 * SLOT + 2.34, q_d_y, 0.26)
+via(Q_D_X, q_d_y, "Metal1", "Metal3", bare=("Metal1",))
+vwire("Metal3", Q_D_X, q_d_y, PMOS_Y + 3.0)
+via(SUM_X, track_y, "Metal2", "Metal3")
+vwire("Metal3", SUM_X, track_y, sum_y)
+via(SUM_X, sum_y, "Metal2", "Metal3")
 
-# Bottom plate to the vss spine
-plate_y = cap_y - 0.1
-rect("Metal5", VSS_X - 0.2, plate_y - 0.35, cap_x, plate_y + 0.35)
-via(VSS_X, plate_y, "Metal1", "Metal5")
+# ------------------------------------------------------------------------------
+# Resistor and capacitor
+# ------------------------------------------------------------------------------
+
+# The resistor lies along the top of the capacitor: its left end goes to
+# stack, its right end straight down onto the bottom plate.
+resistor_x = CAP_X + 18.6
+place(pcell("rhigh", w=0.5e-6, l=18e-6), resistor_x, RESISTOR_Y, 90)
+left_x, right_x = resistor_x - 18.28, resistor_x + 0.28
+head_y = RESISTOR_Y + 0.25
+rect("Metal1", left_x - 0.2, head_y - 0.23, left_x + 0.2, head_y + 0.23)
+via(left_x, head_y, "Metal1", "Metal2")
+hwire("Metal2", STACK_X - 0.15, left_x, head_y)
+via(STACK_X, head_y, "Metal2", "Metal3")
+
+# Bottom plate (vbias) takes the resistor and the vbias line on Metal5 tabs
+plate_top = CAP_Y + 20.6
+for x in (VBIAS_X, right_x):
+    rect("Metal5", x - 0.4, plate_top - 0.3, x + 0.4, plate_top + 0.9)
+rect("Metal1", right_x - 0.16, plate_top + 0.3, right_x + 0.16, head_y + 0.23)
+via(right_x, plate_top + 0.5, "Metal1", "Metal5")
+via(VBIAS_X, plate_top + 0.5, "Metal3", "Metal5")
+vwire("Metal3", VBIAS_X, plate_top + 0.5, PMOS_Y + 1.8)
+label("Metal3", VBIAS_X, PMOS_Y - 4.0, "vbias")
+
+# Top plate (stack) leaves on TopMetal1 to a Metal5 island off the bottom plate
+place(pcell("cmim", w=20e-6, l=20e-6), CAP_X, CAP_Y)
+feed_y = CAP_Y + 17.5
+via(STACK_X, feed_y, "Metal3", "Metal5")
+rect("Metal5", STACK_X - 0.45, feed_y - 0.45, STACK_X + 0.45, feed_y + 0.45)
+rect("TopVia1", STACK_X - 0.21, feed_y - 0.21, STACK_X + 0.21, feed_y + 0.21)
+rect("TopMetal1", STACK_X - 0.7, feed_y - 0.9, CAP_X + 1.5, feed_y + 0.9)
+vwire("Metal3", STACK_X, feed_y, sense_bar + 0.15)
 
 # ------------------------------------------------------------------------------
 # Substrate ties and vss spine
 # ------------------------------------------------------------------------------
 
-tie_length = VSS_X - ARRAY_X - 0.5
-for tie_y in (0.0, 26.0):
-    place(pcell("ptap1", w=0.78e-6, l=tie_length * 1e-6), ARRAY_X + tie_length, tie_y, 90)
-    hwire("Metal1", ARRAY_X + 0.5, VSS_X, tie_y + 0.39, 0.5)
-place(pcell("ptap1", w=0.78e-6, l=5e-6), REPLICA_X + 5.0, rail_y - 2.4, 90)
-hwire("Metal1", VSS_X, REPLICA_X + 4.5, rail_y - 2.01, 0.5)
-vwire("Metal1", VSS_X, 0.0, plate_y + 0.35, 0.4)
+for tie_y, right in ((0.0, VSS_X + 0.5), (26.0, SHIFT_X + 4 * SLOT + 2.68)):
+    length = right - ARRAY_X
+    place(pcell("ptap1", w=0.78e-6, l=length * 1e-6), right, tie_y, 90)
+    hwire("Metal1", ARRAY_X + 0.5, right - 0.5, tie_y + 0.39, 0.5)
+vwire("Metal1", VSS_X, 0.0, rail_y + 0.15, 0.4)
 label("Metal1", VSS_X, 10.0, "vss")
 
 layout.write(sys.argv[1])

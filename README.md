@@ -112,10 +112,14 @@ three blocks into `build/gds`, `make plots` renders their pictures in `doc/`, an
 each block's shortest bench at the crossings of the specification's ranges,
 `make coil-tolerance` the model's trim with Lg and Ls 5 % off nominal, and `make lg-window`
 the model's trim with the gate coil from 3 % low to 3 % high, all outside CI.
-`make model-tight` reruns the model bench at typ with tighter solver settings, and
-`make datasheet-plots` draws the datasheet's plots from a finished sign-off run. CI
-(`.ci/run`) installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and
-calls `make test`. The co-simulated trim is its longest run.
+`make model-tight` reruns both model benches at typ with tighter solver settings, and
+`make datasheet-plots` draws the datasheet's plots from a finished sign-off run.
+
+The Python packages that the benches, scripts and tests import are listed in
+`requirements.txt`, the one list of them. Every target that runs a bench or a test, and
+`make datasheet-plots`, installs them from it first (`make packages`, into the `python3` on
+the path), so `make typical` and `make test` need no set-up of their own. CI (`.ci/run`) installs the same list through
+`make packages` and calls `make test`. The co-simulated trim is its longest run.
 
 ## Contents
 

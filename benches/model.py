@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from sparam_post import UNTRIMMED
-from trim import (CODES, ROOT, best_code, by_code, code_error, deck, macro_kit_cells,
-                  read_figures, require, s11_by_code, simulate, write_spiceinit)
+from trim import (CODES, ROOT, best_code, by_code, children_cpu_minutes, code_error, deck,
+                  macro_kit_cells, read_figures, require, s11_by_code, simulate,
+                  write_spiceinit)
 
 BOARD = ROOT / "benches/lib/board.spice"
 MACRO = ROOT / "cells/foslar.spice"
@@ -490,6 +491,7 @@ def main():
         print(f"coils_s11_kept_db = {coils['s11_kept_db']:.3f}")
         print(f"coils_s11_code{UNTRIMMED}_db = {coils['s11_reset_db']:.3f}")
         print(f"tracking = {coils['tracking']:.3f}")
+        print(f"cpu_minutes = {children_cpu_minutes():.1f}")
         return
 
     centre = cases[0]
@@ -507,6 +509,7 @@ def main():
     print(f"kept codes of the draws: {' '.join(str(r['kept']) for r in centre['draws'])}")
     print(f"code_error = {worst}")
     print(f"within_one_pct = {within_one:.1f}")
+    print(f"cpu_minutes = {children_cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import signal
 import subprocess
 import sys
@@ -308,6 +309,12 @@ class Runs:
         self.running.clear()
 
 
+def children_cpu_minutes():
+    """User and system time of the finished runs this process started."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {kit_folder() / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
@@ -417,6 +424,7 @@ def main():
     print(f"full_step_share = {min(shares):.4f}")
     print(f"sweep_minutes = {runs.minutes['cosim']:.1f}")
     print(f"bench_minutes = {(time.monotonic() - started) / 60:.1f}")
+    print(f"cpu_minutes = {children_cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

@@ -308,8 +308,9 @@ drawn from a seeded generator at each strobe.
 
 Every parameter comes from runs of the blocks alone at the same corner in the model bench:
 admittances of lna_core with its bias at 2.45 GHz, of cap_bank at each code with its bits
-through the kit buffers, a swept-amplitude transient and an AC load run of the detector at
-f_trim, and the comparator's ``.noise`` and a slow ramp for its offset.
+through the kit buffers, a swept-amplitude transient of the detector, loaded by the
+comparator's input capacitance, and an AC load run at f_trim, and the comparator's ``.noise``
+and a slow ramp for its offset.
 
 8.2 Agreement
 -------------
@@ -341,14 +342,16 @@ Block          Area (um2)  Row, extracted                                Worst
 =============  ==========  ============================================  ==============
 lna_core       5960        S21 at 2.45 GHz with a stand-in bank          15.15 dB
 cap_bank       2280        step error from code to code                  0.26 LSB
-bias_mirror    7366        replica current error at trim code 8          3.27 %
+bias_mirror    4471        replica current error at trim code 8          4.87 %
 =============  ==========  ============================================  ==============
 
 M1 and M2 sit in one row of 27 fingers each with a dummy at each end, inside a substrate-tie
 ring. The bank's sixteen units form a 4 by 4 common-centroid array inside a ring of dummy
-plates, with the switches and the DC-path resistors beside it. The mirror's reference and leg
-units are interdigitated in five rows of 17 with dummies at the row ends, and the turn-around
-pair is interdigitated between well ties.
+plates, with the switches and the DC-path resistors beside it. The mirror's 72 reference and
+leg units are single devices in a common-centroid array of five rows of 17 slots with dummies
+at the row ends, and the turn-around pair is interdigitated in one row of 22 fingers of 10 um
+with a dummy at each end. The mirror's replica current error is worst at slow_hot, where the
+leg cascode is left 0.17 V at 1.08 V.
 
 .. image:: layout_lna_core.png
 .. image:: layout_cap_bank.png

@@ -490,6 +490,17 @@ took 52.7 minutes and gave the same figures, the spec check of ``signoff/foslar.
 minutes, its planted faults another 12 minutes (each model bench now runs nine coil cases),
 and the whole of ``.ci/run`` 67 minutes, over the hour aimed at.
 
+4.16 Tester level after the mirror's repair
+-------------------------------------------
+
+With the repaired mirror, code 8 gives 0.35 % more stage current at typical (bias bench,
+extracted mirror and core), and every reading of the trim bench rose by 1.3 to 1.4 mV. At the
+old level of 0.69591 V codes 5 to 9 all read above it, the sweep ended wide and code_error
+was 16 (trim bench, typ, extracted core, 15 ps). The level is now 0.69727 V, halfway between
+the held-code references of codes 6 and 9 of that run (0.697637 and 0.696898 V). The bench's
+fixed level stands in for the tester's search of section 6.2 of the datasheet, which finds
+its own level on every part, so the change is one of the bench and not of the procedure.
+
 5 Layout
 ========
 

@@ -26,8 +26,8 @@
 .param p_trim_dbm    = -33
 * Halfway between the third and fourth highest readings of the held-code
 * references (trim bench, typ, extracted core, 15 ps with pre-warped tones),
-* code 6 at 0.696249 V and code 9 at 0.695572 V
-.param level_trim    = 0.69591
+* code 6 at 0.697637 V and code 9 at 0.696898 V
+.param level_trim    = 0.69727
 
 * ------------------------------------------------------------------------------
 * Fused bank code of the whole-macro benches

@@ -88,16 +88,18 @@ The table gives each figure of the specification at each corner, with its limit 
 ========================================  ============  =========  =========  =========  =========  =========
 Figure                                    Limit         typ        slow_hot   slow_cold  fast_cold  Bench
 ========================================  ============  =========  =========  =========  =========  =========
-S21 at 2.45 GHz, best code (dB)           >= 10         15.06      14.35      15.40      15.52      sparam
-Noise figure at 2.45 GHz (dB)             <= 5          2.32       2.85       1.92       1.79       noise
-S11, 2.40 to 2.48 GHz, trimmed (dB)       <= -10        -16.83     -15.33     -16.71     -18.74     sparam
-S11, 2.40 to 2.48 GHz, code 8 (dB)        printed       -20.78     -15.60     -15.07     -18.74     sparam
-Rollett K, 0.1 to 10 GHz, all codes       > 1           2.83       3.18       3.11       2.70       sparam
-abs(delta), 0.1 to 10 GHz, all codes      < 1           0.994917   0.995197   0.995108   0.994601   sparam
-Stage current error, trimmed (%)          <= 5          0.59       0.07       1.56       2.16       bias
-Stage current error, code 8 (%)           printed       0.59       2.68       4.27       2.16       bias
-Tone gain from power-up (dB)              >= 10         15.33      14.03      15.66      15.73      tran
-Model S21 against transistors (dB)        <= 1          0.037      0.079      0.062      0.061      model
+S21 at 2.45 GHz, best code (dB)           >= 10         15.07      14.38      15.47      15.48      sparam
+Noise figure at 2.45 GHz (dB)             <= 5          2.33       2.86       1.92       1.80       noise
+S11, 2.40 to 2.48 GHz, trimmed (dB)       <= -10        -16.81     -15.37     -16.80     -18.68     sparam
+S11, 2.40 to 2.48 GHz, code 8 (dB)        printed       -20.74     -15.58     -15.06     -18.68     sparam
+Rollett K, 0.1 to 10 GHz, all codes       > 1           2.83       3.17       3.09       2.70       sparam
+abs(delta), 0.1 to 10 GHz, all codes      < 1           0.995199   0.995399   0.995295   0.994954   sparam
+Stage current error, trimmed (%)          <= 5          0.25       1.50       1.00       0.86       bias
+Stage current error, code 8 (%)           printed       0.25       1.50       1.00       0.86       bias
+Replica cascode Vds - Vdsat (mV)          goal >= 50    117        146        142        107        bias
+Stage current step, 1.08 or 1.32 V (%)    goal <= 1     0.71       0.87       0.54       0.77       bias
+Tone gain from power-up (dB)              >= 10         15.35      14.06      15.73      15.69      tran
+Model S21 against transistors (dB)        <= 1          0.038      0.082      0.077      0.061      model
 Kept code against best, model (codes)     <= 1          1          1          1          1          model
 ========================================  ============  =========  =========  =========  =========  =========
 
@@ -107,11 +109,11 @@ The figures below are specified at typical alone.
 Figure                                           Limit         typ          Bench
 ===============================================  ============  ===========  ==========
 Kept code against best, co-simulated logic       <= 1          1 (7 / 8)    trim
-Tone gain at the kept code                       >= 10 dB      15.32 dB     trim
-Supply power, test mode off                      <= 12 mW      6.68 mW      power
-Stage current error, trimmed, 30 samples         <= 5 %        1.46 %       bias
-IIP3 (stretch)                                   >= -10 dBm    -2.46 dBm    linearity
-Input 1 dB compression point (stretch)           >= -20 dBm    -14.08 dBm   linearity
+Tone gain at the kept code                       >= 10 dB      15.33 dB     trim
+Supply power, test mode off                      <= 12 mW      6.74 mW      power
+Stage current error, trimmed, 30 samples         <= 5 %        1.36 %       bias
+IIP3 (stretch)                                   >= -10 dBm    -2.48 dBm    linearity
+Input 1 dB compression point (stretch)           >= -20 dBm    -14.09 dBm   linearity
 ===============================================  ============  ===========  ==========
 
 The tone gain from power-up is taken at the code that the production search keeps on the
@@ -119,7 +121,7 @@ model at each corner (7, 7, 5 and 8), fused into bank_code.
 
 The trim bench's figures come from the whole macro with the core extracted and trim_ctrl
 co-simulated, at a 15 ps trapezoidal step with pre-warped tones, where held-code references
-agree with the sweep's readings within 0.021 mV.
+agree with the sweep's readings within 0.020 mV.
 
 The replica loop shows no overshoot for a 5 % step of iref at any corner and settles within
 0.0001 % after the supply and reference ramp up together (bias_loop bench).
@@ -133,13 +135,20 @@ after it, from the bias bench on the extracted mirror and core.
 =========  =================  ===============  ====================================
 Corner     Untrimmed          Trimmed          Trimmed, 30 mismatch samples
 =========  =================  ===============  ====================================
-typ        0.59 %             0.59 %           0.04 to 1.46 %
-slow_hot   2.68 %             0.07 %           not a row (0.04 to 2.41 %)
-slow_cold  4.27 %             1.56 %           not a row (0.89 to 4.04 %)
-fast_cold  2.16 %             2.16 %           not a row (0.01 to 2.77 %)
+typ        0.25 %             0.25 %           0.05 to 1.36 %
+slow_hot   1.50 %             1.50 %           not run
+slow_cold  1.00 %             1.00 %           0.00 to 1.46 % (goal 2.5 %)
+fast_cold  0.86 %             0.86 %           not run
 =========  =================  ===============  ====================================
 
-Untrimmed over the 30 samples at typ, the error reaches 8.6 %, which the trim brings to 1.46 %.
+Untrimmed over the 30 samples at typ, the error reaches 8.3 %, which the trim brings to 1.36 %,
+and at slow_cold 8.9 % and 1.46 %.
+
+The replica's cascode keeps 107 mV or more above saturation at every corner (fast_cold
+worst), because a level-shift loop holds the top of the replica stack one PMOS source-gate
+voltage under vdd. The trimmed stage current moves by at most 0.87 % from its value at
+1.20 V when the supply goes to 1.08 or 1.32 V (slow_hot). Both figures come from the bias
+bench on the extracted mirror and core.
 
 4.3 Match against the bank code
 -------------------------------
@@ -224,9 +233,9 @@ level settled before start             >= 100 ns             7.1 kohm and 700 fF
 Sweep length                           about 100 clk cycles  96 cycles and the synchroniser latency
 =====================================  ====================  ======================================
 
-At typical the three highest readings are codes 8, 7 and 6 (0.69739, 0.69711 and
-0.69624 V) and the fourth, code 9, reads 0.69557 V (trim bench, typ, extracted core, 15 ps
-converged step). The level of 0.69591 V between the third and fourth keeps code 7 against a
+At typical the three highest readings are codes 8, 7 and 6 (0.69875, 0.69849 and
+0.69764 V) and the fourth, code 9, reads 0.69691 V (trim bench, typ, extracted core, 15 ps
+converged step). The level of 0.69727 V between the third and fourth keeps code 7 against a
 best code of 8 in the trim bench's run at that level. The comparator decides 0.3 to 0.6 mV
 above the reading at the strobe, because of the latch's kickback on vdet, so in that run
 only codes 7 and 8 beat the level.
@@ -239,31 +248,31 @@ only codes 7 and 8 beat the level.
 The coils are parts with a tolerance, and the trim is judged over nine coil cases: the gate
 coil at 0.95, 1.00 and 1.05 of its nominal 11.8 nH, each with all three coils at Q 8, 10 and
 12. The table gives the worst in-band S11 in dB at the worst code that the production search
-kept, at the transistors' best code and at code 8, in that order (model bench, 24 draws of
-the search on the model, S11 from the extracted core).
+kept, at the transistors' best code and at code 8, in that order (model_coils bench, 24
+draws of the search on the model, S11 from the extracted core).
 
 ===========  =====================  =====================  =====================  =====================
 Lg, Q        typ                    slow_hot               slow_cold              fast_cold
 ===========  =====================  =====================  =====================  =====================
-0.95, 8      -10.5 / -22.2 / -17.8  -11.9 / -24.6 / -24.6  -12.7 / -23.0 / -23.0  -9.2 / -22.2 / -13.9
-0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.2 / -21.2  -15.4 / -20.6 / -20.6  -13.8 / -20.8 / -13.8
-0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -17.9 / -18.5 / -18.5  -13.4 / -19.0 / -13.4
-1.00, 8      -13.1 / -22.3 / -22.3  -15.3 / -22.8 / -16.7  -16.4 / -21.3 / -16.0  -11.3 / -22.9 / -18.5
-1.00, 10     -19.3 / -20.8 / -20.8  -19.7 / -21.2 / -15.6  -16.7 / -22.0 / -15.1  -18.7 / -22.9 / -18.7
-1.00, 12     -18.9 / -18.9 / -18.9  -14.6 / -19.3 / -14.6  -14.2 / -21.0 / -14.2  -21.0 / -21.0 / -18.1
-1.05, 8      -16.9 / -21.4 / -15.7  -20.7 / -20.7 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.3 / -20.3
-1.05, 10     -19.4 / -23.1 / -15.0  -18.8 / -21.8 / -12.0  -23.7 / -23.7 / -11.7  -17.5 / -21.3 / -19.9
-1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -20.9 / -11.4  -16.7 / -22.3 / -11.1  -18.6 / -20.9 / -18.6
+0.95, 8      -10.5 / -22.2 / -17.8  -9.8 / -24.7 / -24.7   -12.8 / -22.9 / -22.9  -9.2 / -22.1 / -13.9
+0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.1 / -21.1  -12.7 / -20.6 / -20.6  -13.7 / -20.7 / -13.7
+0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -18.0 / -18.6 / -18.6  -15.3 / -18.9 / -13.4
+1.00, 8      -13.1 / -22.3 / -22.3  -15.4 / -22.7 / -16.7  -16.5 / -21.3 / -15.9  -11.3 / -22.9 / -18.5
+1.00, 10     -19.4 / -20.7 / -20.7  -19.8 / -21.2 / -15.6  -16.8 / -22.1 / -15.1  -18.7 / -22.8 / -18.7
+1.00, 12     -18.8 / -18.8 / -18.8  -14.6 / -19.2 / -14.6  -18.5 / -21.1 / -14.2  -20.9 / -20.9 / -18.0
+1.05, 8      -16.9 / -21.4 / -15.7  -15.6 / -20.8 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.4 / -20.4
+1.05, 10     -19.4 / -23.2 / -15.0  -18.8 / -21.8 / -12.0  -23.6 / -23.6 / -11.7  -17.5 / -21.2 / -19.9
+1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -21.0 / -11.4  -16.7 / -22.2 / -11.1  -18.5 / -20.8 / -18.5
 ===========  =====================  =====================  =====================  =====================
 
 The procedure keeps every draw within one code of the best at every corner only with the
-nominal coils. The worst kept code is 4 steps off at typ, 3 at slow_hot and slow_cold and 7 at
-fast_cold, and the kept S11 reaches -9.23 dB at fast_cold with the gate coil 5 % low and Q 8,
-while code 8 stays at -11.1 dB or better in every case. With the coils at Q 10, the procedure
+nominal coils. The worst kept code is 4 steps off at typ and slow_hot, 3 at slow_cold and 7
+at fast_cold, and the kept S11 reaches -9.21 dB at fast_cold and -9.82 dB at slow_hot with the
+gate coil 5 % low and Q 8, while code 8 stays at -11.1 dB or better in every case. With the coils at Q 10, the procedure
 absorbs a gate coil from nominal to 3 % high at every corner, but with a gate coil 0.5 % low
 at typ, or 1 % low at slow_hot and slow_cold, some draws keep a code two steps off
-(``make lg-window``, model bench, extracted core). A source coil 5 % high adds errors of two
-or three codes at slow_cold (``make coil-tolerance``). The coils around the macro must
+(``make lg-window``, model_coils bench, extracted core, run before the bias mirror's repair). A source coil 5 % high adds errors of two
+or three codes at slow_cold (``make coil-tolerance``, run before the bias mirror's repair). The coils around the macro must
 therefore be held much tighter than the usual 5 % until the input network is redesigned.
 
 7 Controller
@@ -324,9 +333,9 @@ where section 4.3, whose codes are chosen at 1.20 V and 27 C, gives 6.
 ===========  =============  ================  ==============  ==========  ===============
 Corner       S21 error      Best code (S11)   Kept codes      Code error  Within one code
 ===========  =============  ================  ==============  ==========  ===============
-typ          0.037 dB       8                 7, 8            1           100 %
-slow_hot     0.079 dB       7                 6, 7            1           100 %
-slow_cold    0.062 dB       6                 5, 6            1           100 %
+typ          0.038 dB       8                 7, 8            1           100 %
+slow_hot     0.082 dB       7                 6, 7            1           100 %
+slow_cold    0.077 dB       6                 5, 6            1           100 %
 fast_cold    0.061 dB       9                 8               1           100 %
 ===========  =============  ================  ==============  ==========  ===============
 
@@ -371,8 +380,8 @@ whole deck. The table gives each figure with its run.
 ==========================  ===================================================  =====================
 Item                        Figure                                               Limit or goal
 ==========================  ===================================================  =====================
-Peak step, whole macro      1.145 mV at typ (trim bench, 15 ps)                  >= 5 mV
-Peak drop at f_trim         0.298 % at typ (sparam bench)                        >= 0.3 %
-Trim over the coil cases    7 codes at fast_cold (model bench)                   <= 1 code
-S11 at the kept code        -9.23 dB at fast_cold (model bench)                  <= -10 dB, goal -12 dB
+Peak step, whole macro      1.108 mV at typ (trim bench, 15 ps)                  >= 5 mV
+Peak drop at f_trim         0.287 % at typ (sparam bench)                        >= 0.3 %
+Trim over the coil cases    7 codes at fast_cold (model_coils bench)             <= 1 code
+S11 at the kept code        -9.21 dB at fast_cold (model_coils bench)            <= -10 dB, goal -12 dB
 ==========================  ===================================================  =====================

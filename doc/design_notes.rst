@@ -99,6 +99,47 @@ the deck, typ). The model bench now runs the nominal coils in 1.4 CPU minutes, a
 model_coils the nine coil cases in 2.8 (typ, extracted core).
 
 
+1.12 CI run time
+----------------
+
+With the mirror redrawn (section 5.8), the model bench split (section 1.11) and four predicted
+references in the trim bench instead of six, ``.ci/run`` took 32.9 minutes and 116.7 CPU
+minutes (114.9 user and 1.8 system, as ``time`` prints them) on a clean clone with 8 cores,
+with a Python that held no packages beforehand. The run before took 67 minutes and 209 CPU
+minutes. The spec check of ``signoff/foslar.toml`` took 29.1 minutes, its four planted faults
+2.9 minutes, and the three block configurations, the controller bench and the measurement
+tests under a minute together. The run was not repeated on 2 cores, where its CPU time alone
+gives at least 58 minutes.
+
+The table gives each bench of the spec check in that run. Minutes run from the first run of
+the bench to the end of its last. CPU minutes are printed by the trim and model benches for the
+runs they start, and for a deck bench they are the sum of its runs' times, each one ngspice
+thread, which overstates them a little where the 8 cores were shared by more runs.
+
+===========  ====  =======  ===========
+Bench        Runs  Minutes  CPU minutes
+===========  ====  =======  ===========
+trim         1     28.5     45.5
+tran         4     7.1      20.8
+model_coils  4     3.8      13.9
+bias         64    6.7      8.5
+linearity    1     7.3      7.3
+model        4     2.5      5.7
+flow         1     5.2      not measured
+detector     4     2.7      5.2
+bias_loop    4     0.5      1.6
+comparator   4     0.8      1.5
+sparam       4     0.3      1.1
+noise        4     0.2      0.8
+power        1     0.1      0.1
+logic        1     0.0      0.0
+===========  ====  =======  ===========
+
+The trim bench's sweep took 28.5 minutes against 52.7 in the run before, and its references
+and convergence reruns about 17 CPU minutes against about 62. The bias bench runs 30 samples at
+typ and 30 at slow_cold beside its four corners.
+
+
 2 Amplifier
 ===========
 
@@ -499,7 +540,10 @@ old level of 0.69591 V codes 5 to 9 all read above it, the sweep ended wide and 
 was 16 (trim bench, typ, extracted core, 15 ps). The level is now 0.69727 V, halfway between
 the held-code references of codes 6 and 9 of that run (0.697637 and 0.696898 V). The bench's
 fixed level stands in for the tester's search of section 6.2 of the datasheet, which finds
-its own level on every part, so the change is one of the bench and not of the procedure.
+its own level on every part, so the change is one of the bench and not of the procedure. In
+the CI run on a clean clone the sweep kept code 7 against a best code of 8, with codes 7 and 8
+above the level, the kept gain was 15.33 dB, and the references agreed with the sweep within
+0.020 mV (trim bench, typ, extracted core, 15 ps).
 
 5 Layout
 ========
@@ -790,67 +834,68 @@ every case. Only the case of nominal Lg and Q 8 moved, from a worst code error o
 7.9 Trim over the coil cases
 ----------------------------
 
-The coils are parts with a tolerance, so the model bench judges the trim over nine cases: the
+The coils are parts with a tolerance, so the model_coils bench judges the trim over nine cases: the
 gate coil at 0.95, 1.00 and 1.05 of nominal, each with all three coils at Q 8, 10 and 12. The
 blocks are run once at each corner, and the whole macro's S11 sweep and the model's search of
 24 seeded draws are run for each case. The row trim_coils takes the worst distance from a
 kept code to the transistors' best code, and s11_kept_coils the transistors' worst in-band S11
 at a kept code, both over every case and draw. The table gives the best code, the codes that
-the draws kept and the worst code error of each case (model bench, extracted core, detector
-and comparator on the schematic).
+the draws kept and the worst code error of each case (model_coils bench, extracted core,
+detector and comparator on the schematic, CI run on a clean clone).
 
 ===========  ==============  ==============  ==============  ==============
 Lg, Q        typ             slow_hot        slow_cold       fast_cold
 ===========  ==============  ==============  ==============  ==============
-0.95, 8      9 / 5-8 / 4     8 / 5-6 / 3     8 / 5 / 3       12 / 5-8 / 7
-0.95, 10     9 / 8 / 1       8 / 7 / 1       8 / 6-8 / 2     11 / 8 / 3
-0.95, 12     9 / 9 / 0       8 / 8 / 0       8 / 7-8 / 1     11 / 8-9 / 3
-1.00, 8      8 / 5-6 / 3     7 / 5 / 2       6 / 5 / 1       9 / 5 / 4
+0.95, 8      9 / 5-8 / 4     8 / 4-6 / 4     8 / 5 / 3       12 / 5-8 / 7
+0.95, 10     9 / 8 / 1       8 / 7 / 1       8 / 5-7 / 3     11 / 8-9 / 3
+0.95, 12     9 / 9 / 0       8 / 8 / 0       8 / 7-8 / 1     11 / 9 / 2
+1.00, 8      8 / 5 / 3       7 / 5 / 2       6 / 5 / 1       9 / 5-6 / 4
 1.00, 10     8 / 7-8 / 1     7 / 6-7 / 1     6 / 5-6 / 1     9 / 8 / 1
-1.00, 12     8 / 8 / 0       7 / 7-8 / 1     6 / 6-8 / 2     9 / 9 / 0
-1.05, 8      6 / 5 / 1       5 / 5 / 0       5 / 4 / 1       8 / 5 / 3
+1.00, 12     8 / 8 / 0       7 / 7-8 / 1     6 / 7 / 1       9 / 9 / 0
+1.05, 8      6 / 5 / 1       5 / 4-5 / 1     5 / 4 / 1       8 / 5 / 3
 1.05, 10     6 / 6-7 / 1     5 / 5-6 / 1     5 / 5 / 0       7 / 6-8 / 1
 1.05, 12     6 / 8 / 2       5 / 7 / 2       5 / 5-6 / 1     7 / 8 / 1
 ===========  ==============  ==============  ==============  ==============
 
-The worst code error is 4 at typ, 3 at slow_hot and slow_cold and 7 at fast_cold, against the
+The worst code error is 4 at typ and slow_hot, 3 at slow_cold and 7 at fast_cold, against the
 row's 1. Only the nominal coils keep every draw within one code at every corner. At Q 8 with
 the nominal gate coil the draws keep code 5 or 6 at every corner, while the best code stays
 where it is at Q 10, up to four codes away. A gate coil 5 % low at fast_cold moves the best
-code to 11 while the trim keeps 8 at Q 10. The next table gives
+code to 11 while the trim keeps 8 or 9 at Q 10. The next table gives
 the worst in-band S11 in dB at the worst kept code, at the best code and at code 8, for the
 same runs.
 
 ===========  =====================  =====================  =====================  =====================
 Lg, Q        typ                    slow_hot               slow_cold              fast_cold
 ===========  =====================  =====================  =====================  =====================
-0.95, 8      -10.5 / -22.2 / -17.8  -11.9 / -24.6 / -24.6  -12.7 / -23.0 / -23.0  -9.2 / -22.2 / -13.9
-0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.2 / -21.2  -15.4 / -20.6 / -20.6  -13.8 / -20.8 / -13.8
-0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -17.9 / -18.5 / -18.5  -13.4 / -19.0 / -13.4
-1.00, 8      -13.1 / -22.3 / -22.3  -15.3 / -22.8 / -16.7  -16.4 / -21.3 / -16.0  -11.3 / -22.9 / -18.5
-1.00, 10     -19.3 / -20.8 / -20.8  -19.7 / -21.2 / -15.6  -16.7 / -22.0 / -15.1  -18.7 / -22.9 / -18.7
-1.00, 12     -18.9 / -18.9 / -18.9  -14.6 / -19.3 / -14.6  -14.2 / -21.0 / -14.2  -21.0 / -21.0 / -18.1
-1.05, 8      -16.9 / -21.4 / -15.7  -20.7 / -20.7 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.3 / -20.3
-1.05, 10     -19.4 / -23.1 / -15.0  -18.8 / -21.8 / -12.0  -23.7 / -23.7 / -11.7  -17.5 / -21.3 / -19.9
-1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -20.9 / -11.4  -16.7 / -22.3 / -11.1  -18.6 / -20.9 / -18.6
+0.95, 8      -10.5 / -22.2 / -17.8  -9.8 / -24.7 / -24.7   -12.8 / -22.9 / -22.9  -9.2 / -22.1 / -13.9
+0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.1 / -21.1  -12.7 / -20.6 / -20.6  -13.7 / -20.7 / -13.7
+0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -18.0 / -18.6 / -18.6  -15.3 / -18.9 / -13.4
+1.00, 8      -13.1 / -22.3 / -22.3  -15.4 / -22.7 / -16.7  -16.5 / -21.3 / -15.9  -11.3 / -22.9 / -18.5
+1.00, 10     -19.4 / -20.7 / -20.7  -19.8 / -21.2 / -15.6  -16.8 / -22.1 / -15.1  -18.7 / -22.8 / -18.7
+1.00, 12     -18.8 / -18.8 / -18.8  -14.6 / -19.2 / -14.6  -18.5 / -21.1 / -14.2  -20.9 / -20.9 / -18.0
+1.05, 8      -16.9 / -21.4 / -15.7  -15.6 / -20.8 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.4 / -20.4
+1.05, 10     -19.4 / -23.2 / -15.0  -18.8 / -21.8 / -12.0  -23.6 / -23.6 / -11.7  -17.5 / -21.2 / -19.9
+1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -21.0 / -11.4  -16.7 / -22.2 / -11.1  -18.5 / -20.8 / -18.5
 ===========  =====================  =====================  =====================  =====================
 
-s11_kept_coils is -10.49, -11.93, -12.71 and -9.23 dB at typ, slow_hot, slow_cold and
-fast_cold, so it misses the -10 dB limit at fast_cold (Lg 0.95, Q 8) and the -12 dB goal at
-typ and fast_cold. The untrimmed code 8 stays at -11.1 dB or better in every case, so for these
+s11_kept_coils is -10.51, -9.82, -12.70 and -9.21 dB at typ, slow_hot, slow_cold and
+fast_cold, so it misses the -10 dB limit at slow_hot and fast_cold (Lg 0.95, Q 8) and the
+-12 dB goal at typ, slow_hot and fast_cold. The untrimmed code 8 stays at -11.1 dB or better in every case, so for these
 coils the trim gains nothing over code 8, and in the worst cases it loses.
 
-The model bench also prints the tracking, the move of the detected peak for each code that the
+The model_coils bench also prints the tracking, the move of the detected peak for each code that the
 best code moves between Lg 0.95 and 1.05 at Q 10. The detected peak is interpolated with a
 parabola through the largest of the model's drain amplitudes at f_trim and its neighbours. It
-reads 0.13, 0.69, 0.92 and 0.07 at typ, slow_hot, slow_cold and fast_cold. It varies this much
+reads 0.13, 0.69, 0.94 and 0.07 at typ, slow_hot, slow_cold and fast_cold. It varies this much
 because the detected peak moves by steps rather than smoothly: at slow_cold it lies at 7.74
 with Lg 0.95 and at 4.98 with Lg 1.05, while the best code moves from 8 to 5. These figures
 are the baseline against which the input network is to be redesigned.
 
 ``make lg-window`` runs the same bench with the coils at Q 10 and the gate coil at 0.97 to
 1.03 of nominal. The table gives the best code and the worst code error of each gate coil
-(model bench, extracted core).
+(model bench, extracted core, with the bias mirror before its repair of section 3.5; the
+window has not been rerun since).
 
 =========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 Corner     0.97      0.98      0.99      0.995     1.00      1.005     1.01      1.02      1.03

@@ -124,12 +124,12 @@ The table lists every finding with its severity and present state.
        the circuit at 2.097 GHz instead of 2.07 GHz, which decided the kept code.
      - serious
      - The bank step is about 8 % of Ctot (23 fF units), which with f_trim at 2.01 GHz
-       gives a drop of 0.30 to 0.43 % at the corners and keeps the detected peak within one
+       gives a drop of 0.29 to 0.42 % at the corners and keeps the detected peak within one
        code over a 60 MHz window (sparam bench, extracted core; trade study in the design
        notes). The time step is mended: the trim deck runs the
        trapezoidal rule at 15 ps and reltol 1e-4 with a uniform step and pre-warped
-       tones, and held-code references agree with the sweep within 0.021 mV (design notes
-       4.15). The drop stays below the 5 mV step of R3.
+       tones, and held-code references agree with the sweep within 0.020 mV (design notes
+       4.15 and 4.16). The drop stays below the 5 mV step of R3.
      - sparam bench rows peak_offset (at most 1, every corner) and peak_drop (printed,
        goal 0.3 %); trim bench rows reading_error, reference_converged_step and
        reference_converged_reltol at typ
@@ -204,7 +204,7 @@ The table lists every finding with its severity and present state.
        judged by the rows trim_coils and s11_kept_coils (R27), which are missed today and
        stand in the open items with their figures. The gate's capacitance to ground is a
        recorded deviation from the plan (R2).
-     - sparam bench row kept_offset; model bench rows trim_coils and s11_kept_coils at
+     - sparam bench row kept_offset; model_coils bench rows trim_coils and s11_kept_coils at
        every corner
    * - R20
      - The trim deck's readings do not follow abs(S21) squared at f_trim: the residual
@@ -269,9 +269,9 @@ The table lists every finding with its severity and present state.
      - serious
      - The coils are parts of the board file, with their tolerance cases. The rows
        trim_coils and s11_kept_coils judge the trim over nine coil cases at every
-       corner. Both are missed (worst 7 codes and -9.23 dB at fast_cold, design notes
+       corner. Both are missed (worst 7 codes and -9.21 dB at fast_cold, design notes
        7.9) and stand in the open items until the input network is redesigned.
-     - model bench rows trim_coils and s11_kept_coils at every corner; ``make lg-window``
+     - model_coils bench rows trim_coils and s11_kept_coils at every corner; ``make lg-window``
        outside CI
    * - R28
      - The replica cascode had -1.66 mV of saturation margin at typ and -151 mV at
@@ -306,6 +306,7 @@ The table lists every finding with its severity and present state.
        model bench runs the nominal coils, and model_coils the coil cases, so a fault on
        the nominal trim reruns only the former. The detector law deck loads each
        detector with the idle comparator's input capacitance instead of an idle latch.
+       CI took 32.9 minutes and 116.7 CPU minutes on a clean clone with 8 cores.
      - CI run times in the design notes (section 1.12)
    * - R32
      - On a fresh machine ``make typical`` stopped at ``import numpy`` in the trim bench,

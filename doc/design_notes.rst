@@ -110,6 +110,8 @@ minutes. The spec check of ``signoff/foslar.toml`` took 29.1 minutes, its four p
 2.9 minutes, and the three block configurations, the controller bench and the measurement
 tests under a minute together. The run was not repeated on 2 cores, where its CPU time alone
 gives at least 58 minutes.
+``make typical`` on another clean clone, again with a Python that held no packages, installed
+them, took 32.7 minutes and printed best code 8, kept code 7 and a kept gain of 15.33 dB.
 
 The table gives each bench of the spec check in that run. Minutes run from the first run of
 the bench to the end of its last. CPU minutes are printed by the trim and model benches for the
@@ -267,8 +269,16 @@ Three level shifts between the stack's top and vbias were tried (bias bench, sch
 - The loop now holds the stack one PMOS source-gate voltage under vdd. XQ senses the stack
   and its current, mirrored by XQN into XSV, pulls vbias down through XRS, while XPN, a
   fortieth of XPD, lifts it. The shift runs from -0.13 V at slow_cold to +0.28 V at
-  fast_cold, the cascode keeps 107 to 146 mV, and XPO 0.38 V or more. XSN and XPN2 return
+  fast_cold, the cascode keeps 107 to 146 mV, and XPO 0.37 V or more. XSN and XPN2 return
   both currents to sum, so the replica carries the legs' current.
+
+The loop adds a second path to vbias, through XQ and its mirror, so the impedance at vbias now
+peaks by 1.1 to 4.8 dB above its low-frequency value, most at fast_cold (bias_loop bench,
+vbias_peaking_db, CI run, extracted mirror and core). The old mirror showed none at typ and
+fast_cold (scratch runs of the same bench, schematic mirror). XCB carries vbias with
+the stack above the crossover, and the stage current's transfer from iref has no peaking and
+no overshoot at any corner and settles in 33 to 50 ns (bias_loop bench, same run), so the
+peaking is printed and judged by no row.
 
 3.6 Legs off the reference's drain
 ----------------------------------

@@ -461,7 +461,8 @@ def main():
                "ls": board("ls", text) * coil_scale("ls")}
     nominal_quality = board("q_coil", text)
     window = os.environ.get("MODEL_LG_FACTORS")
-    if "--coils" not in sys.argv[1:]:
+    coil_run = "--coils" in sys.argv[1:]
+    if not coil_run:
         cases = [(1.0, nominal_quality)]
     elif window:
         cases = lg_window_cases(window, nominal_quality)
@@ -483,7 +484,7 @@ def main():
         log = run_model(vvp, {**parameters, **coils}, folder, f"model_{case['name']}")
         case.update(model_results(log))
 
-    if len(cases) > 1:
+    if coil_run:
         for case in cases:
             print_case(case)
         coils = coil_figures(cases, nominal_quality)

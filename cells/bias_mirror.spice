@@ -53,7 +53,8 @@ XCR      iref    iref    ref_c   vss   sg13_lv_nmos w=64u l=1u ng=8
 * ------------------------------------------------------------------------------
 
 * Code 8 puts 33 units on sum against the reference's 32, which centres the
-* stage current on 5 mA at code 8
+* stage current on 5 mA at code 8. Each leg's switch is 2 um a unit, as XSR,
+* in fingers of up to 10 um, so every leg drops the same few millivolts.
 
 * Main leg
 XMA1     leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -111,7 +112,8 @@ XMB3_8   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XSB3     legs    t3      leg_3   vss   sg13_lv_nmos w=16u l=0.13u ng=2
 
 * Leg cascode as wide as the reference's, so at code 8 both run at the same
-* current density and the units of both see the same drain
+* current density and the units of both see the same drain. Both are 1 um
+* long, so sum's swing with vdd moves legs by a few millivolts only.
 XCL      sum     iref    legs    vss   sg13_lv_nmos w=66u l=1u ng=8
 
 * ------------------------------------------------------------------------------
@@ -141,6 +143,10 @@ XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=4u l=0.13u ng=1
 * source-gate voltage under vdd, about 0.4 V, which leaves XM2R 0.1 V or
 * more above saturation. The shift runs from about -0.1 V at slow_cold to
 * +0.3 V at fast_cold.
+
+* XQ is wide, so it runs near threshold at 3 to 11 uA, and 1 um long like
+* XPO, so its threshold follows XPO's. XQN, XSV and XSN are 4 um2 each, so
+* the mismatch of their copies of Iq moves the replica by an estimated 0.2 %.
 XQ       q_d     stack   vdd     vdd   sg13_lv_pmos w=40u l=1u ng=4
 XQN      q_d     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 XSV      vbias   q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1

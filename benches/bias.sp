@@ -53,20 +53,20 @@ Rload    rf_out    0          50
 * Headroom sense copies
 * ------------------------------------------------------------------------------
 
-* One 4 um finger at the terminal voltages of M1, of the replica's M1 and of
-* its cascode. Their saturation voltages do not depend on device names, which
+* One finger at the terminal voltages of M1, of the replica's M1 and of its
+* cascode. Their saturation voltages do not depend on device names, which
 * extraction changes.
 Eg1      g1        0          gate           0  1
 Ed1      d1        0          xcore.drain1   0  1
 Es1      s1        0          src            0  1
-Xsense1  d1 g1 s1 0           sg13_lv_nmos   w=4u l=0.13u
+Xsense1  d1 g1 s1 0           sg13_lv_nmos   w=2.4u l=0.13u
 Egr      gr        0          vbias          0  1
 Edr      dr        0          xbias.drain_r  0  1
-Xsenser  dr gr 0 0            sg13_lv_nmos   w=4u l=0.13u
+Xsenser  dr gr 0 0            sg13_lv_nmos   w=2.4u l=0.13u
 Egc      gc        0          vdd            0  1
 Edc      dc        0          xbias.stack    0  1
 Esc      sc        0          xbias.drain_r  0  1
-Xsensec  dc gc sc 0           sg13_lv_nmos   w=4u l=0.13u
+Xsensec  dc gc sc 0           sg13_lv_nmos   w=6u l=0.13u
 
 .control
 

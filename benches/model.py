@@ -107,9 +107,12 @@ def core_parameters(y, omega):
     drive at the source gives Cgs alone, and what the source's current holds
     beyond it is gm with its transit delay. The gate's current for a drive at
     ld is the layout's coupling of the two, which the stage's gain multiplies.
+    Cdc's loss stays in its own branch, because as a conductance from the gate
+    to ground it would take about 1 dB of gain at 5.4 pF.
     """
     rf_in, gate, src, ld, rf_out = range(5)
     c_dc = -y[rf_in, gate].imag / omega
+    g_dc = -y[rf_in, gate].real
     c_gs = -y[gate, src].imag / omega
     c_gd = -y[gate, ld].imag / omega
     transconductance = -y[src, gate] - 1j * omega * c_gs
@@ -120,10 +123,11 @@ def core_parameters(y, omega):
     return {
         "c_in": y[rf_in, rf_in].imag / omega - c_dc,
         "c_dc": c_dc,
+        "g_dc": g_dc,
         "c_gs": c_gs,
         "c_gd": c_gd,
         "c_g": y[gate, gate].imag / omega - c_dc - c_gs - c_gd,
-        "g_g": y[gate, gate].real,
+        "g_g": y[gate, gate].real - g_dc,
         "c_s": (y[src, src] - transconductance).imag / omega - c_gs,
         "g_s": (y[src, src] - transconductance).real,
         "gm": gm,

@@ -29,6 +29,7 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 b0 b1 b2 b3
 +       test_en clk level cmp vdd 0 foslar
 
 Xlg    port1  rf_in  coil   l={lg}
+Cpad   rf_in  0      {c_pad}
 Xls    src    0      coil   l={ls}
 Xld    vdd    ld     coil   l={ld}
 

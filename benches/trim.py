@@ -215,7 +215,7 @@ def reference_deck(sweep, code, step=None, reltol=None):
         level = "{vdd}" if code >> bit & 1 else "0"
         text = substitute(text, rf"^Vbc{bit}\s+bc{bit}\s+0\s.*$", f"Vbc{bit}    bc{bit} 0  {level}")
     text = substitute(text, r"^(\.csparam\s+held_code\s*=\s*)\S+$", rf"\g<1>{code}")
-    text = substitute(text, r"^(\.csparam\s+t_stop\s*=\s*)\S+$", r"\g<1>640n")
+    text = substitute(text, r"^(\.csparam\s+t_stop\s*=\s*)\S+$", r"\g<1>1500n")
     if step is not None:
         text = substitute(text, r"^(\.param\s+t_step\s*=\s*)\S+$", rf"\g<1>{step * 1e12:g}p")
     if reltol is not None:

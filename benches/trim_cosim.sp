@@ -124,10 +124,11 @@ echo "full_step_share = $&full_step_share"
 * ------------------------------------------------------------------------------
 
 * Read at the sweep's clock phase, on the first edge that leaves the read at
-* least 400 ns after test_en
+* least 1.2 us after test_en. The gate's bias settles through Rb and the 5.4 pF
+* Cdc, and a read 0.4 us after test_en came 1.7 mV under the sweep's (typ).
 if held_code >= 0
   meas tran t_test when v(test_en)=$&half rise=1
-  let t_from = t_test + 400n - t_settle
+  let t_from = t_test + 1200n - t_settle
   meas tran t_edge when v(clk)=$&half rise=1 from=$&t_from
   let t_read = t_edge + t_settle
   let reading = -1

@@ -127,12 +127,14 @@ XPD      sum     sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
 XPO      stack   sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
 
 * ------------------------------------------------------------------------------
-* Replica of M1 and M2, one finger of 4 um
+* Replica of M1 and M2, one finger of each
 * ------------------------------------------------------------------------------
 
-* XM2R has its gate at vdd like M2, so drain_r follows the drain of M1.
-XM1R     drain_r vbias   vss     vss   sg13_lv_nmos w=4u l=0.13u ng=1
-XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=4u l=0.13u ng=1
+* One 2.4 um finger of M1 and one 6 um finger of M2, at the stage's own
+* current density. XM2R has its gate at vdd like M2, so drain_r follows the
+* drain of M1.
+XM1R     drain_r vbias   vss     vss   sg13_lv_nmos w=2.4u l=0.13u ng=1
+XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=6u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Level shift from stack to vbias
@@ -154,12 +156,12 @@ XSV      vbias   q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 * through XRS, and the replica keeps the legs' current
 XSN      sum     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 
-* In, 1/40 of XPD's current, lets the shift go below zero. XPN2 feeds sum
+* In, 1/20 of XPD's current, lets the shift go below zero. XPN2 feeds sum
 * the same In, so XPO carries In less and the stack gets it back through XRS.
-XPN      vbias   sum     vdd     vdd   sg13_lv_pmos w=2.5u l=1u ng=1
-XPN2     sum     sum     vdd     vdd   sg13_lv_pmos w=2.5u l=1u ng=1
+XPN      vbias   sum     vdd     vdd   sg13_lv_pmos w=5u l=1u ng=1
+XPN2     sum     sum     vdd     vdd   sg13_lv_pmos w=5u l=1u ng=1
 
-* 50 kohm: In * RS is about 0.25 V
+* 50 kohm: In * RS is about 0.5 V
 XRS      stack   vbias   vss   rhigh w=0.5u l=18u
 
 * 0.6 pF across RS makes vbias follow stack at the loop's crossover

@@ -8,10 +8,10 @@
 * Input
 * ------------------------------------------------------------------------------
 
-* 1.35 pF, five times Ctot, so the gate coil absorbs its reactance with
-* little loss. Bottom plate on rf_in, so its substrate capacitance stays
-* off the gate.
-XCdc   gate   rf_in  cap_cmim w=30u l=30u
+* 5.4 pF, 15 times the gate's capacitance, so it moves the match little
+* between the trim tone and the band. Bottom plate on rf_in, so its substrate
+* capacitance stays off the gate.
+XCdc   gate   rf_in  cap_cmim w=60u l=60u
 * 10 kohm costs about 0.1 dB of NF at an input Q near 2
 XRb    vbias  gate   vss  rppd w=0.5u l=19u
 
@@ -19,10 +19,13 @@ XRb    vbias  gate   vss  rppd w=0.5u l=19u
 * Cascode
 * ------------------------------------------------------------------------------
 
-* 25 fingers of 4 um, so the 4 um replica in bias_mirror is one of them
-XM1    drain1 gate   src    vss  sg13_lv_nmos w=100u l=0.13u ng=25
-* Same size as M1, so the replica cascode of one finger matches its drain
-XM2    ld     cg     drain1 vss  sg13_lv_nmos w=100u l=0.13u ng=25
+* 25 fingers of 2.4 um, so the 2.4 um replica in bias_mirror is one of
+* them. 60 um keeps Ctot near 300 fF, where the detected peak follows the
+* best code.
+XM1    drain1 gate   src    vss  sg13_lv_nmos w=60u l=0.13u ng=25
+* 25 fingers of 6 um keep M2's Vgs low, so M1 keeps about 60 mV above its
+* saturation voltage at slow_cold
+XM2    ld     cg     drain1 vss  sg13_lv_nmos w=150u l=0.13u ng=25
 
 * Cascode gate held at vdd through a 2 kohm, 600 fF low-pass (130 MHz)
 XRcg   vdd    cg     vss  rppd w=0.5u l=4u

@@ -64,8 +64,8 @@ Temperature                -40 to 85 C
 Reference current iref     200 uA                  pushed into iref
 Test clock clk             20 MHz                  test mode only
 Tester level               0.2 to 1.0 V            test mode only
-Trim tone                  -33 dBm at 2.01 GHz     available power from 50 ohm, test mode only
-Coils Lg, Ls, Ld           11.8, 0.35, 7.5 nH      Q of 10 at 2.45 GHz, tolerance in 6.3
+Trim tone                  -33 dBm at 2.11 GHz     available power from 50 ohm, test mode only
+Coils Lg, Ls, Ld           11.1, 0.33, 7.5 nH      Q of 10 at 2.45 GHz, tolerance in 6.3
 =========================  ======================  =============================================
 
 4 Performance
@@ -184,12 +184,38 @@ the margin is judged by K.
 =============
 
 rf_in, src and ld carry no ESD protection, so the SoC's pads must protect them. The gate coil
-is centred for no pad capacitance at rf_in. With the kit's 2 kV diodes to both rails and an
-80 um pad (about 90 fF in all) the best code falls to 1 at typ, slow_hot and fast_cold
-(sparam bench, extracted core), so the gate coil must be re-centred for the pad that is used.
+is centred for no pad capacitance at rf_in. A pad with the kit's 2 kV diodes to both rails
+adds about 90 fF for an 80 um pad. The first table gives the best code and the trim's kept code
+at each corner (typ, slow_hot, slow_cold, fast_cold) with the gate coil left at 11.1 nH, and the
+worst trimmed S11 over the best code and its neighbours (c_pad in the board file, sparam bench,
+extracted core, codes chosen at 1.20 V and 27 C, kept code by the controller's rule on S21 at
+2.11 GHz).
 
-The coils' tolerance moves the best code, and the trim does not follow it at every corner
-(section 6.3).
+==========  =====================  =====================  ==================
+c_pad       Best code              Kept code              S11 trimmed, worst
+==========  =====================  =====================  ==================
+0 fF        7, 6, 6, 8             7, 6, 6, 8             -14.48 dB
+50 fF       4, 4, 4, 5             4, 4, 4, 5             -13.10 dB
+100 fF      2, 1, 1, 2             1, 1, 1, 2             -10.03 dB
+==========  =====================  =====================  ==================
+
+The bank absorbs a pad of up to about 50 fF with the gate coil and the trim tone unchanged. At
+100 fF the best code reaches the bottom of the bank and the match is at its limit, so the gate
+coil must be re-centred. The second table gives the re-centred gate coil and the same figures
+(same bench).
+
+==========  ==========  =====================  =====================  ==================
+c_pad       Lg          Best code              Kept code              S11 trimmed, worst
+==========  ==========  =====================  =====================  ==================
+50 fF       9.8 nH      7, 6, 6, 8             6, 5, 5, 6             -12.76 dB
+100 fF      8.8 nH      7, 6, 6, 8             4, 4, 4, 5             -10.90 dB
+==========  ==========  =====================  =====================  ==================
+
+A re-centred gate coil with a pad lowers the input Q, so the trim tone of section 6.2 keeps a
+code 1 to 3 steps below the best. A part with a re-centred gate coil therefore needs f_trim
+chosen again, and the nine coil cases of section 6.3 then hold only within two codes (scratch
+sweeps of the whole macro at 2.05 GHz for 50 fF and 1.95 GHz for 100 fF, extracted core, S21 at
+f_trim without the detector).
 
 6 Production trim
 =================
@@ -208,7 +234,7 @@ The input match is trimmed with a tone below the band, because the detected outp
 a smaller bank capacitance than the best match at the same frequency.
 
 1. Hold rst_n low for at least one clk cycle, then raise it and set test_en.
-2. Apply a tone of -33 dBm at 2.01 GHz to the input port from 50 ohm, and run clk at 20 MHz.
+2. Apply a tone of -33 dBm at 2.11 GHz to the input port from 50 ohm, and run clk at 20 MHz.
 3. Wait at least 0.5 us for the detector bias to settle.
 4. Set level to 0.2 V and raise start for at least two clk cycles. A sweep takes about 100 clk
    cycles (5 us), after which done is high.
@@ -349,13 +375,13 @@ block alone).
 =============  ==========  ============================================  ==============
 Block          Area (um2)  Row, extracted                                Worst
 =============  ==========  ============================================  ==============
-lna_core       5960        S21 at 2.45 GHz with a stand-in bank          15.15 dB
+lna_core       11406       S21 at 2.45 GHz with a stand-in bank          13.28 dB
 cap_bank       2280        step error from code to code                  0.26 LSB
-bias_mirror    4471        replica current error at trim code 8          4.87 %
+bias_mirror    4471        replica current error at trim code 8          4.74 %
 =============  ==========  ============================================  ==============
 
-M1 and M2 sit in one row of 27 fingers each with a dummy at each end, inside a substrate-tie
-ring. The bank's sixteen units form a 4 by 4 common-centroid array inside a ring of dummy
+M1 (fingers of 2.4 um) and M2 (fingers of 6 um) sit in two rows of 27 fingers, each with a
+dummy at each end, inside a substrate-tie ring, beside the 60 um square Cdc. The bank's sixteen units form a 4 by 4 common-centroid array inside a ring of dummy
 plates, with the switches and the DC-path resistors beside it. The mirror's 72 reference and
 leg units are single devices in a common-centroid array of five rows of 17 slots with dummies
 at the row ends, and the turn-around pair is interdigitated in one row of 22 fingers of 10 um

@@ -210,6 +210,161 @@ was -14.6, -13.1 and -14.7 dB, and the detected peak stayed within one code (ext
 The bank still covers such a pad, with one code to spare, so a part with one needs Lg
 re-centred.
 
+With the input network of section 2.7 the board file holds the pad's capacitance as c_pad (0 by
+default), which the sparam and noise benches place at rf_in. With the gate coil left at 11.1 nH
+the bank absorbs 50 fF (best and kept codes 4, 4, 4 and 5, trimmed S11 -13.1 dB or better), and
+100 fF puts the best code at 1 or 2 with the trimmed S11 at -10.03 dB at slow_hot (sparam bench,
+extracted core). With Lg re-centred to 9.8 nH for 50 fF and 8.8 nH for 100 fF the best codes
+return to 7, 6, 6 and 8, but the trim at 2.11 GHz keeps codes 1 to 3 below them, because the
+re-centred network has a lower input Q. A scratch sweep over the nine coil cases found no f_trim
+that holds every case within one code with a re-centred coil, and two codes at 2.05 GHz (50 fF)
+and 1.95 GHz (100 fF).
+
+2.7 Input network for the trim
+------------------------------
+
+The trim keeps the centre of the three codes of largest gain at f_trim, which is the best match
+only where the input network is selective. At a loaded input Q near 2 the gain's own slope with
+C outweighs the mismatch term, so the detected peak was flat (0.29 % power drop to the second
+neighbour at typ) and followed the best code at a fraction of its pace. Over the nine coil cases
+the trim kept a code up to 7 steps off (section 7.9).
+
+The levers were compared with a scratch sweep of the whole macro, outside the repository: the
+extracted core, bank and mirror of the design at the time, with device sizes edited in their
+netlists, the detector and comparator on the schematic, and the nine coil cases of section 7.9
+at each corner. For each case the sweep takes the best code from the worst in-band S11 and the
+kept code as the centre of the three codes of largest abs(S21) at f_trim, which is the
+controller's rule without the detector's law or the comparator's noise. It therefore reads about
+one code better than the model_coils bench on the design of the time. f_trim was stepped by
+10 MHz from 1.80 to 2.44 GHz. Each variant had its gate coil set so that the best code at typ
+with nominal coils is 8 or 9.
+
+The first table gives, for each variant, the f_trim window in which every corner keeps every
+coil case within one code, and the worst code error over the nine cases at typ, slow_hot,
+slow_cold and fast_cold at the window's centre (or at the f_trim of least error where there is
+no window).
+
+=====  =============================================  ============  ===========  ==========
+Row    Variant                                        Lg, Ls (nH)   Window       Error
+=====  =============================================  ============  ===========  ==========
+A      Design of the time: Cdc 1.35 pF, M1 100 um      11.8, 0.35    none         3 2 3 5
+       (at its f_trim of 2.01 GHz)
+B      Cdc 3 pF                                       10.1, 0.35    none         2 2 2 2
+C      Cdc 5.4 pF                                     9.5, 0.35     none         1 1 1 2
+D      No Cdc (DC block on the board)                 8.7, 0.35     none         1 2 1 2
+E      M1 60 um, no Cdc                               10.5, 0.30    2.09-2.16    1 1 1 1
+F      M1 60 um, Cdc 3 pF                             11.8, 0.30    2.10-2.12    1 1 1 1
+G      M1 60 um, Cdc 5.4 pF                           11.5, 0.30    2.12-2.15    1 1 1 1
+H      G with Lg 11.2 nH                              11.2, 0.30    2.10-2.11    1 1 1 1
+I      M1 60 um, Cdc 9.6 pF                           11.2, 0.30    2.11-2.14    1 1 1 1
+J      M1 and M2 60 um, no Cdc                        10.5, 0.30    2.11-2.16    1 1 1 1
+K      M1 and M2 50 um, 18 fF units, no Cdc           12.5, 0.27    2.18-2.21    1 1 1 1
+L      G with 18 fF units                             13.2, 0.30    2.17-2.21    1 1 1 1
+M      G with 29 fF units                             10.0, 0.30    2.03-2.09    1 1 1 1
+N      G with 24 fF less gate-to-ground capacitance   12.37, 0.30   2.13-2.19    1 1 1 1
+O      G with 24 fF more gate-to-ground capacitance   10.78, 0.30   2.07-2.13    1 1 1 1
+=====  =============================================  ============  ===========  ==========
+
+The second table gives, at the same f_trim and in the same corner order, the worst in-band S11
+at a kept code over the nine cases, the tracking (the move of the interpolated detected peak for
+each code that the best code moves from Lg 0.95 to 1.05 at Q 10), the power drop from the
+detected peak to its nearer second neighbour at nominal coils, and S21 at 2.45 GHz at the best
+code with nominal coils. The noise figure and the trim bench's peak step (trim_peak_step) were
+measured on the chosen design only (sections 2.8 and 4.17).
+
+=====  ===========================  ===================  ===================  ===================
+Row    S11 at kept code (dB)        Tracking             Drop (%)             S21 (dB)
+=====  ===========================  ===================  ===================  ===================
+A      -12.3 -14.4 -12.8 -11.7      0.42 0.58 0.42 0.22  0.29 0.38 0.55 0.43  15.1 14.1 15.5 15.5
+B      -14.9 -12.6 -15.2 -15.1      0.41 0.40 0.80 0.30  0.70 0.84 0.46 0.46  15.3 14.4 15.4 15.7
+C      -15.2 -15.7 -16.4 -16.0      0.42 0.66 0.95 0.34  0.88 0.41 0.47 0.53  15.4 14.4 15.5 15.8
+D      -15.5 -15.3 -16.0 -16.5      0.41 1.21 0.89 0.35  1.00 0.57 0.11 0.68  15.5 14.6 15.7 16.2
+E      -14.9 -14.1 -14.9 -17.4      0.53 1.24 0.71 0.60  2.46 1.10 2.28 1.80  15.1 13.4 14.7 15.8
+F      -14.9 -14.8 -14.5 -15.6      0.58 0.62 0.66 0.63  1.32 1.67 1.33 0.51  14.9 13.2 14.5 15.6
+G      -16.8 -16.2 -16.4 -17.1      0.68 0.70 0.84 0.45  1.50 2.20 1.50 1.16  14.9 13.3 14.6 15.9
+I      -16.4 -15.1 -16.2 -16.6      0.65 0.66 0.80 0.43  1.77 2.54 1.83 1.25  15.0 13.3 14.6 16.0
+J      -14.3 -13.7 -13.3 -16.3      0.58 1.23 0.65 0.61  2.21 1.43 1.22 1.51  14.8 11.9 13.2 15.7
+K      -14.9 -11.6 -11.3 -15.3      0.72 0.70 0.61 0.71  1.51 2.91 3.41 0.99  14.9 9.8  11.2 16.2
+L      -15.9 -16.9 -16.0 -16.0      0.96 0.68 1.20 0.95  1.58 1.29 1.50 1.57  15.9 14.0 15.5 16.5
+M      -14.3 -14.0 -15.3 -14.1      0.44 1.01 0.57 0.47  2.25 2.10 2.26 1.28  14.2 12.5 13.9 15.0
+N      -16.5 -16.9 -16.1 -16.0      0.70 0.71 1.70 0.67  1.39 2.31 1.35 1.87  15.4 13.4 14.7 16.0
+O      -13.3 -13.2 -14.3 -13.6      0.60 0.66 0.77 0.64  1.94 1.74 1.89 1.26  14.8 13.2 14.5 15.5
+=====  ===========================  ===================  ===================  ===================
+
+The series Cdc of 1.35 pF was the largest single cause. At f_trim its reactance is larger than in
+the band, so it shortens the gate coil that the trim tone sees, and it divides the bank's step by
+(1 + Ctot/Cdc) squared. Raising it to 5.4 pF or removing it (rows B to D) brings the error to 1 or 2
+codes, and no f_trim holds every corner. Shrinking M1 from 100 um to 60 um lowers the gate's
+effective capacitance at code 8 from about 470 fF to about 390 fF (from the resonance with the gate
+and source coils, without Cdc), so the gate coil grows, the input Q rises, and the 23 fF unit grows
+from 4.9 % to 5.9 % of it. Every variant with the smaller M1 (rows E to O) opens a window of
+20 to 70 MHz, with drops of 0.5 to 2.5 % where the design of the time had 0.3 %. Its price is
+0.2 dB of S21 at typ and 0.8 dB at slow_hot, and about 0.5 dB of noise figure at slow_hot
+(section 2.8).
+
+Removing Cdc (row E) gives the widest window, but it leaves rf_in at the gate's bias, and an
+antenna or balun that is a DC short (an inverted-F antenna, for one) would then pull the gate to
+ground. The macro keeps its own DC block, and 5.4 pF (row G) gives a wider window than 3 pF (row
+F) for 2700 um2 more of MIM. The gate-to-ground capacitance moves the window by about 40 MHz for
+24 fF either way (rows N and O) but does not close it, so the 84 fF extracted stays. Units of
+18 fF (row L) or 29 fF (row M) give windows as wide as the 23 fF units, and the larger step costs
+S21, so the bank is kept as drawn. M2 at 60 um as well (row J) costs 1.4 dB more S21 at
+slow_hot, and M1 and M2 at 50 um (row K) miss S21 at slow_hot. Bank parasitics that grow with each
+bit's weight, with bit 0 at the array's centre, were not tried, because the bank is not redrawn.
+The tone level was not varied, because the sweep is small-signal.
+
+The design takes row G with M2 widened to 150 um (section 2.8). Drawn and extracted, it was
+centred again with the same sweep. The window in f_trim is narrower than on the edited
+netlists, 20 to 30 MHz. The table gives the best code at typ with nominal coils and the window
+for each gate and source coil tried (sweep, extracted core, bank and mirror of this design).
+
+=============  ===========  ===========
+Lg, Ls (nH)    Best code    Window
+=============  ===========  ===========
+10.3, 0.30     8            2.08
+10.5, 0.30     8            2.07
+10.7, 0.30     8            2.09-2.10
+10.9, 0.30     7            2.09-2.10
+11.1, 0.30     7            2.11-2.13
+10.7, 0.27     8            2.10-2.11
+10.7, 0.33     8            2.08-2.10
+10.9, 0.33     7            2.08-2.09
+11.1, 0.33     7            2.10-2.12
+=============  ===========  ===========
+
+Lg is 11.1 nH and Ls 0.33 nH, which give the best match (-17.3 dB at typ) and the most even
+tracking (0.73 to 0.78), and f_trim is 2.11 GHz, the window's centre. The model_coils bench then
+keeps every draw of every coil case within one code of the best at every corner, where the
+design before kept up to 7 codes off (section 7.9).
+
+2.8 Gain, noise and headroom of the smaller M1
+----------------------------------------------
+
+With M1 at 60 um and M2 still at 100 um, M1 kept only 9 mV above its saturation voltage at
+slow_cold and the replica's M1 sat 9 mV inside triode, 26 mV in the worst of 30 samples (bias
+bench, schematic), because M2's gate at vdd leaves M1's drain one M2 gate-source voltage under
+the supply. M2 is now 150 um in fingers of 6 um, and the replica cascode XM2R one 6 um finger.
+M1 then keeps 69 mV and the replica 50 mV at slow_cold, 61 mV and 39 mV in the worst of 30
+samples, and the replica cascode 74 mV at fast_cold (bias bench, extracted mirror and core).
+
+With the final sizes, coils and f_trim, the table compares the design before and after at each
+corner (sparam and noise benches, extracted core, codes chosen at 1.20 V and 27 C).
+
+===========  =============  =============  ===============  ===============  =============
+Corner       S21 (dB)       NF (dB)        S11 trimmed      S11 untrimmed    Best code
+===========  =============  =============  ===============  ===============  =============
+typ          15.07 / 14.86  2.32 / 2.35    -16.81 / -15.42  -20.74 / -15.42  8 / 7
+slow_hot     14.38 / 13.52  2.85 / 3.00    -15.37 / -14.48  -15.58 / -12.71  6 / 6
+slow_cold    15.47 / 14.79  1.92 / 2.00    -16.80 / -15.60  -15.06 / -12.47  6 / 6
+fast_cold    15.48 / 15.41  1.79 / 1.83    -18.68 / -15.55  -18.68 / -19.55  9 / 8
+===========  =============  =============  ===============  ===============  =============
+
+The first figure of each pair is the design before the change (sparam bench at its last commit,
+NF from section 2.5) and the second the design after it. K is at least 2.61 and abs(delta) at most 0.9928 over all sixteen codes at every corner, the
+supply power at typ is 6.75 mW, and IIP3 and the 1 dB compression point at typ are -2.9 and
+-13.8 dBm. The detected peak now drops 1.27 to 1.85 % to its nearer second neighbour, and both
+the peak and the controller's rule on S21 at f_trim fall on the best code at every corner.
+
 3 Bias
 ======
 
@@ -245,8 +400,8 @@ trusted past 10 um. XPD and XPO are now
 ----------------------------------
 
 The bias bench prints Vds - Vdsat of M1, of the replica's M1 and of the replica cascode, from
-sense copies of one 4 um finger at their terminal voltages, and the drain difference of M1 and
-the replica. M1's drain is set by M2's gate at vdd, so M1 keeps only about 60 mV at slow_cold.
+sense copies of one finger at their terminal voltages, and the drain difference of M1 and
+the replica. M1's drain is set by M2's gate at vdd, so M1 keeps only about 60 mV at slow_cold (section 2.8).
 The reference and leg units are 2 um long and run in triode, about 0.24 V on the drain at
 typical. Their ratio holds because XCR and XCL hold both sides at the same drain voltage, and
 the units' mismatch is judged by the bias rows over 30 samples.
@@ -297,6 +452,20 @@ schematic), 1.8 % of it from the leg cascode, whose drain follows the PMOS diode
 and whose source moved 8 mV with it at L = 0.5 um. At L = 1 um, with twice the width, the
 current moves 0.71 % down and 0.68 % up from its value at 1.20 V. The bench prints the
 larger of the two against the 5 mA target as supply_drift_pct.
+
+
+3.8 Mirror with the smaller replica
+-----------------------------------
+
+With the replica's M1 at 2.4 um, vbias rose to 844 mV at slow_hot and the mirror's
+error at code 8 rose from 4.87 to 5.18 % at slow_hot, over its 5 % limit (bias_mirror_check,
+extracted mirror). The level shift must now hold vbias further above the stack, and In, a
+fortieth of XPD's current, ran short. A longer XRS helped little (5.12 % at 24 um, 5.08 % at
+30 um), and a larger In more (4.82 % with XPN and XPN2 of 4 um, 4.77 % at 5 um, 4.70 % at 6 um,
+schematic). XPN and XPN2 are now 5 um, a twentieth of XPD, and with XM2R at 6 um the error is
+4.74 % at slow_hot and at most 3.55 % elsewhere (bias_mirror_check, extracted mirror). The mirror
+draws 15 uA more, and the supply drift of the trimmed current rose from 0.87 to 0.95 % at
+slow_hot, under its 1 % goal (bias bench, extracted mirror and core).
 
 4 Test mode
 ===========
@@ -457,6 +626,9 @@ The goal on peak_drop is 0.3 %, which is 1.2 mV of a 0.4 V detector rise, near t
 the comparator's noise estimate at slow_hot. It is below the 5 mV step that design review R3
 asked for, which no choice reached.
 
+Section 2.7 replaces this choice: with a smaller M1 and a larger Cdc the drop is 1.27 to 1.85 %
+and f_trim is 2.11 GHz.
+
 4.13 Trim deck time step
 ------------------------
 
@@ -555,6 +727,18 @@ the CI run on a clean clone the sweep kept code 7 against a best code of 8, with
 above the level, the kept gain was 15.33 dB, and the references agreed with the sweep within
 0.020 mV (trim bench, typ, extracted core, 15 ps).
 
+
+4.17 Tester level with the new input network
+--------------------------------------------
+
+With the input network of section 2.7 the held-code references of the trim bench read 0.729195 V
+at code 7, 0.727528 V at code 6, 0.727339 V at code 8 and 0.723125 V at code 5, and the AC
+prediction puts code 9 below code 5 (trim bench, typ, extracted core, 15 ps). The third and
+fourth readings are now 4.2 mV apart, where they were 0.74 mV apart, and the second neighbours
+of the peak read 6.07 mV below it, over the 5 mV goal. The level is 0.72523 V, halfway between
+codes 8 and 5. The run that gave the references was stopped before its sweep ended, because
+the sweep still used the old level, below every reading.
+
 5 Layout
 ========
 
@@ -615,7 +799,7 @@ fringe adds to the bank, and the gate has 3.9 fF to vss (cap_bank extraction).
 Moving the gate bus to 0.11 um from Activ cut the gate's capacitance to vss by 0.6 fF but
 added 0.8 fF to src and drain1, part of it Miller capacitance, so the bus stays 0.5 um away.
 Placing Cdc beside the tie ring and Rb under the gate strap cut the gate's capacitance to vss
-from 9.24 to 8.66 fF (lna_core extraction). The side-by-side Metal1 stripes of the 4 um fingers
+from 9.24 to 8.66 fF (lna_core extraction, Cdc of 1.35 pF, section 5.10 for the present core). The side-by-side Metal1 stripes of the 4 um fingers
 couple drain1 to src and to ld by about 13.7 fF each, which costs about 0.3 dB of S21 (core
 bench, typ, extracted against schematic).
 
@@ -666,6 +850,27 @@ under iref, so XCL has 0.17 V across it against 0.41 V for XCR and its source si
 XCR's (bias bench, slow_hot, schematic). Units of 1 um by 2 um lowered iref and cut the error
 to 3.98 %, but they run deeper in triode, and the supply drift rose over its 1 % goal at every
 corner (1.04 to 1.11 %, bias bench, schematic), so the units stay 0.5 um by 2 um.
+
+
+5.10 Core and replica redrawn for the smaller M1
+------------------------------------------------
+
+M1 is now its own row of 27 fingers of 2.4 um, placed so that its drains still meet the drain1
+bar, and M2 a row of 27 fingers of 6 um, with everything above it moved up by 2 um. The 60 um
+Cdc sits beside the ring as before. Its top plate's edge raised the gate's capacitance to vss from
+8.66 to 12.58 fF, because the edge is twice as long (a layout without Cdc reads 4.83 fF). Cdc
+moved down by 2 to 7.5 um gave 12.6 to 13.1 fF, and 2 um further left with a longer strap
+12.8 fF. An rf_in margin around the plate cut 0.46 fF from the gate but added 1.7 fF from rf_in
+to vss, so it was left out. The Metal5 bottom plate puts 33 fF from rf_in to vss (10 fF before).
+The wider M2 row couples drain1 to ld by 20.1 fF (13.6 fF before). The core is 106.4 um by
+107.2 um (11406 um2, 5960 um2 before), and its bench gives S21 of 13.28 dB at slow_hot (lna_core
+configuration, extracted).
+
+In the mirror, XM1R and XM2R are two single-finger devices of 2.4 um and 6 um with drain_r
+between them, each with a dummy of its own width beside it, and XPN and XPN2 grew to 5 um in
+place, with their shared gate bar moved above them. The mirror's outline and area are unchanged.
+Both blocks pass DRC and LVS in their configurations (signoff/lna_core.toml and
+signoff/bias_mirror.toml).
 
 6 Corner crossings
 ==================
@@ -777,6 +982,12 @@ reads the 0.289 V baseline, and the search keeps codes from 0 to 15, worst code 
 1.07 V and the law compresses to a fifth of its slope, and the worst draw keeps a code three
 steps off. Both fail trim_model.
 
+With the input network of section 2.7 the silent detector still fails trim_model (8 codes at
+slow_hot), but with the replica's drain open the draws keep codes within one step of the best
+at every corner (code error 1 at typ, slow_hot and fast_cold, 0 at slow_cold, model bench),
+because the compressed law still orders the more distinct readings. That fault is now caught by the detector bench, whose rise falls to 39 mV at slow_hot
+against 300 mV and whose step falls under 5 mV at every corner.
+
 7.6 Coil tolerance
 ------------------
 
@@ -840,6 +1051,11 @@ With the nine coil cases in the bench, a second tight run at typ gave the same w
 as the normal settings, trim_coils 4 and s11_kept_coils -10.49 dB, and the same best code in
 every case. Only the case of nominal Lg and Q 8 moved, from a worst code error of 3 to 4
 (``make model-tight``, extracted core).
+
+With the input network of section 2.7, the tight run at typ gave the same best code and the
+same code error in each of the nine coil cases as the normal settings, every draw of the
+nominal case kept code 7 against a best code of 7, and the worst figures stayed trim_coils 1
+and s11_kept_coils -14.25 dB (``make model-tight``, extracted core).
 
 7.9 Trim over the coil cases
 ----------------------------
@@ -922,6 +1138,20 @@ keeps a code two below the best (6 against 8, and 5 against 7), while at typ a c
 low and at slow_hot one 2 to 3 % low hold again. At slow_cold from 1 % low and at fast_cold
 from 2 % low the best code rises by one while most draws keep the same codes as at nominal
 (5 and 8), so the error is two.
+
+
+7.10 Cdc's loss in the model
+----------------------------
+
+With the 5.4 pF Cdc, the model read S21 0.78 to 1.26 dB below the transistors at every code,
+over the row's 1 dB at slow_hot and fast_cold, while its best code and S11 agreed (model bench,
+extracted core). The core's admittance matrix holds a real part of 0.38 mS in the coupling from
+rf_in to the gate, which is Cdc's series loss, and the model had taken it into the gate's
+conductance to ground, where it loads the resonant gate node. A scratch solution of the full
+admittance matrix with the board's coils gave 14.98 dB at code 7 (typ), the model's equations
+13.96 dB and the transistors 14.86 dB. The model now keeps that conductance in Cdc's own branch,
+and its equations give 14.86 dB. The S21 error is 0.036 to 0.077 dB at every corner (model
+bench, extracted core). With the 1.35 pF Cdc the error had stayed under 0.08 dB.
 
 8 Controller flow
 =================

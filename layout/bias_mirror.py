@@ -339,7 +339,8 @@ sense_bar = sense.gate_bar(extend_to=STACK_X)
 via(STACK_X, sense_bar, "Metal1", "Metal3")
 
 # XPN and XPN2 between dummies, sources on the left, gates on sum
-offset_unit = pcell("pmos", w=2.5e-6, l=1e-6, ng=1)
+offset_unit = pcell("pmos", w=5e-6, l=1e-6, ng=1)
+offset_top = PMOS_Y + 5.0
 slots = [OFFSET_X + k * 2.4 for k in range(4)]
 for x in slots:
     place(offset_unit, x, PMOS_Y)
@@ -353,10 +354,10 @@ for x in (slots[0], slots[3]):
     for strip in (0.15, 1.53):
         rect("Metal1", x + strip - 0.08, PMOS_Y - 0.48, x + strip + 0.08, PMOS_Y)
 
-bar_y = PMOS_Y + 2.85
-rect("GatPoly", slots[1] + 0.24, PMOS_Y + 2.6, slots[2] + 1.44, PMOS_Y + 3.02)
+bar_y = offset_top + 0.35
+rect("GatPoly", slots[1] + 0.24, offset_top + 0.1, slots[2] + 1.44, offset_top + 0.52)
 for x in slots[1:3]:
-    rect("Cont", x + 0.76, PMOS_Y + 2.77, x + 0.92, PMOS_Y + 2.93)
+    rect("Cont", x + 0.76, offset_top + 0.27, x + 0.92, offset_top + 0.43)
 drain_vbias, drain_sum = slots[1] + 1.53, slots[2] + 1.53
 hwire("Metal1", slots[1] + 0.24, drain_sum + 0.16, bar_y, 0.26)
 for x in (drain_vbias, drain_sum):
@@ -384,40 +385,46 @@ label("Metal3", VDD_X, PMOS_Y + 6.0, "vdd")
 # Replica with dummies
 # ------------------------------------------------------------------------------
 
+# XM1R and XM2R differ in width, so they are two PCells, 0.6 um apart like
+# the dummies. Each dummy takes the width of its neighbour.
 y = DEVICE_Y
 rail_y = y - 1.25
-dummy = pcell("nmos", w=4e-6, l=0.13e-6, ng=1)
-replica = Device("nmos", 8.0, 0.13, 2, REPLICA_X + 1.41, y)
+replica_input = Device("nmos", 2.4, 0.13, 1, REPLICA_X + 1.41, y)
+replica_cascode = Device("nmos", 6.0, 0.13, 1, replica_input.right + 0.6, y)
 hwire("Metal1", VSS_X, SHIFT_X + 4 * SLOT + 2.68, rail_y)
-for x in (REPLICA_X, REPLICA_X + 3.33):
-    place(dummy, x, y)
-    rect("Metal1", x + 0.07, rail_y, x + 0.23, y + 4.0)
-    rect("Metal1", x + 0.58, rail_y, x + 0.74, y + 4.0)
+for width, x in ((2.4, REPLICA_X), (6.0, replica_cascode.right + 0.6)):
+    place(pcell("nmos", w=width * 1e-6, l=0.13e-6, ng=1), x, y)
+    rect("Metal1", x + 0.07, rail_y, x + 0.23, y + width)
+    rect("Metal1", x + 0.58, rail_y, x + 0.74, y + width)
     rect("GatPoly", x + 0.34, y - 0.55, x + 0.47, y)
     rect("GatPoly", x + 0.255, rail_y - 0.15, x + 0.555, y - 0.5)
     rect("Cont", x + 0.325, rail_y - 0.08, x + 0.485, rail_y + 0.08)
 
 # XM1R source to the rail
-rect("Metal1", replica.column(0) - 0.08, rail_y, replica.column(0) + 0.08, y)
+source_x = replica_input.column(0)
+rect("Metal1", source_x - 0.08, rail_y, source_x + 0.08, y)
+
+# drain_r across the gap
+rect("Metal1", replica_input.column(1) - 0.08, y, replica_cascode.column(0) + 0.08, y + 2.4)
 
 # XM2R drain on stack
-drain_x = replica.column(2)
+drain_x = replica_cascode.column(1)
 via(drain_x, y + 3.4, "Metal1", "Metal2")
 hwire("Metal2", STACK_X - 0.15, drain_x + 0.15, y + 3.4)
 via(STACK_X, y + 3.4, "Metal2", "Metal3")
 
 # XM1R gate on vbias, from the top. The Metal2 tracks at this height also
-# take the XSV and XSN drains.
-gate_x = replica.finger(0)
+# take the XSV and XSN drains, so the poly climbs past the short XM1R to them.
+gate_x = replica_input.finger(0)
 track_y = y + 4.35
-rect("GatPoly", gate_x - 0.15, y + 4.1, gate_x + 0.15, y + 4.52)
+rect("GatPoly", gate_x - 0.15, replica_input.top + 0.1, gate_x + 0.15, y + 4.52)
 rect("Cont", gate_x - 0.08, y + 4.27, gate_x + 0.08, y + 4.43)
 via(gate_x, track_y, "Metal1", "Metal2")
 hwire("Metal2", gate_x - 0.15, VBIAS_X + 0.15, track_y)
 via(VBIAS_X, track_y, "Metal2", "Metal3")
 
 # XM2R gate on vdd, from below
-gate_x = replica.finger(1)
+gate_x = replica_cascode.finger(0)
 rect("GatPoly", gate_x - 0.15, y - 0.5, gate_x + 0.15, y - 0.1)
 rect("Cont", gate_x - 0.08, y - 0.43, gate_x + 0.08, y - 0.27)
 via(gate_x, y - 0.35, "Metal1", "Metal2")

@@ -44,10 +44,13 @@ VIA_RULE = {
     "TopVia1": (0.42, 0.42, 0.10),
 }
 
-PITCH  = 0.51     # gate pitch of the nmos PCell
-FINGER = 4.0      # finger width
-NG     = 27       # 25 fingers and a dummy at each end
-M2_Y   = 5.0      # offset of the cascode row
+PITCH    = 0.51   # gate pitch of the nmos PCell
+FINGER_1 = 2.4    # finger width of M1
+FINGER_2 = 6.0    # finger width of M2
+NG       = 27     # 25 fingers and a dummy at each end
+M1_Y     = 1.6    # offset of the input row, drain ends at 4.0
+M2_Y     = 5.0    # offset of the cascode row
+M2_TOP   = M2_Y + FINGER_2   # top of the cascode row
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -111,9 +114,8 @@ def gate(index):
 # ------------------------------------------------------------------------------
 
 # M1 below, M2 above
-nmos = pcell("nmos", l=0.13e-6, w=NG * FINGER * 1e-6, ng=NG)
-place(nmos, 0, 0)
-place(nmos, 0, M2_Y)
+place(pcell("nmos", l=0.13e-6, w=NG * FINGER_1 * 1e-6, ng=NG), 0, M1_Y)
+place(pcell("nmos", l=0.13e-6, w=NG * FINGER_2 * 1e-6, ng=NG), 0, M2_Y)
 
 SOURCE_1 = [0] + list(range(1, 26, 2))      # src
 DRAIN_1  = list(range(2, 27, 2)) + [27]     # drain1
@@ -122,9 +124,10 @@ DRAIN_2  = list(range(2, 27, 2)) + [27]     # ld
 
 # Gate and cascode buses
 BUS_X1, BUS_X2 = gate(1) - 0.10, gate(25) + 0.23
-for finger, bus, strap in (((-0.51, -0.18), (-0.86, -0.50), (-0.93, -0.43)),
-                           ((M2_Y + 4.18, M2_Y + 4.51), (M2_Y + 4.50, M2_Y + 4.86),
-                            (M2_Y + 4.43, M2_Y + 4.93))):
+for finger, bus, strap in (((M1_Y - 0.51, M1_Y - 0.18), (M1_Y - 0.86, M1_Y - 0.50),
+                            (M1_Y - 0.93, M1_Y - 0.43)),
+                           ((M2_TOP + 0.18, M2_TOP + 0.51), (M2_TOP + 0.50, M2_TOP + 0.86),
+                            (M2_TOP + 0.43, M2_TOP + 0.93))):
     yc = (bus[0] + bus[1]) / 2
     for index in range(1, 26):
         xc = gate(index) + 0.065
@@ -137,11 +140,11 @@ for finger, bus, strap in (((-0.51, -0.18), (-0.86, -0.50), (-0.93, -0.43)),
 # drops a dummy only when all three are one net. The two on drain1 take
 # their gate contact under the drain1 bar.
 left, right = gate(0) + 0.065, gate(26) + 0.065
-rect("GatPoly", gate(0), -1.65, gate(0) + 0.13, -0.18)
-rect("GatPoly", left - 0.15, -1.65, left + 0.15, -1.35)
-rect("Cont", left - 0.08, -1.58, left + 0.08, -1.42)
-rect("Metal1", stripe(0) - 0.03, -1.65, left + 0.15, -1.35)
-rect("Metal1", stripe(0) - 0.03, -1.65, stripe(0) + 0.19, 0.0)
+rect("GatPoly", gate(0), M1_Y - 1.65, gate(0) + 0.13, M1_Y - 0.18)
+rect("GatPoly", left - 0.15, M1_Y - 1.65, left + 0.15, M1_Y - 1.35)
+rect("Cont", left - 0.08, M1_Y - 1.58, left + 0.08, M1_Y - 1.42)
+rect("Metal1", stripe(0) - 0.03, M1_Y - 1.65, left + 0.15, M1_Y - 1.35)
+rect("Metal1", stripe(0) - 0.03, M1_Y - 1.65, stripe(0) + 0.19, M1_Y)
 
 rect("GatPoly", gate(26), 4.18, gate(26) + 0.13, 4.6)
 rect("GatPoly", right - 0.15, 4.3, right + 0.15, 4.6)
@@ -150,11 +153,11 @@ rect("GatPoly", gate(0), 4.4, gate(0) + 0.13, M2_Y - 0.18)
 rect("GatPoly", left - 0.15, 4.4, left + 0.15, 4.7)
 rect("Cont", left - 0.08, 4.47, left + 0.08, 4.63)
 
-rect("GatPoly", gate(26), M2_Y + 4.18, gate(26) + 0.13, M2_Y + 5.65)
-rect("GatPoly", right - 0.15, M2_Y + 5.35, right + 0.15, M2_Y + 5.65)
-rect("Cont", right - 0.08, M2_Y + 5.42, right + 0.08, M2_Y + 5.58)
-rect("Metal1", right - 0.15, M2_Y + 5.35, stripe(27) + 0.19, M2_Y + 5.65)
-rect("Metal1", stripe(27) - 0.03, M2_Y + 4.0, stripe(27) + 0.19, M2_Y + 5.65)
+rect("GatPoly", gate(26), M2_TOP + 0.18, gate(26) + 0.13, M2_TOP + 1.65)
+rect("GatPoly", right - 0.15, M2_TOP + 1.35, right + 0.15, M2_TOP + 1.65)
+rect("Cont", right - 0.08, M2_TOP + 1.42, right + 0.08, M2_TOP + 1.58)
+rect("Metal1", right - 0.15, M2_TOP + 1.35, stripe(27) + 0.19, M2_TOP + 1.65)
+rect("Metal1", stripe(27) - 0.03, M2_TOP, stripe(27) + 0.19, M2_TOP + 1.65)
 
 # drain1 bar
 rect("Metal1", stripe(0), 4.25, stripe(27) + 0.16, 4.75)
@@ -165,20 +168,19 @@ for index in SOURCE_2:
 
 # src and ld on Metal2. A PCell stripe is 0.16 um wide, too narrow to
 # enclose Via1, so the stripes that carry it are widened to 0.22 um.
-for row_y, stripes, end in ((0.0, SOURCE_1, 19.8), (M2_Y, DRAIN_2, 20.2)):
-    rect("Metal2", 0.0, row_y + 0.3, end, row_y + 3.7)
+for row_y, height, stripes, end in ((M1_Y, FINGER_1, SOURCE_1, 19.8),
+                                    (M2_Y, FINGER_2, DRAIN_2, 20.2)):
+    rect("Metal2", 0.0, row_y + 0.3, end, row_y + height - 0.3)
     for index in stripes:
         x = stripe(index) + 0.08
-        rect("Metal1", x - 0.11, row_y, x + 0.11, row_y + 4.0)
-        for step in range(7):
-            y = row_y + 0.43 + 0.48 * step
-            rect("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+        rect("Metal1", x - 0.11, row_y, x + 0.11, row_y + height)
+        vias("Via1", x - 0.11, row_y + 0.3, x + 0.11, row_y + height - 0.3)
 
 # ------------------------------------------------------------------------------
 # Substrate ring
 # ------------------------------------------------------------------------------
 
-RING = (-2.6, -2.6, 16.67, 11.6)
+RING = (-2.6, M1_Y - 2.6, 16.67, M2_TOP + 2.6)
 WIDTH = 0.6
 x1, y1, x2, y2 = RING
 for x, y, w, h in ((x1, y1, x2 - x1, WIDTH),
@@ -195,35 +197,35 @@ rect("Metal1", x2 - WIDTH, y1, x2, y2)
 # Gate feed and input capacitor
 # ------------------------------------------------------------------------------
 
-# Cdc top plate on the gate strap
-place(pcell("cmim", w=30e-6, l=30e-6), -33.2, -20.0)
-stack(0.85, -0.99, 1.65, -0.37, "Metal1", "TopMetal1")
-rect("TopMetal1", -4.5, -1.5, 2.07, 0.14)
+# Cdc beside the ring, top plate on the gate strap
+place(pcell("cmim", w=60e-6, l=60e-6), -63.2, -50.0)
+stack(0.85, M1_Y - 0.99, 1.65, M1_Y - 0.37, "Metal1", "TopMetal1")
+rect("TopMetal1", -4.5, M1_Y - 1.5, 2.07, M1_Y + 0.14)
 
 # Rb below the ring, gate head under the strap
-place(pcell("rppd", w=0.5e-6, l=19e-6), 1.0, -22.8)
-rect("Metal2", 1.0, -3.72, 1.5, -0.9)
-vias("Via1", 1.02, -3.67, 1.48, -3.37)
+place(pcell("rppd", w=0.5e-6, l=19e-6), 1.0, M1_Y - 22.8)
+rect("Metal2", 1.0, M1_Y - 3.72, 1.5, M1_Y - 0.9)
+vias("Via1", 1.02, M1_Y - 3.67, 1.48, M1_Y - 3.37)
 
 # ------------------------------------------------------------------------------
 # Cascode gate
 # ------------------------------------------------------------------------------
 
 # Ccg top plate, reached over the ring between the Ccg and Cdd bottom plates
-place(pcell("cmim", w=20e-6, l=20e-6), -22.0, 14.0)
-rect("Metal1", 0.85, M2_Y + 4.37, 1.65, M2_Y + 4.99)
-vias("Via1", 0.85, M2_Y + 4.37, 1.65, M2_Y + 4.99)
-rect("Metal2", 0.85, M2_Y + 4.37, 1.65, 12.62)
-stack(0.0, 12.0, 0.8, 12.62, "Metal2", "TopMetal1")
-rect("Metal2", 0.0, 12.0, 1.65, 12.62)
-rect("TopMetal1", -4.19, 11.49, 1.22, 13.13)
-rect("TopMetal1", -4.19, 11.49, -2.55, 15.0)
+place(pcell("cmim", w=20e-6, l=20e-6), -22.0, M2_TOP + 5.0)
+rect("Metal1", 0.85, M2_TOP + 0.37, 1.65, M2_TOP + 0.99)
+vias("Via1", 0.85, M2_TOP + 0.37, 1.65, M2_TOP + 0.99)
+rect("Metal2", 0.85, M2_TOP + 0.37, 1.65, M2_TOP + 3.62)
+stack(0.0, M2_TOP + 3.0, 0.8, M2_TOP + 3.62, "Metal2", "TopMetal1")
+rect("Metal2", 0.0, M2_TOP + 3.0, 1.65, M2_TOP + 3.62)
+rect("TopMetal1", -4.19, M2_TOP + 2.49, 1.22, M2_TOP + 4.13)
+rect("TopMetal1", -4.19, M2_TOP + 2.49, -2.55, M2_TOP + 6.0)
 
 # Rcg across the ring
-place(pcell("rppd", w=0.5e-6, l=4e-6), 16.4, 12.4, rotation=1)
-rect("Metal2", 11.95, M2_Y + 4.43, 12.29, 12.9)
-vias("Via1", 11.95, M2_Y + 4.43, 12.29, M2_Y + 4.93)
-vias("Via1", 11.95, 12.42, 12.29, 12.88)
+place(pcell("rppd", w=0.5e-6, l=4e-6), 16.4, M2_TOP + 3.4, rotation=1)
+rect("Metal2", 11.95, M2_TOP + 0.43, 12.29, M2_TOP + 3.9)
+vias("Via1", 11.95, M2_TOP + 0.43, 12.29, M2_TOP + 0.93)
+vias("Via1", 11.95, M2_TOP + 3.42, 12.29, M2_TOP + 3.88)
 
 # ------------------------------------------------------------------------------
 # Output, de-Q and supply
@@ -231,53 +233,53 @@ vias("Via1", 11.95, 12.42, 12.29, 12.88)
 
 # Cout
 place(pcell("cmim", w=20e-6, l=20e-6), 21.0, -9.0)
-rect("Metal5", 17.0, M2_Y + 0.3, 20.6, M2_Y + 3.7)
-stack(17.0, M2_Y + 0.3, 17.9, M2_Y + 3.7, "Metal2", "Metal5")
+rect("Metal5", 17.0, M2_Y + 0.3, 20.6, M2_TOP - 0.3)
+stack(17.0, M2_Y + 0.3, 17.9, M2_TOP - 0.3, "Metal2", "Metal5")
 
 # Rq
-place(pcell("rppd", w=2e-6, l=3e-6), 18.0, 7.3)
-vias("Via1", 18.02, 6.87, 19.98, 7.17)
-stack(18.68, 10.27, 19.32, 10.89, "Metal1", "TopMetal1")
-rect("TopMetal1", 18.18, 9.93, 19.82, 15.0)
+place(pcell("rppd", w=2e-6, l=3e-6), 18.0, M2_TOP - 1.7)
+vias("Via1", 18.02, M2_TOP - 2.13, 19.98, M2_TOP - 1.83)
+stack(18.68, M2_TOP + 1.27, 19.32, M2_TOP + 1.89, "Metal1", "TopMetal1")
+rect("TopMetal1", 18.18, M2_TOP + 0.93, 19.82, M2_TOP + 6.0)
 
 # vdd heads
-rect("Metal1", 16.53, 12.42, 18.7, 12.88)
-rect("Metal1", 18.3, 10.43, 18.7, 12.88)
+rect("Metal1", 16.53, M2_TOP + 3.42, 18.7, M2_TOP + 3.88)
+rect("Metal1", 18.3, M2_TOP + 1.43, 18.7, M2_TOP + 3.88)
 
 # Cdd
-place(pcell("cmim", w=40e-6, l=40e-6), 2.0, 14.0)
+place(pcell("cmim", w=40e-6, l=40e-6), 2.0, M2_TOP + 5.0)
 
 # ------------------------------------------------------------------------------
 # Ground straps
 # ------------------------------------------------------------------------------
 
 # Ccg and Cdd bottom plates
-rect("Metal5", -1.6, 10.95, -0.9, 13.6)
-stack(-1.6, 11.0, -0.9, 11.6, "Metal1", "Metal5")
-rect("Metal5", 4.0, 10.95, 6.0, 13.6)
-stack(4.0, 11.0, 6.0, 11.6, "Metal1", "Metal5")
+rect("Metal5", -1.6, M2_TOP + 1.95, -0.9, M2_TOP + 4.6)
+stack(-1.6, M2_TOP + 2.0, -0.9, M2_TOP + 2.6, "Metal1", "Metal5")
+rect("Metal5", 4.0, M2_TOP + 1.95, 6.0, M2_TOP + 4.6)
+stack(4.0, M2_TOP + 2.0, 6.0, M2_TOP + 2.6, "Metal1", "Metal5")
 
 # ------------------------------------------------------------------------------
 # src drop
 # ------------------------------------------------------------------------------
 
 rect("Metal4", 17.3, -20.6, 19.8, 3.7)
-stack(17.3, 0.3, 19.8, 3.7, "Metal2", "Metal4")
+stack(17.3, M1_Y + 0.3, 19.8, M1_Y + FINGER_1 - 0.3, "Metal2", "Metal4")
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-rect("Metal5", -33.8, -6.0, -31.8, -4.0)
-label("Metal5", "rf_in", -32.8, -5.0)
-label("TopMetal1", "gate", -1.0, -0.68)
+rect("Metal5", -63.8, -6.0, -61.8, -4.0)
+label("Metal5", "rf_in", -62.8, -5.0)
+label("TopMetal1", "gate", -1.0, M1_Y - 0.68)
 label("Metal4", "src", 18.55, -19.6)
 label("Metal5", "ld", 19.5, M2_Y + 2.0)
 rect("TopMetal1", 38.0, -2.0, 40.45, 2.0)
 label("TopMetal1", "rf_out", 39.2, 0.0)
-rect("Metal1", 1.02, -23.23, 1.48, -22.93)
-label("Metal1", "vbias", 1.25, -23.08)
-label("TopMetal1", "vdd", 19.0, 12.5)
+rect("Metal1", 1.02, M1_Y - 23.23, 1.48, M1_Y - 22.93)
+label("Metal1", "vbias", 1.25, M1_Y - 23.08)
+label("TopMetal1", "vdd", 19.0, M2_TOP + 3.5)
 label("Metal1", "vss", -2.3, 0.0)
 
 layout.write(sys.argv[1])

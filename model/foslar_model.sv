@@ -84,7 +84,7 @@ module foslar_model (
     real f_rf, f_trim, a_trim;
 
     // lna_core with its bias, at its operating point
-    real c_in, c_dc, c_gs, c_gd, c_g, g_g, c_s, g_s;
+    real c_in, c_dc, g_dc, c_gs, c_gd, c_g, g_g, c_s, g_s;
     real gm, tau_gm, alpha;
     real g_d, c_d, c_out, c_o;
 
@@ -131,6 +131,7 @@ module foslar_model (
 
         c_in   = required("c_in");
         c_dc   = required("c_dc");
+        g_dc   = required("g_dc");
         c_gs   = required("c_gs");
         c_gd   = required("c_gd");
         c_g    = required("c_g");
@@ -179,6 +180,11 @@ module foslar_model (
     // Series loss fixed at f_q, as the board's coils have it
     function automatic Complex coil(real inductance, real omega);
         coil = cx(2.0 * PI * f_q * inductance / q_coil, omega * inductance);
+    endfunction
+
+    // Cdc with its loss in series with the gate
+    function automatic Complex dc_block(real omega);
+        dc_block = cx(g_dc, omega * c_dc);
     endfunction
 
     // gm lags by its transit delay
@@ -261,7 +267,7 @@ module foslar_model (
         Complex z_gate;
         z_gate = inv(gate_admittance(code, omega, detector_on));
         input_admittance = add(capacitor(c_in, omega),
-                               inv(add(inv(capacitor(c_dc, omega)), z_gate)));
+                               inv(add(inv(dc_block(omega)), z_gate)));
     endfunction
 
     // Gate voltage for 1 V open-circuit at the port, through Lg and Cdc
@@ -273,7 +279,7 @@ module foslar_model (
         z_source = add(cx(r_port), coil(lg, omega));
         y_rf_in  = add(inv(z_source), capacitor(c_in, omega));
         v_open   = div(inv(z_source), y_rf_in);
-        z_thev   = add(inv(y_rf_in), inv(capacitor(c_dc, omega)));
+        z_thev   = add(inv(y_rf_in), inv(dc_block(omega)));
         gate_per_volt = div(div(v_open, z_thev),
                             add(inv(z_thev), gate_admittance(code, omega, detector_on)));
     endfunction

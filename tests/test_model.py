@@ -62,7 +62,7 @@ def test_garbled_tagged_line_fails():
 # Parameters from known elements
 # ------------------------------------------------------------------------------
 
-def stage_admittances(omega, c_in=20e-15, c_dc=1.35e-12, c_gs=130e-15, c_g=40e-15,
+def stage_admittances(omega, c_in=20e-15, c_dc=1.35e-12, g_dc=2e-4, c_gs=130e-15, c_g=40e-15,
                       g_g=1e-4, c_s=60e-15, g_s=6e-3, gm=35e-3, tau=1e-12, c_gd=5e-15,
                       c_d=300e-15, g_d=2.5e-3, c_out=600e-15, c_o=10e-15, alpha=0.99):
     """Admittance matrix of an ideal stage on the pins rf_in, gate, src, ld, rf_out."""
@@ -76,7 +76,7 @@ def stage_admittances(omega, c_in=20e-15, c_dc=1.35e-12, c_gs=130e-15, c_g=40e-1
         y[a, b] -= value
         y[b, a] -= value
 
-    element(0, 1, j * c_dc)
+    element(0, 1, g_dc + j * c_dc)
     element(1, 2, j * c_gs)
     element(3, 4, j * c_out)
     element(1, 3, j * c_gd)
@@ -95,7 +95,7 @@ def stage_admittances(omega, c_in=20e-15, c_dc=1.35e-12, c_gs=130e-15, c_g=40e-1
 
 def test_core_elements_recovered():
     found = model.core_parameters(stage_admittances(OMEGA), OMEGA)
-    expected = {"c_in": 20e-15, "c_dc": 1.35e-12, "c_gs": 130e-15, "c_g": 40e-15, "c_gd": 5e-15,
+    expected = {"c_in": 20e-15, "c_dc": 1.35e-12, "g_dc": 2e-4, "c_gs": 130e-15, "c_g": 40e-15, "c_gd": 5e-15,
                 "g_g": 1e-4, "c_s": 60e-15, "g_s": 6e-3, "gm": 35e-3, "tau_gm": 1e-12,
                 "g_d": 2.5e-3, "c_d": 300e-15, "c_out": 600e-15, "c_o": 10e-15,
                 "alpha": 0.99}

@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 
 * Centred by size_lna.py on code 8 at typical, then trimmed for wire loads
-.param lg            = 11.8n
-.param ls            = 0.35n
+.param lg            = 11.1n
+.param ls            = 0.33n
 .param ld            = 7.5n
 .param q_coil        = 10
 
@@ -17,17 +17,20 @@
 .param q_coil_low    = 8
 .param q_coil_high   = 12
 
+* Pad and ESD capacitance that the SoC puts at rf_in, none by default
+.param c_pad         = 0
+
 * ------------------------------------------------------------------------------
 * Frequencies and tester level
 * ------------------------------------------------------------------------------
 
 .param f_rf          = 2.45e9
-.param f_trim        = 2.01e9
+.param f_trim        = 2.11e9
 .param p_trim_dbm    = -33
-* Halfway between the third and fourth highest readings of the held-code
-* references (trim bench, typ, extracted core, 15 ps with pre-warped tones),
-* code 6 at 0.697637 V and code 9 at 0.696898 V
-.param level_trim    = 0.69727
+* Halfway between the third and fourth highest readings of the sweep (trim
+* bench, typ, extracted core, 15 ps with pre-warped tones), code 8 at
+* 0.729003 V and code 5 at 0.724872 V
+.param level_trim    = 0.72694
 
 * ------------------------------------------------------------------------------
 * Fused bank code of the whole-macro benches
@@ -36,10 +39,10 @@
 * The code that most of the 24 seeded draws of the production search kept
 * at each corner, in the last CI run of the model bench (model, from
 * extracted blocks). These are kept codes, and each is within one step of
-* the best code of that run's S11 sweep (8, 7, 6 and 9, in the order below).
+* the best code of that run's S11 sweep (7, 6, 6 and 8, in the order below).
 .param bank_code_typ       = 7
-.param bank_code_slow_hot  = 7
-.param bank_code_slow_cold = 5
+.param bank_code_slow_hot  = 6
+.param bank_code_slow_cold = 6
 .param bank_code_fast_cold = 8
 
 * Bits of the typical code, for the benches that run at typical only

@@ -37,7 +37,7 @@ XCcg   cg     vss    cap_cmim w=20u l=20u
 
 * 600 fF in series with 50 ohm looks like 250 ohm across the tank
 XCout  rf_out ld     cap_cmim w=20u l=20u
-* About 420 ohm of de-Q sets 15 dB at typical and keeps K above 2.7
+* About 420 ohm of de-Q sets 15 dB at typical and keeps K above 2.6
 XRq    vdd    ld     vss  rppd w=2u l=3u
 
 * Supply decoupling

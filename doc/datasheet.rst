@@ -88,19 +88,19 @@ The table gives each figure of the specification at each corner, with its limit 
 ========================================  ============  =========  =========  =========  =========  =========
 Figure                                    Limit         typ        slow_hot   slow_cold  fast_cold  Bench
 ========================================  ============  =========  =========  =========  =========  =========
-S21 at 2.45 GHz, best code (dB)           >= 10         15.07      14.38      15.47      15.48      sparam
-Noise figure at 2.45 GHz (dB)             <= 5          2.33       2.86       1.92       1.80       noise
-S11, 2.40 to 2.48 GHz, trimmed (dB)       <= -10        -16.81     -15.37     -16.80     -18.68     sparam
-S11, 2.40 to 2.48 GHz, code 8 (dB)        printed       -20.74     -15.58     -15.06     -18.68     sparam
-Rollett K, 0.1 to 10 GHz, all codes       > 1           2.83       3.17       3.09       2.70       sparam
-abs(delta), 0.1 to 10 GHz, all codes      < 1           0.995199   0.995399   0.995295   0.994954   sparam
-Stage current error, trimmed (%)          <= 5          0.25       1.50       1.00       0.86       bias
-Stage current error, code 8 (%)           printed       0.25       1.50       1.00       0.86       bias
-Replica cascode Vds - Vdsat (mV)          goal >= 50    117        146        142        107        bias
-Stage current step, 1.08 or 1.32 V (%)    goal <= 1     0.71       0.87       0.54       0.77       bias
-Tone gain from power-up (dB)              >= 10         15.35      14.06      15.73      15.69      tran
-Model S21 against transistors (dB)        <= 1          0.038      0.082      0.077      0.061      model
-Kept code against best, model (codes)     <= 1          1          1          1          1          model
+S21 at 2.45 GHz, best code (dB)           >= 10         14.86      13.52      14.79      15.41      sparam
+Noise figure at 2.45 GHz (dB)             <= 5          2.35       3.00       2.00       1.83       noise
+S11, 2.40 to 2.48 GHz, trimmed (dB)       <= -10        -15.42     -14.48     -15.60     -15.55     sparam
+S11, 2.40 to 2.48 GHz, code 8 (dB)        printed       -15.42     -12.71     -12.47     -19.55     sparam
+Rollett K, 0.1 to 10 GHz, all codes       > 1           2.77       3.18       3.00       2.61       sparam
+abs(delta), 0.1 to 10 GHz, all codes      < 1           0.992350   0.992781   0.992630   0.991720   sparam
+Stage current error, trimmed (%)          <= 5          0.36       0.97       0.58       1.48       bias
+Stage current error, code 8 (%)           printed       0.36       0.97       0.58       1.48       bias
+Replica cascode Vds - Vdsat (mV)          goal >= 50    75         94         96         74         bias
+Stage current step, 1.08 or 1.32 V (%)    goal <= 1     0.73       0.95       0.58       0.79       bias
+Tone gain from power-up (dB)              >= 10         14.79      13.33      14.66      15.38      tran
+Model S21 against transistors (dB)        <= 1          0.055      0.047      0.036      0.077      model
+Kept code against best, model (codes)     <= 1          0          0          0          0          model
 ========================================  ============  =========  =========  =========  =========  =========
 
 The figures below are specified at typical alone.
@@ -110,14 +110,15 @@ Figure                                           Limit         typ          Benc
 ===============================================  ============  ===========  ==========
 Kept code against best, co-simulated logic       <= 1          1 (7 / 8)    trim
 Tone gain at the kept code                       >= 10 dB      15.33 dB     trim
-Supply power, test mode off                      <= 12 mW      6.74 mW      power
-Stage current error, trimmed, 30 samples         <= 5 %        1.36 %       bias
-IIP3 (stretch)                                   >= -10 dBm    -2.48 dBm    linearity
-Input 1 dB compression point (stretch)           >= -20 dBm    -14.09 dBm   linearity
+Supply power, test mode off                      <= 12 mW      6.75 mW      power
+Stage current error, trimmed, 30 samples         <= 5 %        1.29 %       bias
+IIP3 (stretch)                                   >= -10 dBm    -2.93 dBm    linearity
+Input 1 dB compression point (stretch)           >= -20 dBm    -13.78 dBm   linearity
 ===============================================  ============  ===========  ==========
 
 The tone gain from power-up is taken at the code that the production search keeps on the
-model at each corner (7, 7, 5 and 8), fused into bank_code.
+model at each corner (7, 6, 6 and 8), fused into bank_code. It is read 400 to 500 ns after
+the supply ramp, before the stage has settled at slow_hot (section 6.2).
 
 The trim bench's figures come from the whole macro with the core extracted and trim_ctrl
 co-simulated, at a 15 ps trapezoidal step with pre-warped tones, where held-code references
@@ -135,19 +136,19 @@ after it, from the bias bench on the extracted mirror and core.
 =========  =================  ===============  ====================================
 Corner     Untrimmed          Trimmed          Trimmed, 30 mismatch samples
 =========  =================  ===============  ====================================
-typ        0.25 %             0.25 %           0.05 to 1.36 %
-slow_hot   1.50 %             1.50 %           not run
-slow_cold  1.00 %             1.00 %           0.00 to 1.46 % (goal 2.5 %)
-fast_cold  0.86 %             0.86 %           not run
+typ        0.36 %             0.36 %           0.03 to 1.29 %
+slow_hot   0.97 %             0.97 %           not run
+slow_cold  0.58 %             0.58 %           0.02 to 1.72 % (goal 2.5 %)
+fast_cold  1.48 %             1.48 %           not run
 =========  =================  ===============  ====================================
 
-Untrimmed over the 30 samples at typ, the error reaches 8.3 %, which the trim brings to 1.36 %,
-and at slow_cold 8.9 % and 1.46 %.
+Untrimmed over the 30 samples at typ, the error reaches 10.2 %, which the trim brings to 1.29 %,
+and at slow_cold 10.9 % and 1.72 %.
 
-The replica's cascode keeps 107 mV or more above saturation at every corner (fast_cold
+The replica's cascode keeps 74 mV or more above saturation at every corner (fast_cold
 worst), because a level-shift loop holds the top of the replica stack one PMOS source-gate
 voltage under vdd. The trimmed stage current moves by at most 0.87 % from its value at
-1.20 V when the supply goes to 1.08 or 1.32 V (slow_hot). Both figures come from the bias
+1.20 V when the supply goes to 1.08 or 1.32 V, 0.95 % at slow_hot. Both figures come from the bias
 bench on the extracted mirror and core.
 
 4.3 Match against the bank code
@@ -160,10 +161,10 @@ alone, which is the untrimmed setting.
 =========  =========  ==============  ==============
 Corner     Best code  S11 at best     S11 at code 8
 =========  =========  ==============  ==============
-typ        8          -16.83 dB       -20.78 dB
-slow_hot   6          -15.33 dB       -15.60 dB
-slow_cold  6          -16.71 dB       -15.07 dB
-fast_cold  9          -18.74 dB       -18.74 dB
+typ        7          -15.42 dB       -15.42 dB
+slow_hot   6          -14.48 dB       -12.71 dB
+slow_cold  6          -15.60 dB       -12.47 dB
+fast_cold  8          -15.55 dB       -19.55 dB
 =========  =========  ==============  ==============
 
 .. image:: sparam_typ.png
@@ -173,7 +174,7 @@ fast_cold  9          -18.74 dB       -18.74 dB
 -----------------------
 
 The noise figure is an estimate from ``.noise`` with the source resistor held at 290 K. K
-stays above 2.7 at every code and corner from 0.1 to 10 GHz. abs(delta) is above 0.99 at
+stays above 2.6 at every code and corner from 0.1 to 10 GHz. abs(delta) is above 0.99 at
 0.1 GHz for any stable part, because Ld shorts the drain and Cdc opens the input there, so
 the margin is judged by K.
 
@@ -250,6 +251,7 @@ The tester must keep the timing limits below.
 =====================================  ====================  ======================================
 Limit                                  Value                 Reason
 =====================================  ====================  ======================================
+Supply and iref on to the first start  >= 2 us               gate bias through Rb and the 5.4 pF Cdc
 rst_n low                              >= 1 clk cycle        asynchronous reset of trim_ctrl
 test_en high to the first start        >= 0.5 us             detector bias at the slow and cold corner
 start high                             >= 2 clk cycles       two-flop synchroniser, one edge is seen
@@ -258,6 +260,10 @@ test_en high through a sweep           whole sweep           one low cycle ends 
 level settled before start             >= 100 ns             7.1 kohm and 700 fF inside the macro
 Sweep length                           about 100 clk cycles  96 cycles and the synchroniser latency
 =====================================  ====================  ======================================
+
+The stage current comes within 1 % of its final value 0.62 us after the supply ramp at slow_hot
+(scratch run of the bias_loop netlist), and a held code reads within 9 uV of the sweep's reading
+1.4 us after it at typ (trim bench deck), so the first start must wait 2 us after power-up.
 
 At typical the three highest readings are codes 8, 7 and 6 (0.69875, 0.69849 and
 0.69764 V) and the fourth, code 9, reads 0.69691 V (trim bench, typ, extracted core, 15 ps
@@ -272,7 +278,7 @@ only codes 7 and 8 beat the level.
 ------------------
 
 The coils are parts with a tolerance, and the trim is judged over nine coil cases: the gate
-coil at 0.95, 1.00 and 1.05 of its nominal 11.8 nH, each with all three coils at Q 8, 10 and
+coil at 0.95, 1.00 and 1.05 of its nominal 11.1 nH, each with all three coils at Q 8, 10 and
 12. The table gives the worst in-band S11 in dB at the worst code that the production search
 kept, at the transistors' best code and at code 8, in that order (model_coils bench, 24
 draws of the search on the model, S11 from the extracted core).
@@ -280,26 +286,23 @@ draws of the search on the model, S11 from the extracted core).
 ===========  =====================  =====================  =====================  =====================
 Lg, Q        typ                    slow_hot               slow_cold              fast_cold
 ===========  =====================  =====================  =====================  =====================
-0.95, 8      -10.5 / -22.2 / -17.8  -9.8 / -24.7 / -24.7   -12.8 / -22.9 / -22.9  -9.2 / -22.1 / -13.9
-0.95, 10     -17.4 / -20.8 / -17.4  -17.1 / -21.1 / -21.1  -12.7 / -20.6 / -20.6  -13.7 / -20.7 / -13.7
-0.95, 12     -19.0 / -19.0 / -16.6  -18.7 / -18.7 / -18.7  -18.0 / -18.6 / -18.6  -15.3 / -18.9 / -13.4
-1.00, 8      -13.1 / -22.3 / -22.3  -15.4 / -22.7 / -16.7  -16.5 / -21.3 / -15.9  -11.3 / -22.9 / -18.5
-1.00, 10     -19.4 / -20.7 / -20.7  -19.8 / -21.2 / -15.6  -16.8 / -22.1 / -15.1  -18.7 / -22.8 / -18.7
-1.00, 12     -18.8 / -18.8 / -18.8  -14.6 / -19.2 / -14.6  -18.5 / -21.1 / -14.2  -20.9 / -20.9 / -18.0
-1.05, 8      -16.9 / -21.4 / -15.7  -15.6 / -20.8 / -12.7  -16.7 / -22.2 / -12.3  -14.2 / -20.4 / -20.4
-1.05, 10     -19.4 / -23.2 / -15.0  -18.8 / -21.8 / -12.0  -23.6 / -23.6 / -11.7  -17.5 / -21.2 / -19.9
-1.05, 12     -14.2 / -22.4 / -14.2  -14.4 / -21.0 / -11.4  -16.7 / -22.2 / -11.1  -18.5 / -20.8 / -18.5
+0.95, 8      -16.4 / -23.1 / -23.1  -15.2 / -19.7 / -17.9  -16.2 / -21.4 / -17.5  -18.2 / -23.7 / -18.2
+0.95, 10     -19.6 / -19.6 / -19.6  -18.0 / -18.0 / -15.9  -15.5 / -19.4 / -15.7  -17.2 / -20.1 / -17.2
+0.95, 12     -17.3 / -17.3 / -17.3  -16.5 / -16.5 / -14.5  -17.7 / -17.7 / -14.4  -17.8 / -17.8 / -16.2
+1.00, 8      -17.4 / -23.6 / -16.9  -21.1 / -21.1 / -13.8  -16.0 / -23.1 / -13.4  -18.4 / -22.1 / -22.1
+1.00, 10     -21.3 / -21.3 / -15.4  -19.4 / -19.4 / -12.7  -21.2 / -21.2 / -12.5  -19.5 / -19.5 / -19.5
+1.00, 12     -14.3 / -19.1 / -14.3  -16.0 / -17.7 / -11.9  -19.2 / -19.2 / -11.7  -17.6 / -17.6 / -17.6
+1.05, 8      -17.4 / -23.9 / -13.0  -20.5 / -20.5 / -11.0  -22.4 / -22.4 / -10.8  -19.9 / -22.2 / -15.9
+1.05, 10     -21.6 / -21.6 / -12.2  -17.4 / -19.6 / -10.3  -21.7 / -21.7 / -10.1  -20.6 / -20.6 / -14.8
+1.05, 12     -19.3 / -19.3 / -11.5  -16.0 / -18.2 / -9.7   -15.6 / -20.0 / -9.5   -18.7 / -18.9 / -13.9
 ===========  =====================  =====================  =====================  =====================
 
-The procedure keeps every draw within one code of the best at every corner only with the
-nominal coils. The worst kept code is 4 steps off at typ and slow_hot, 3 at slow_cold and 7
-at fast_cold, and the kept S11 reaches -9.21 dB at fast_cold and -9.82 dB at slow_hot with the
-gate coil 5 % low and Q 8, while code 8 stays at -11.1 dB or better in every case. With the coils at Q 10, the procedure
-absorbs a gate coil from nominal to 3 % high at every corner, but with a gate coil 0.5 % low
-at typ, or 1 % low at slow_hot and slow_cold, some draws keep a code two steps off
-(``make lg-window``, model_coils bench, extracted core, run before the bias mirror's repair). A source coil 5 % high adds errors of two
-or three codes at slow_cold (``make coil-tolerance``, run before the bias mirror's repair). The coils around the macro must
-therefore be held much tighter than the usual 5 % until the input network is redesigned.
+The procedure keeps every draw within one code of the best in every case at every corner,
+and the S11 at the kept code is -14.3 dB or better. Code 8 left untrimmed reaches -9.5 dB
+with the gate coil 5 % high and Q 12, so the trim is needed to hold the match over the coils'
+tolerance. The coil cases were run at the four sign-off corners. At ss with best-case passives,
+1.08 V and 85 C, a gate coil 5 % low at Q 8 makes some draws keep a code two steps off (design
+review R33).
 
 7 Controller
 ============
@@ -333,7 +336,7 @@ Clock                        50 ns            20 MHz tester clock
 
 ``model/foslar_model.sv`` computes the gain, the match against the code and the detector's
 response with complex arithmetic at one frequency. The input loop is Lg and Ls with their
-series loss, Cdc, the gate's capacitance and conductance to ground, Cgs with the bank's
+series loss, Cdc with its own loss, the gate's capacitance and conductance to ground, Cgs with the bank's
 series R and C at each code, and gm with its transit delay, so the real part at the gate is
 gm Ls / C. The gate-to-drain coupling of the layout enters as a Miller term. The output is the
 drain tank (Ld with its loss, the de-Q resistor and the cascode's output conductance) with
@@ -353,16 +356,16 @@ and a slow ramp for its offset.
 The model bench compares the model's S21 at 2.45 GHz with the transistors' at every code, and
 runs the production search of section 6.2 on the model with trim_ctrl in Icarus 24 times with
 seeded comparator noise, against the best code of the transistors' exhaustive S11 sweep.
-That sweep runs at the corner's own supply and temperature, so its best code at slow_hot is 7,
-where section 4.3, whose codes are chosen at 1.20 V and 27 C, gives 6.
+That sweep runs at the corner's own supply and temperature, and its best codes agree with
+those of section 4.3, whose codes are chosen at 1.20 V and 27 C.
 
 ===========  =============  ================  ==============  ==========  ===============
 Corner       S21 error      Best code (S11)   Kept codes      Code error  Within one code
 ===========  =============  ================  ==============  ==========  ===============
-typ          0.038 dB       8                 7, 8            1           100 %
-slow_hot     0.082 dB       7                 6, 7            1           100 %
-slow_cold    0.077 dB       6                 5, 6            1           100 %
-fast_cold    0.061 dB       9                 8               1           100 %
+typ          0.055 dB       7                 7               0           100 %
+slow_hot     0.047 dB       6                 6               0           100 %
+slow_cold    0.036 dB       6                 6               0           100 %
+fast_cold    0.077 dB       8                 8               0           100 %
 ===========  =============  ================  ==============  ==========  ===============
 
 9 Layout
@@ -398,16 +401,17 @@ leg cascode is left 0.17 V at 1.08 V.
 Every figure of the specification that is not met is listed, with its reason, in
 ``signoff/pending``, which CI prints.
 
-The open items are the two goals on the detected peak and the two rows on the coil
-tolerance, which wait for the redesign of the input network, and the kit's rules that the
-project does not measure with a script of its own, because the sign-off's DRC runs the kit's
+Every row and goal of the sign-off corners is met. The open items are three cases at the
+crossings of the specification's ranges, outside the sign-off corners, and the kit's rules that
+the project does not measure with a script of its own, because the sign-off's DRC runs the kit's
 whole deck. The table gives each figure with its run.
 
 ==========================  ===================================================  =====================
 Item                        Figure                                               Limit or goal
 ==========================  ===================================================  =====================
-Peak step, whole macro      1.108 mV at typ (trim bench, 15 ps)                  >= 5 mV
-Peak drop at f_trim         0.287 % at typ (sparam bench)                        >= 0.3 %
-Trim over the coil cases    7 codes at fast_cold (model_coils bench)             <= 1 code
-S11 at the kept code        -9.21 dB at fast_cold (model_coils bench)            <= -10 dB, goal -12 dB
+Trim over the coil cases    2 codes at ss, 85 C, best-case passives, Lg 5 %      <= 1 code
+                            low, Q 8 (model_coils bench)
+Replica cascode margin      44.7 mV at ff, 85 C, 1.32 V (bias bench)             goal >= 50 mV
+Stage current step          1.055 % at ss, 85 C, best-case passives (bias        goal <= 1 %
+                            bench)
 ==========================  ===================================================  =====================

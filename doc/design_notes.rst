@@ -234,8 +234,8 @@ extracted core, bank and mirror of the design at the time, with device sizes edi
 netlists, the detector and comparator on the schematic, and the nine coil cases of section 7.9
 at each corner. For each case the sweep takes the best code from the worst in-band S11 and the
 kept code as the centre of the three codes of largest abs(S21) at f_trim, which is the
-controller's rule without the detector's law or the comparator's noise. It therefore reads about
-one code better than the model_coils bench on the design of the time. f_trim was stepped by
+controller's rule without the detector's law or the comparator's noise. It therefore reads one or
+two codes better than the model_coils bench on the design of the time. f_trim was stepped by
 10 MHz from 1.80 to 2.44 GHz. Each variant had its gate coil set so that the best code at typ
 with nominal coils is 8 or 9.
 
@@ -298,8 +298,8 @@ codes, and no f_trim holds every corner. Shrinking M1 from 100 um to 60 um lower
 effective capacitance at code 8 from about 470 fF to about 390 fF (from the resonance with the gate
 and source coils, without Cdc), so the gate coil grows, the input Q rises, and the 23 fF unit grows
 from 4.9 % to 5.9 % of it. Every variant with the smaller M1 (rows E to O) opens a window of
-20 to 70 MHz, with drops of 0.5 to 2.5 % where the design of the time had 0.3 %. Its price is
-0.2 dB of S21 at typ and 0.8 dB at slow_hot, and about 0.5 dB of noise figure at slow_hot
+10 to 70 MHz, with drops of 0.5 to 2.5 % where the design of the time had 0.3 %. Its price is
+0.2 dB of S21 at typ and 0.9 dB at slow_hot, and 0.15 dB of noise figure at slow_hot
 (section 2.8).
 
 Removing Cdc (row E) gives the widest window, but it leaves rf_in at the gate's bias, and an
@@ -733,11 +733,16 @@ above the level, the kept gain was 15.33 dB, and the references agreed with the 
 
 With the input network of section 2.7 the held-code references of the trim bench read 0.729195 V
 at code 7, 0.727528 V at code 6, 0.727339 V at code 8 and 0.723125 V at code 5, and the AC
-prediction puts code 9 below code 5 (trim bench, typ, extracted core, 15 ps). The third and
-fourth readings are now 4.2 mV apart, where they were 0.74 mV apart, and the second neighbours
-of the peak read 6.07 mV below it, over the 5 mV goal. The level is 0.72523 V, halfway between
-codes 8 and 5. The run that gave the references was stopped before its sweep ended, because
-the sweep still used the old level, below every reading.
+prediction puts code 9 below code 5 (trim bench, typ, extracted core, 15 ps). The level was set
+to 0.72523 V between codes 8 and 5. In the next run the sweep kept code 7 against a best code of
+7, and the second neighbours of the peak read 6.03 mV below it, over the 5 mV goal, but every
+sweep reading lay 1.65 to 1.73 mV above its reference, so reading_error read 1.73 mV against
+0.2 mV. The references were read 0.4 us after test_en and the sweep's highest codes 2.4 to
+3.3 us after it. Rb and the 5.4 pF Cdc make the gate's bias settle about three times slower
+than with 1.35 pF (design review R34), and a reference of code 7 read 1.2 us after test_en gave
+0.730908 V against the sweep's 0.730899 V (scratch run of the reference deck). The references
+are now read 1.2 us after test_en, and the level is 0.72694 V, halfway between the sweep's
+readings of codes 8 (0.729003 V) and 5 (0.724872 V), 4.1 mV apart where they were 0.74 mV apart.
 
 5 Layout
 ========
@@ -899,6 +904,17 @@ cascode is 53 mV inside triode at ff, 1.08 V, 85 C, as section 3.4 explains. The
 columns are from a second run after the change of section 6.1, and the other columns from
 the first.
 
+The table above is for the design before section 2.7 and was not rerun with ``make crossings``.
+For the present input network the review of design review R33 to R36 ran the sparam and noise
+benches at the seven crossings and at 1.08 and 1.32 V with -40 and 85 C at typ, slow_hot and
+fast_cold, the bias bench at the crossings, and model_coils at four crossings (outside CI,
+extracted core). S21 is 13.02 dB or more, the noise figure 3.01 dB or less, and the detected
+peak and the controller's rule on S21 stay on the best code or one step from it everywhere. Three
+cases miss a row or a goal and stand in ``signoff/pending``: the trim over the coil cases at ss,
+85 C with best-case passives (two codes), the replica cascode's margin at ff, 85 C, 1.32 V
+(44.7 mV against the 50 mV goal) and the supply drift at ss, 85 C with best-case passives
+(1.055 % against the 1 % goal).
+
 6.1 Detector step at two crossings
 ----------------------------------
 
@@ -963,13 +979,14 @@ codes, and code_error the worst of the 24 draws.
 ===========  ==========  =============  ================  ==============  ==========
 Corner       gm (mS)     S21 error      Best code (S11)   Kept codes      Code error
 ===========  ==========  =============  ================  ==============  ==========
-typ          35.5        0.037 dB       8                 7 (23), 8 (1)   1
-slow_hot     30.1        0.079 dB       7                 7 (22), 6 (2)   1
-slow_cold    34.9        0.062 dB       6                 5 (19), 6 (5)   1
-fast_cold    39.8        0.061 dB       9                 8 (24)          1
+typ          28.3        0.055 dB       7                 7 (24)          0
+slow_hot     23.4        0.047 dB       6                 6 (24)          0
+slow_cold    27.8        0.036 dB       6                 6 (24)          0
+fast_cold    32.0        0.077 dB       8                 8 (24)          0
 ===========  ==========  =============  ================  ==============  ==========
 
-Every draw kept a code within one step of the best at every corner. The comparator's noise
+Every draw kept the best code at every corner, where the design before section 2.7 kept a code
+one step off at every corner. The comparator's noise
 estimate is 0.22 to 0.39 mV and its offset reads -0.07 mV at every corner, which is the
 ramp's 0.2 mV resolution rather than a measured offset.
 
@@ -985,8 +1002,11 @@ steps off. Both fail trim_model.
 With the input network of section 2.7 the silent detector still fails trim_model (8 codes at
 slow_hot), but with the replica's drain open the draws keep codes within one step of the best
 at every corner (code error 1 at typ, slow_hot and fast_cold, 0 at slow_cold, model bench),
-because the compressed law still orders the more distinct readings. That fault is now caught by the detector bench, whose rise falls to 39 mV at slow_hot
-against 300 mV and whose step falls under 5 mV at every corner.
+because the compressed law still orders the more distinct readings. trim_model no longer
+catches that fault, which stands in ``signoff/pending`` as a listed miss. The detector bench
+shows it, with a rise of 39 mV at slow_hot against 300 mV and a step under 5 mV at every
+corner. Those rows are stretch rows with goals, and a fault that named detector_rise found
+nothing judged (CI run on a clean clone), so the fault stays listed.
 
 7.6 Coil tolerance
 ------------------
@@ -1067,7 +1087,44 @@ blocks are run once at each corner, and the whole macro's S11 sweep and the mode
 kept code to the transistors' best code, and s11_kept_coils the transistors' worst in-band S11
 at a kept code, both over every case and draw. The table gives the best code, the codes that
 the draws kept and the worst code error of each case (model_coils bench, extracted core,
-detector and comparator on the schematic, CI run on a clean clone).
+detector and comparator on the schematic, CI run on a clean clone). The first pair of tables
+is for the input network of section 2.7, and the pair after them for the design before it.
+
+===========  ==============  ==============  ==============  ==============
+Lg, Q        typ             slow_hot        slow_cold       fast_cold
+===========  ==============  ==============  ==============  ==============
+0.95, 8      8 / 7 / 1       7 / 6-7 / 1     7 / 6 / 1       9 / 8 / 1
+0.95, 10     8 / 8 / 0       7 / 7 / 0       7 / 6-7 / 1     9 / 8 / 1
+0.95, 12     8 / 8 / 0       7 / 7 / 0       7 / 7 / 0       9 / 9 / 0
+1.00, 8      7 / 6 / 1       6 / 6 / 0       6 / 5 / 1       8 / 7 / 1
+1.00, 10     7 / 7 / 0       6 / 6 / 0       6 / 6 / 0       8 / 8 / 0
+1.00, 12     7 / 7-8 / 1     6 / 7 / 1       6 / 6 / 0       8 / 8 / 0
+1.05, 8      6 / 5-6 / 1     5 / 5 / 0       5 / 5 / 0       7 / 6 / 1
+1.05, 10     6 / 6 / 0       5 / 5-6 / 1     5 / 5 / 0       7 / 7 / 0
+1.05, 12     6 / 6 / 0       5 / 5-6 / 1     5 / 5-6 / 1     6 / 7 / 1
+===========  ==============  ==============  ==============  ==============
+
+The worst code error is 1 at every corner, and S11 at a kept code is -14.25 dB or better, so
+trim_coils, s11_kept_coils and its -12 dB goal are met. The next table gives the worst in-band
+S11 in dB at the worst kept code, at the best code and at code 8, for the same runs.
+
+===========  =====================  =====================  =====================  =====================
+Lg, Q        typ                    slow_hot               slow_cold              fast_cold
+===========  =====================  =====================  =====================  =====================
+0.95, 8      -16.4 / -23.1 / -23.1  -15.2 / -19.7 / -17.9  -16.2 / -21.4 / -17.5  -18.2 / -23.7 / -18.2
+0.95, 10     -19.6 / -19.6 / -19.6  -18.0 / -18.0 / -15.9  -15.5 / -19.4 / -15.7  -17.2 / -20.1 / -17.2
+0.95, 12     -17.3 / -17.3 / -17.3  -16.5 / -16.5 / -14.5  -17.7 / -17.7 / -14.4  -17.8 / -17.8 / -16.2
+1.00, 8      -17.4 / -23.6 / -16.9  -21.1 / -21.1 / -13.8  -16.0 / -23.1 / -13.4  -18.4 / -22.1 / -22.1
+1.00, 10     -21.3 / -21.3 / -15.4  -19.4 / -19.4 / -12.7  -21.2 / -21.2 / -12.5  -19.5 / -19.5 / -19.5
+1.00, 12     -14.3 / -19.1 / -14.3  -16.0 / -17.7 / -11.9  -19.2 / -19.2 / -11.7  -17.6 / -17.6 / -17.6
+1.05, 8      -17.4 / -23.9 / -13.0  -20.5 / -20.5 / -11.0  -22.4 / -22.4 / -10.8  -19.9 / -22.2 / -15.9
+1.05, 10     -21.6 / -21.6 / -12.2  -17.4 / -19.6 / -10.3  -21.7 / -21.7 / -10.1  -20.6 / -20.6 / -14.8
+1.05, 12     -19.3 / -19.3 / -11.5  -16.0 / -18.2 / -9.7   -15.6 / -20.0 / -9.5   -18.7 / -18.9 / -13.9
+===========  =====================  =====================  =====================  =====================
+
+The tracking, the move of the detected peak for each code that the best code moves between Lg
+0.95 and 1.05 at Q 10, reads 0.94, 0.95, 0.67 and 0.39 at typ, slow_hot, slow_cold and
+fast_cold. The figures below are those of the design before section 2.7.
 
 ===========  ==============  ==============  ==============  ==============
 Lg, Q        typ             slow_hot        slow_cold       fast_cold

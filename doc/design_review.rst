@@ -12,7 +12,10 @@ A review of the first whole-macro design, by measurement on the schematic and in
 added R11 to R18. The larger bank step that R11 led to was read against the specification
 by a reviewer who had no part in it, with the findings R19 to R22. A review of the extracted
 design by measurement added R23 to R27, and a later review of the bias mirror and of CI
-added R28 to R32.
+added R28 to R32. The redesign of the input network (design notes, section 2.7) was read
+against the specification and the coil rows by a reviewer who had no part in it, by
+measurement at the corners, at the crossings of the specification's ranges and over the coil
+cases, with the findings R33 to R38.
 Each finding below has a failing case, a fix and the run that covers it. A covering run
 named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
 
@@ -57,9 +60,10 @@ The table lists every finding with its severity and present state.
      - serious
      - Detector rise of at least 0.3 V, a step of at least 5 mV to the second neighbour,
        comparator noise under a fifth of that step, majority of three strobes. Still open
-       on the whole macro: the detected peak is flatter than planned, and the second
-       neighbours read only 1.9 mV below the peak at typical (trim bench, schematic). The
-       level input is filtered like vdet, so the latch's kickback stays common mode.
+       on the whole macro until the input network's redesign (design notes, section 2.7).
+       The second neighbours now read 6.03 mV below the peak at typical (trim bench,
+       extracted core). The level input is filtered like vdet, so the latch's kickback stays
+       common mode.
      - detector and comparator benches and the trim bench's peak step (goals); controller
        bench cases with a wrong strobe at each code; the logic bench around the model with a
        noisy comparator, and its planted vote fault
@@ -129,7 +133,9 @@ The table lists every finding with its severity and present state.
        notes). The time step is mended: the trim deck runs the
        trapezoidal rule at 15 ps and reltol 1e-4 with a uniform step and pre-warped
        tones, and held-code references agree with the sweep within 0.020 mV (design notes
-       4.15 and 4.16). The drop stays below the 5 mV step of R3.
+       4.15 and 4.16). With the input network of design notes section 2.7 the drop is
+       1.27 % or more at every corner, f_trim is 2.11 GHz, and the trim bench's second
+       neighbours read 6.03 mV below the peak.
      - sparam bench rows peak_offset (at most 1, every corner) and peak_drop (printed,
        goal 0.3 %); trim bench rows reading_error, reference_converged_step and
        reference_converged_reltol at typ
@@ -201,8 +207,9 @@ The table lists every finding with its severity and present state.
      - serious
      - sparam prints kept_code and kept_offset, the code that the controller's rule keeps
        on S21 at f_trim, and kept_offset is a row at every corner. The coil tolerance is
-       judged by the rows trim_coils and s11_kept_coils (R27), which are missed today and
-       stand in the open items with their figures. The gate's capacitance to ground is a
+       judged by the rows trim_coils and s11_kept_coils (R27), which the input network of
+       design notes section 2.7 meets at every corner. At this crossing one coil case still
+       keeps a code two steps off (R33). The gate's capacitance to ground is a
        recorded deviation from the plan (R2).
      - sparam bench row kept_offset; model_coils bench rows trim_coils and s11_kept_coils at
        every corner
@@ -269,8 +276,9 @@ The table lists every finding with its severity and present state.
      - serious
      - The coils are parts of the board file, with their tolerance cases. The rows
        trim_coils and s11_kept_coils judge the trim over nine coil cases at every
-       corner. Both are missed (worst 7 codes and -9.21 dB at fast_cold, design notes
-       7.9) and stand in the open items until the input network is redesigned.
+       corner. With the input network of design notes section 2.7 both are met at every
+       corner (worst 1 code, and -14.25 dB at typ, design notes 7.9). They were missed
+       before it (worst 7 codes and -9.21 dB at fast_cold).
      - model_coils bench rows trim_coils and s11_kept_coils at every corner; ``make lg-window``
        outside CI
    * - R28
@@ -316,3 +324,60 @@ The table lists every finding with its severity and present state.
        every target that runs a bench, a test or the datasheet plots depends on it, as
        does CI.
      - CI on a clean clone with a Python that holds no packages beforehand
+   * - R33
+     - At ss with best-case passives, 1.08 V and 85 C, with the gate coil 5 % low and Q 8, the
+       best code is 10 and 10 of the 24 draws keep code 8, a code error of 2 against the
+       row trim_coils (model_coils bench at that crossing). The other crossings run (tt and
+       ff with worst-case passives, ff at 1.08 V and 85 C) hold within one code.
+     - serious
+     - None yet. The case is listed in ``signoff/pending`` as crossing_trim_coils. S11 at the
+       kept code is still -15.6 dB there.
+     - ``signoff sim benches/crossings.toml model_coils --corner ss_hot_bcs``, outside CI
+   * - R34
+     - Rb of 10 kohm and the 5.4 pF Cdc slow the gate's bias, so at slow_hot the stage
+       current comes within 1 % only 616 ns after the supply ramp (216 ns before). The trim
+       bench's held-code references, read 0.4 us after test_en, came 1.7 mV under the
+       sweep's readings (reading_error 1.73 mV against 0.2 mV), and the tran bench reads
+       its gain at 400 to 500 ns, before the stage has settled at slow_hot (13.33 dB against
+       13.48 dB settled).
+     - minor
+     - The references are read 1.2 us after test_en, where code 7 reads within 9 uV of the
+       sweep (typ). The datasheet gives the start-up time. Rb of 3.2 kohm would settle the
+       gate three times faster but cost 0.35 to 0.39 dB of noise figure and 0.6 dB of S21
+       (noise and sparam benches, schematic), so Rb stays. The tran row passes before the
+       stage has settled.
+     - trim bench row reading_error at typ, bias_loop bench (settle_ns) at every corner
+   * - R35
+     - At ff, 85 C and 1.32 V the replica cascode keeps 44.7 mV above saturation, 39.7 mV in
+       the worst of 30 samples, under its 50 mV goal (81 mV before), because the 6 um XM2R
+       needs less gate-source voltage while the stack is still held one PMOS source-gate
+       voltage under vdd. No corner or crossing run holds this case.
+     - minor
+     - None yet. Listed in ``signoff/pending`` as crossing_cascode_margin. The goal is met
+       at every sign-off corner (74 mV or more).
+     - ``signoff sim signoff/foslar.toml bias --corner fast_cold --at temp=85 --at vdd=1.32``,
+       outside CI
+   * - R36
+     - At ss with best-case passives and 85 C the trimmed stage current moves 1.055 % from
+       its value at 1.20 V, over the 1 % goal of bias_supply_drift (0.993 % before).
+     - minor
+     - None yet. Listed in ``signoff/pending`` as crossing_supply_drift. The goal is met at
+       every sign-off corner (0.95 % or less).
+     - ``signoff sim benches/crossings.toml bias --corner ss_hot_bcs``, outside CI
+   * - R37
+     - The datasheet's first application advice re-centred the gate coil for a pad. With a
+       90 fF pad and Lg left at 11.1 nH the best code is 2 at every corner, the trim keeps
+       it, and the trimmed S11 is -12.0 dB or better, while the re-centred coil leaves the
+       trim 2 to 3 codes off.
+     - note
+     - The datasheet's application section gives both cases. The bank absorbs a pad of up
+       to about 50 fF with the gate coil unchanged, and a re-centred coil needs f_trim
+       chosen again.
+     - sparam bench with c_pad of 50 and 100 fF, with Lg at 11.1 nH and re-centred
+   * - R38
+     - The impedance at vbias peaks 5.52 dB above its low-frequency value at fast_cold
+       (4.81 dB before), and no row judges it.
+     - note
+     - None. The stage current's transfer from iref shows no peaking and no overshoot at
+       any corner.
+     - bias_loop bench, vbias_peaking_db and peaking_db at every corner

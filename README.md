@@ -31,61 +31,59 @@ named in each row.
 
 | Row | Limit | Worst | Bench | Corner | View |
 |---|---|---|---|---|---|
-| S21 at 2.45 GHz, best code | at least 10 dB | 14.38 dB | sparam | slow_hot | extracted core |
-| Noise figure at 2.45 GHz (.noise estimate) | at most 5 dB | 2.86 dB | noise | slow_hot | extracted core |
-| S11 over 2.40 to 2.48 GHz, best code and neighbours | at most -10 dB | -15.37 dB | sparam | slow_hot | extracted core |
-| S11 over 2.40 to 2.48 GHz, untrimmed code 8 (printed) | at most -10 dB | -15.06 dB | sparam | slow_cold | extracted core |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.704 | sparam | fast_cold | extracted core |
-| abs(delta), 0.1 to 10 GHz, all codes | below 1 | 0.995399 | sparam | slow_hot | extracted core |
-| Stage current error after trim | at most 5 % | 1.50 % | bias | slow_hot | extracted core |
-| Stage current error after trim, 30 mismatch samples | at most 5 % | 1.36 % | bias | typ | extracted core |
-| The same at slow_cold (own row, goal 2.5 %) | at most 5 % | 1.46 % | bias | slow_cold | extracted core |
-| Stage current error untrimmed (printed) | at most 5 % | 1.50 % | bias | slow_hot | extracted core |
-| Replica cascode Vds - Vdsat (own row, goal) | at least 50 mV | 107 mV | bias | fast_cold | extracted core |
-| Stage current step from 1.20 V to 1.08 or 1.32 V (own row, goal) | at most 1 % | 0.87 % | bias | slow_hot | extracted core |
+| S21 at 2.45 GHz, best code | at least 10 dB | 13.52 dB | sparam | slow_hot | extracted core |
+| Noise figure at 2.45 GHz (.noise estimate) | at most 5 dB | 3.00 dB | noise | slow_hot | extracted core |
+| S11 over 2.40 to 2.48 GHz, best code and neighbours | at most -10 dB | -14.48 dB | sparam | slow_hot | extracted core |
+| S11 over 2.40 to 2.48 GHz, untrimmed code 8 (printed) | at most -10 dB | -12.47 dB | sparam | slow_cold | extracted core |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.607 | sparam | fast_cold | extracted core |
+| abs(delta), 0.1 to 10 GHz, all codes | below 1 | 0.992781 | sparam | slow_hot | extracted core |
+| Stage current error after trim | at most 5 % | 1.48 % | bias | fast_cold | extracted core |
+| Stage current error after trim, 30 mismatch samples | at most 5 % | 1.29 % | bias | typ | extracted core |
+| The same at slow_cold (own row, goal 2.5 %) | at most 5 % | 1.72 % | bias | slow_cold | extracted core |
+| Stage current error untrimmed (printed) | at most 5 % | 1.48 % | bias | fast_cold | extracted core |
+| Replica cascode Vds - Vdsat (own row, goal) | at least 50 mV | 74 mV | bias | fast_cold | extracted core |
+| Stage current step from 1.20 V to 1.08 or 1.32 V (own row, goal) | at most 1 % | 0.95 % | bias | slow_hot | extracted core |
 | Replica loop overshoot after a 5 % step of iref | at most 5 % | 0 % | bias_loop | every corner | extracted core |
 | Replica loop error after start-up | at most 0.5 % | 0.0001 % | bias_loop | typ | extracted core |
 | Kept code against best code, co-simulated logic | at most 1 | 1 (kept 7, best 8) | trim, 15 ps step | typ | extracted core |
-| Kept code against best code, on the model | at most 1 | 1 | model | every corner | model, from extracted blocks |
-| Supply power, detector and comparator off | at most 12 mW | 6.74 mW | power | typ | extracted core |
+| Kept code against best code, on the model | at most 1 | 0 | model | every corner | model, from extracted blocks |
+| Supply power, detector and comparator off | at most 12 mW | 6.75 mW | power | typ | extracted core |
 | Tone gain at the kept code | at least 10 dB | 15.33 dB | trim, 15 ps step | typ | extracted core |
-| Tone gain from power-up | at least 10 dB | 14.06 dB | tran | slow_hot | extracted core |
-| Model S21 against transistors | at most 1 dB | 0.082 dB | model | slow_hot | model against extracted core |
+| Tone gain from power-up | at least 10 dB | 13.33 dB | tran | slow_hot | extracted core |
+| Model S21 against transistors | at most 1 dB | 0.077 dB | model | fast_cold | model against extracted core |
 | Controller bench around the model, failures | 0 | 0 | logic | Icarus | RTL and model |
 | Controller reset, unknown outputs | 0 | 0 | logic | Icarus | RTL and model |
 | Controller setup slack, slow Liberty, 5 % derate | at least 0 ns | 3.20 ns | flow | slow | routed |
 | Controller hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.19 ns | flow | fast | routed |
 | Controller routing, antenna and KLayout DRC violations | 0 | 0 | flow | | routed |
-| IIP3 (stretch) | at least -10 dBm | -2.48 dBm | linearity | typ | extracted core |
-| Input P1dB (stretch) | at least -20 dBm | -14.09 dBm | linearity | typ | extracted core |
+| IIP3 (stretch) | at least -10 dBm | -2.93 dBm | linearity | typ | extracted core |
+| Input P1dB (stretch) | at least -20 dBm | -13.78 dBm | linearity | typ | extracted core |
 
-The project adds rows of its own on the trim. The detected peak at f_trim, 2.01 GHz, lies
-within one code of the best code at every corner (peak_offset, worst 1 at fast_cold), and so
-does the code that the controller's rule keeps on S21 (kept_offset, worst 1 at typ and
-fast_cold). The peak's drop to its nearer second neighbour is 0.287 % at typical, under its
-0.3 % goal. The trim bench runs the trapezoidal rule at a uniform 15 ps step with
-pre-warped tones, and held-code references of its highest codes agree with the sweep within
-0.020 mV (reading_error, at most 0.2 mV). Each drawn block has a configuration of its own: the core's S21 with a
-stand-in bank, the bank's step error and the mirror's current error, all extracted.
+The project adds rows of its own on the trim. The detected peak at f_trim, 2.11 GHz, falls on
+the best code at every corner (peak_offset 0), and so does the code that the controller's rule
+keeps on S21 (kept_offset 0). The peak's drop to its nearer second neighbour is 1.27 % or more
+(fast_cold), over its 0.3 % goal. The trim bench runs the trapezoidal rule at a uniform 15 ps
+step with pre-warped tones, and held-code references of its highest codes agree with the
+sweep's readings (reading_error, at most 0.2 mV). Each drawn block has a configuration of its
+own: the core's S21 with a stand-in bank, the bank's step error and the mirror's current error,
+all extracted.
 
-The design-review bounds of the test mode are held as goals. The detector rises 433 mV at its
-worst corner (slow_hot) and steps 5.98 mV for a power 1.5 % below the peak, its ripple is
-0.062 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV
+The design-review bounds of the test mode are held as goals. The detector rises 434 mV at its
+worst corner (slow_hot) and steps 5.99 mV for a power 1.5 % below the peak, its ripple is
+0.054 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV
 (slow_hot), all from the detector and comparator benches on the schematic. On the whole macro
-the second neighbours of the detected peak read only 1.108 mV below it at typical (trim
-bench), against 5 mV wanted, so that goal is open. Every open item is listed in
-`signoff/pending`.
+the second neighbours of the detected peak read 6.03 mV below it at typical (trim bench),
+over the 5 mV goal. Every open item is listed in `signoff/pending`.
 
 The real-number model (`model/foslar_model.sv`) takes its parameters from runs of the blocks
-alone at each corner and agrees with the extracted transistors within 0.09 dB on S21 at
+alone at each corner and agrees with the extracted transistors within 0.08 dB on S21 at
 2.45 GHz over all sixteen codes. The production search on the model with trim_ctrl in Icarus,
 24 times with seeded comparator noise, keeps a code within one step of the best at every
-corner with nominal coils. Over nine coil cases (Lg 5 % low, nominal and 5 % high, each at a
-coil Q of 8, 10 and 12) it keeps codes up to 7 steps off, and the S11 at the kept code reaches
--9.21 dB at fast_cold (rows trim_coils and s11_kept_coils, model_coils bench), so both rows are open
-until the input network is redesigned. The controller goes through the kit's stock OpenROAD flow (`flow/run_flow.sh`) at the
-slow and fast Liberty corners with a 5 % derate. The datasheet (`doc/datasheet.rst`) gives
-every figure at every corner and the production trim procedure.
+corner, over nine coil cases (Lg 5 % low, nominal and 5 % high, each at a coil Q of 8, 10 and
+12), and the S11 at the kept code is -14.25 dB or better (rows trim_coils and s11_kept_coils,
+model_coils bench). The controller goes through the kit's stock OpenROAD flow
+(`flow/run_flow.sh`) at the slow and fast Liberty corners with a 5 % derate. The datasheet
+(`doc/datasheet.rst`) gives every figure at every corner and the production trim procedure.
 
 ## Use
 

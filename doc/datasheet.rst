@@ -108,8 +108,8 @@ The figures below are specified at typical alone.
 ===============================================  ============  ===========  ==========
 Figure                                           Limit         typ          Bench
 ===============================================  ============  ===========  ==========
-Kept code against best, co-simulated logic       <= 1          1 (7 / 8)    trim
-Tone gain at the kept code                       >= 10 dB      15.33 dB     trim
+Kept code against best, co-simulated logic       <= 1          0 (7 / 7)    trim
+Tone gain at the kept code                       >= 10 dB      14.81 dB     trim
 Supply power, test mode off                      <= 12 mW      6.75 mW      power
 Stage current error, trimmed, 30 samples         <= 5 %        1.29 %       bias
 IIP3 (stretch)                                   >= -10 dBm    -2.93 dBm    linearity
@@ -122,7 +122,7 @@ the supply ramp, before the stage has settled at slow_hot (section 6.2).
 
 The trim bench's figures come from the whole macro with the core extracted and trim_ctrl
 co-simulated, at a 15 ps trapezoidal step with pre-warped tones, where held-code references
-agree with the sweep's readings within 0.020 mV.
+agree with the sweep's readings within 0.009 mV.
 
 The replica loop shows no overshoot for a 5 % step of iref at any corner and settles within
 0.0001 % after the supply and reference ramp up together (bias_loop bench).
@@ -265,12 +265,13 @@ The stage current comes within 1 % of its final value 0.62 us after the supply r
 (scratch run of the bias_loop netlist), and a held code reads within 9 uV of the sweep's reading
 1.4 us after it at typ (trim bench deck), so the first start must wait 2 us after power-up.
 
-At typical the three highest readings are codes 8, 7 and 6 (0.69875, 0.69849 and
-0.69764 V) and the fourth, code 9, reads 0.69691 V (trim bench, typ, extracted core, 15 ps
-converged step). The level of 0.69727 V between the third and fourth keeps code 7 against a
-best code of 8 in the trim bench's run at that level. The comparator decides 0.3 to 0.6 mV
-above the reading at the strobe, because of the latch's kickback on vdet, so in that run
-only codes 7 and 8 beat the level.
+At typical the three highest readings are codes 7, 6 and 8 (0.73090, 0.72925 and
+0.72900 V) and the fourth, code 5, reads 0.72487 V (trim bench, typ, extracted core, 15 ps
+converged step). The level of 0.72694 V between the third and fourth keeps code 7, the best
+code, in the trim bench's run at that level, with codes 6, 7 and 8 above the level. The
+second neighbours of the peak read 6.03 mV below it, and the third and fourth readings lie
+4.1 mV apart, so the comparator's offset from its kickback (0.3 to 0.6 mV before this input
+network) does not decide the run.
 
 .. image:: trim_readings.png
 
@@ -303,6 +304,10 @@ with the gate coil 5 % high and Q 12, so the trim is needed to hold the match ov
 tolerance. The coil cases were run at the four sign-off corners. At ss with best-case passives,
 1.08 V and 85 C, a gate coil 5 % low at Q 8 makes some draws keep a code two steps off (design
 review R33).
+
+With the coils at Q 10, every gate coil from 3 % low to 3 % high keeps every draw within one
+code at every corner (``make lg-window``, model_coils bench, extracted core), and so does every
+combination of Lg and Ls 5 % low or high (``make coil-tolerance``, model bench, extracted core).
 
 7 Controller
 ============

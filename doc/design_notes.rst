@@ -102,45 +102,45 @@ model_coils the nine coil cases in 2.8 (typ, extracted core).
 1.12 CI run time
 ----------------
 
-With the mirror redrawn (section 5.8), the model bench split (section 1.11) and four predicted
-references in the trim bench instead of six, ``.ci/run`` took 32.9 minutes and 116.7 CPU
-minutes (114.9 user and 1.8 system, as ``time`` prints them) on a clean clone with 8 cores,
-with a Python that held no packages beforehand. The run before took 67 minutes and 209 CPU
-minutes. The spec check of ``signoff/foslar.toml`` took 29.1 minutes, its four planted faults
-2.9 minutes, and the three block configurations, the controller bench and the measurement
-tests under a minute together. The run was not repeated on 2 cores, where its CPU time alone
-gives at least 58 minutes.
-``make typical`` on another clean clone, again with a Python that held no packages, installed
-them, took 32.7 minutes and printed best code 8, kept code 7 and a kept gain of 15.33 dB.
+With the input network of section 2.7, ``.ci/run`` took 42.1 minutes and 170.8 CPU minutes
+(168.0 user and 2.8 system, as ``time`` prints them) on a clean clone with 8 cores, with a
+Python that held no packages beforehand, over the 30 minutes aimed at. The run before it took
+32.9 minutes and 116.7 CPU minutes. Most of the rise is the trim bench, whose held-code
+references now run 1.5 us instead of 0.64 us (section 4.17), so the bench took 84.5 CPU
+minutes against 45.5. The spec check of ``signoff/foslar.toml`` took about 38 minutes, its four
+planted faults 3.0 minutes, and the three block configurations, the controller bench and the
+measurement tests under two minutes together. The run was not repeated on 2 cores, where its
+CPU time alone gives at least 85 minutes. A first CI run of the same design failed at the
+planted faults (section 7.5), and the figures of both runs agree.
 
 The table gives each bench of the spec check in that run. Minutes run from the first run of
 the bench to the end of its last. CPU minutes are printed by the trim and model benches for the
 runs they start, and for a deck bench they are the sum of its runs' times, each one ngspice
-thread, which overstates them a little where the 8 cores were shared by more runs.
+thread, which overstates them where the 8 cores were shared by more runs, as they were through
+most of this run.
 
 ===========  ====  =======  ===========
 Bench        Runs  Minutes  CPU minutes
 ===========  ====  =======  ===========
-trim         1     28.5     45.5
-tran         4     7.1      20.8
-model_coils  4     3.8      13.9
-bias         64    6.7      8.5
-linearity    1     7.3      7.3
-model        4     2.5      5.7
-flow         1     5.2      not measured
-detector     4     2.7      5.2
-bias_loop    4     0.5      1.6
-comparator   4     0.8      1.5
-sparam       4     0.3      1.1
-noise        4     0.2      0.8
+trim         1     37.4     84.5
+tran         4     10.0     29.6
+model_coils  4     6.1      17.8
+bias         64    9.5      13.4
+linearity    1     11.2     11.2
+detector     4     4.5      8.6
+flow         1     7.6      not measured
+model        4     2.8      6.6
+comparator   4     1.3      2.4
+bias_loop    4     0.5      1.7
+sparam       4     0.5      1.5
+noise        4     0.4      1.2
 power        1     0.1      0.1
 logic        1     0.0      0.0
 ===========  ====  =======  ===========
 
-The trim bench's sweep took 28.5 minutes against 52.7 in the run before, and its references
-and convergence reruns about 17 CPU minutes against about 62. The bias bench runs 30 samples at
-typ and 30 at slow_cold beside its four corners.
-
+The run before, at 32.9 minutes, gave 28.5 minutes and 45.5 CPU minutes for the trim bench and
+7.1 and 20.8 for tran. ``make typical`` was last run on a clean clone before section 2.7
+(32.7 minutes, kept code 7 against a best code of 8) and not since.
 
 2 Amplifier
 ===========
@@ -569,15 +569,15 @@ from the detected peak to its nearer second neighbour at f_trim (2.07 GHz for th
 choices), the peak's distance from the best code, and that distance with Lg 5 % low and
 5 % high at typ, slow_hot and fast_cold.
 
-======================================  ===========  ============  ============  =========  =================
-Choice                                  NF (dB)      S11 (dB)      Drop (%)      Offset     Offset, Lg -5/+5 %
-======================================  ===========  ============  ============  =========  =================
-Present: 14 fF units, 80 fF fixed       2.23 / 2.67  -18.1 / -16.6  0.10 / 0.26  1 / 1      1 1 2 / 2 1 1
-Larger step: 21 fF units, 23 fF fixed   2.39 / 2.88  -16.5 / -14.2  0.41 / 0.38  1 / 1      0 1 0 / 1 1 1
-Double step: 28 fF units, no fixed      2.46 / 3.09  -16.6 / -14.3  1.48 / 0.36  1 / 2      not run
-Higher Q: Lg 15 nH, Ls 0.25 nH, no      2.49 / 2.95  -16.5 / -15.6  0.84 / 0.62  0 / 1      1 0 0 / 1 1 0
+======================================  ===========  ==============  ============  =========  =================
+Choice                                  NF (dB)      S11 (dB)        Drop (%)      Offset     Offset, Lg -5/+5 %
+======================================  ===========  ==============  ============  =========  =================
+Present: 14 fF units, 80 fF fixed       2.23 / 2.67  -18.1 / -16.6    0.10 / 0.26  1 / 1      1 1 2 / 2 1 1
+Larger step: 21 fF units, 23 fF fixed   2.39 / 2.88  -16.5 / -14.2    0.41 / 0.38  1 / 1      0 1 0 / 1 1 1
+Double step: 28 fF units, no fixed      2.46 / 3.09  -16.6 / -14.3    1.48 / 0.36  1 / 2      not run
+Higher Q: Lg 15 nH, Ls 0.25 nH, no      2.49 / 2.95  -16.5 / -15.6    0.84 / 0.62  0 / 1      1 0 0 / 1 1 0
 fixed, f_trim 2.18 GHz
-======================================  ===========  ============  ============  =========  =================
+======================================  ===========  ==============  ============  =========  =================
 
 The first figure of each pair is typical and the second the worse of the other corners
 (slow_hot for NF, the worse slow corner for S11, and the least drop and the largest offset of
@@ -1012,7 +1012,12 @@ nothing judged (CI run on a clean clone), so the fault stays listed.
 ------------------
 
 ``make coil-tolerance`` runs the model bench with Lg and Ls 5 % off nominal, both ways, at
-each corner (extracted core, detector and comparator on the schematic). The table gives the
+each corner (extracted core, detector and comparator on the schematic). The table is for the
+input network before section 2.7. With the present one, every draw of the sixteen runs (Lg and
+Ls each 5 % low or high, at the four corners) keeps a code within one step of the best, with a
+worst code error of 1 and best codes of 8 and 6 at typ, 7 and 5 at slow_hot and slow_cold, and 9
+and 7 at fast_cold for Lg 5 % low and high (``make coil-tolerance`` after the CI run, extracted
+core). The table gives the
 transistors' best code, the codes that the 24 draws kept (with their count) and the worst
 code error.
 
@@ -1177,8 +1182,8 @@ are the baseline against which the input network is to be redesigned.
 
 ``make lg-window`` runs the same bench with the coils at Q 10 and the gate coil at 0.97 to
 1.03 of nominal. The table gives the best code and the worst code error of each gate coil
-(model bench, extracted core, with the bias mirror before its repair of section 3.5; the
-window has not been rerun since).
+(model bench, extracted core, with the bias mirror before its repair of section 3.5 and the
+input network before section 2.7).
 
 =========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 Corner     0.97      0.98      0.99      0.995     1.00      1.005     1.01      1.02      1.03
@@ -1196,6 +1201,18 @@ low and at slow_hot one 2 to 3 % low hold again. At slow_cold from 1 % low and a
 from 2 % low the best code rises by one while most draws keep the same codes as at nominal
 (5 and 8), so the error is two.
 
+With the input network of section 2.7 the same window gives the best code and worst code error
+below (``make lg-window`` after the CI run, model_coils bench, extracted core). Every gate coil
+from 3 % low to 3 % high keeps every draw within one code at every corner.
+
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+Corner     0.97      0.98      0.99      0.995     1.00      1.005     1.01      1.02      1.03
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+typ        8 / 1     7 / 1     7 / 0     7 / 0     7 / 0     7 / 0     7 / 0     7 / 0     6 / 1
+slow_hot   7 / 0     7 / 1     7 / 1     6 / 0     6 / 0     6 / 0     6 / 0     6 / 0     6 / 0
+slow_cold  7 / 1     7 / 1     6 / 0     6 / 0     6 / 0     6 / 1     6 / 1     6 / 1     6 / 1
+fast_cold  8 / 0     8 / 0     8 / 0     8 / 0     8 / 0     8 / 0     7 / 1     7 / 0     7 / 0
+=========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 
 7.10 Cdc's loss in the model
 ----------------------------

@@ -45,10 +45,10 @@ named in each row.
 | Stage current step from 1.20 V to 1.08 or 1.32 V (own row, goal) | at most 1 % | 0.95 % | bias | slow_hot | extracted core |
 | Replica loop overshoot after a 5 % step of iref | at most 5 % | 0 % | bias_loop | every corner | extracted core |
 | Replica loop error after start-up | at most 0.5 % | 0.0001 % | bias_loop | typ | extracted core |
-| Kept code against best code, co-simulated logic | at most 1 | 1 (kept 7, best 8) | trim, 15 ps step | typ | extracted core |
+| Kept code against best code, co-simulated logic | at most 1 | 0 (kept 7, best 7) | trim, 15 ps step | typ | extracted core |
 | Kept code against best code, on the model | at most 1 | 0 | model | every corner | model, from extracted blocks |
 | Supply power, detector and comparator off | at most 12 mW | 6.75 mW | power | typ | extracted core |
-| Tone gain at the kept code | at least 10 dB | 15.33 dB | trim, 15 ps step | typ | extracted core |
+| Tone gain at the kept code | at least 10 dB | 14.81 dB | trim, 15 ps step | typ | extracted core |
 | Tone gain from power-up | at least 10 dB | 13.33 dB | tran | slow_hot | extracted core |
 | Model S21 against transistors | at most 1 dB | 0.077 dB | model | fast_cold | model against extracted core |
 | Controller bench around the model, failures | 0 | 0 | logic | Icarus | RTL and model |
@@ -64,7 +64,7 @@ the best code at every corner (peak_offset 0), and so does the code that the con
 keeps on S21 (kept_offset 0). The peak's drop to its nearer second neighbour is 1.27 % or more
 (fast_cold), over its 0.3 % goal. The trim bench runs the trapezoidal rule at a uniform 15 ps
 step with pre-warped tones, and held-code references of its highest codes agree with the
-sweep's readings (reading_error, at most 0.2 mV). Each drawn block has a configuration of its
+sweep's readings within 0.009 mV (reading_error, at most 0.2 mV). Each drawn block has a configuration of its
 own: the core's S21 with a stand-in bank, the bank's step error and the mirror's current error,
 all extracted.
 

@@ -23,7 +23,7 @@ XRb    vbias  gate   vss  rppd w=0.5u l=19u
 * them. 60 um keeps Ctot near 300 fF, where the detected peak follows the
 * best code.
 XM1    drain1 gate   src    vss  sg13_lv_nmos w=60u l=0.13u ng=25
-* 25 fingers of 6 um keep M2's Vgs low, so M1 keeps about 60 mV above its
+* 25 fingers of 6 um keep M2's Vgs low, so M1 keeps about 70 mV above its
 * saturation voltage at slow_cold
 XM2    ld     cg     drain1 vss  sg13_lv_nmos w=150u l=0.13u ng=25
 

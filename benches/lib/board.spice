@@ -6,7 +6,8 @@
 * Coils
 * ------------------------------------------------------------------------------
 
-* Centred by size_lna.py on code 8 at typical, then trimmed for wire loads
+* Centred on code 7 at typical by a sweep of the extracted macro over the
+* coil cases, for the best match and the most even tracking in the f_trim window
 .param lg            = 11.1n
 .param ls            = 0.33n
 .param ld            = 7.5n

@@ -126,8 +126,8 @@ sim: rtl layout $(PACKAGES)
 
 # Crossings of the specification's ranges, outside CI. Each bench runs its
 # corners one after another, and the benches run side by side.
-CROSS_BENCHES := sparam noise bias bias_loop detector comparator
-CROSS_CORNERS := ss_cold_bcs ss_hot_bcs ff_hot_low_bcs ff_hot_low_wcs ff_cold_wcs tt_wcs tt_bcs
+CROSS_BENCHES := sparam noise bias bias_loop detector comparator pd
+CROSS_CORNERS := ss_cold_bcs ss_hot_bcs ff_hot_low_bcs ff_hot_low_wcs ff_hot_high_bcs ff_cold_wcs tt_wcs tt_bcs
 
 crossings: rtl layout $(PACKAGES)
 	@mkdir -p build/crossings

@@ -18,7 +18,7 @@ Iref     vdd       iref       dc 200u
 Bcorner  temp_probe 0         v=temper
 
 * ------------------------------------------------------------------------------
-* Trim bits through kit buffers
+* Trim bits and pd through kit buffers
 * ------------------------------------------------------------------------------
 
 Vt0      t0_drive  0          dc 0
@@ -33,12 +33,15 @@ Xbuf0    t0        t0_in      vdd  0  sg13g2_buf_1
 Xbuf1    t1        t1_in      vdd  0  sg13g2_buf_1
 Xbuf2    t2        t2_in      vdd  0  sg13g2_buf_1
 Xbuf3    t3        t3_in      vdd  0  sg13g2_buf_1
+Vpd      pd_drive  0          dc 0
+Rpd      pd_drive  pd_in      1k
+Xbufpd   pd        pd_in      vdd  0  sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Stage and bias
 * ------------------------------------------------------------------------------
 
-Xbias    iref t0 t1 t2 t3 vbias vdd_bias 0     bias_mirror
+Xbias    iref t0 t1 t2 t3 pd vbias vdd_bias 0     bias_mirror
 Xcore    rf_in gate src ld rf_out vbias vdd 0  lna_core
 
 Vport    port      0          dc 0

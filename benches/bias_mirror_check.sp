@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supply, reference and code 8 on the trim pins
+* Supply, reference, code 8 on the trim pins and pd low
 * ------------------------------------------------------------------------------
 
 Vsupply  vdd       0          dc {vdd}
@@ -22,12 +22,15 @@ Xbuf0    t0        t0_in      vdd  0  sg13g2_buf_1
 Xbuf1    t1        t1_in      vdd  0  sg13g2_buf_1
 Xbuf2    t2        t2_in      vdd  0  sg13g2_buf_1
 Xbuf3    t3        t3_in      vdd  0  sg13g2_buf_1
+Vpd      pd_drive  0          dc 0
+Rpd      pd_drive  pd_in      1k
+Xbufpd   pd        pd_in      vdd  0  sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
 
-Xbias    iref t0 t1 t2 t3 vbias vdd_bias 0  bias_mirror
+Xbias    iref t0 t1 t2 t3 pd vbias vdd_bias 0  bias_mirror
 
 * ------------------------------------------------------------------------------
 * Level-shift current sense
@@ -37,7 +40,7 @@ Xbias    iref t0 t1 t2 t3 vbias vdd_bias 0  bias_mirror
 * netlist, device names do not.
 Vsense   vdd       vdd_sense  dc 0
 Egq      gq        0          xbias.stack    0  1
-Edq      dq        0          xbias.q_d      0  1
+Edq      dq        0          xbias.q_sw     0  1
 Xsenseq  dq gq vdd_sense vdd_sense  sg13_lv_pmos  w=40u l=1u ng=4
 
 .control

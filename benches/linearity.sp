@@ -18,6 +18,7 @@ Vbt1   bt1    0      0
 Vbt2   bt2    0      0
 Vbt3   bt3    0      {vdd}
 Vtest  test_en 0     0
+Vpd    pd      0     0
 Vclk   clk    0      0
 Vlevel level  0      0.5
 
@@ -26,7 +27,7 @@ Vlevel level  0      0.5
 * ------------------------------------------------------------------------------
 
 Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 b0 b1 b2 b3
-+       test_en clk level cmp vdd 0 foslar
++       test_en pd clk level cmp vdd 0 foslar
 
 Xlg    port1  rf_in  coil   l={lg}
 Xls    src    0      coil   l={ls}

@@ -20,8 +20,9 @@ Vbt0   bt0    0      0
 Vbt1   bt1    0      0
 Vbt2   bt2    0      0
 Vbt3   bt3    0      {vdd}
+Vpd    pd     0      0
 
-Xbias  iref bt0 bt1 bt2 bt3 vbias vdd 0 bias_mirror
+Xbias  iref bt0 bt1 bt2 bt3 pd vbias vdd 0 bias_mirror
 Xcore  rf_in gate src ld rf_out vbias vdd 0 lna_core
 
 * ------------------------------------------------------------------------------

@@ -28,6 +28,7 @@ Vclk    clk 0      0
 Vrst    rst_src 0  pwl(0 0 150n 0 151n {vdd})
 Rrst    rst_src rst_n 1k
 Vtest   test_en 0  0
+Vpd     pd      0  0
 Vstart  start 0    0
 Vlevel  level 0    0.5
 Vbc0    bc0 0  {bank_fused_b0*vdd}
@@ -43,9 +44,9 @@ Vbt3    bt3 0  {vdd}
 * Controller
 * ------------------------------------------------------------------------------
 
-Actl_in  [clk rst_n test_en start cmp bc3 bc2 bc1 bc0]
-+        [d_clk d_rst d_test d_start d_cmp d_bc3 d_bc2 d_bc1 d_bc0] to_logic
-Actl     [d_clk d_rst d_test d_start d_cmp d_bc3 d_bc2 d_bc1 d_bc0]
+Actl_in  [clk rst_n test_en pd start cmp bc3 bc2 bc1 bc0]
++        [d_clk d_rst d_test d_pd d_start d_cmp d_bc3 d_bc2 d_bc1 d_bc0] to_logic
+Actl     [d_clk d_rst d_test d_pd d_start d_cmp d_bc3 d_bc2 d_bc1 d_bc0]
 +        [d_bk3 d_bk2 d_bk1 d_bk0 d_kp3 d_kp2 d_kp1 d_kp0 d_done d_wide d_empty] trim_ctrl
 Actl_out [d_bk3 d_bk2 d_bk1 d_bk0 d_kp3 d_kp2 d_kp1 d_kp0 d_done d_wide d_empty]
 +        [bk3 bk2 bk1 bk0 kp3 kp2 kp1 kp0 done wide empty] from_logic
@@ -58,7 +59,7 @@ Actl_out [d_bk3 d_bk2 d_bk1 d_bk0 d_kp3 d_kp2 d_kp1 d_kp0 d_done d_wide d_empty]
 * ------------------------------------------------------------------------------
 
 Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
-+       test_en clk level cmp vdd 0 foslar
++       test_en pd clk level cmp vdd 0 foslar
 
 .control
 set noaskquit

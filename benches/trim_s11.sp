@@ -27,6 +27,7 @@ Vport2  rf_out 0  dc 0 portnum 2 z0 50
 * ------------------------------------------------------------------------------
 
 Vtest   test_en 0  0
+Vpd     pd      0  0
 Vclk    clk 0      0
 Vlevel  level 0    0.5
 Vbk0    bk0 0  0
@@ -39,7 +40,7 @@ Vbt2    bt2 0  0
 Vbt3    bt3 0  {vdd}
 
 Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
-+       test_en clk level cmp vdd 0 foslar
++       test_en pd clk level cmp vdd 0 foslar
 
 .control
 set noaskquit

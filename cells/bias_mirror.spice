@@ -2,7 +2,7 @@
 * bias_mirror.spice   Replica bias with a 4-bit reference trim
 * ==============================================================================
 
-.subckt bias_mirror iref t0 t1 t2 t3 vbias vdd vss
+.subckt bias_mirror iref t0 t1 t2 t3 pd vbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference, 32 units
@@ -149,7 +149,7 @@ XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=6u l=0.13u ng=1
 * XQ is wide, so it runs near threshold at 3 to 11 uA, and 1 um long like
 * XPO, so its threshold follows XPO's. XQN, XSV and XSN are 4 um2 each, so
 * the mismatch of their copies of Iq moves the replica by an estimated 0.2 %.
-XQ       q_d     stack   vdd     vdd   sg13_lv_pmos w=40u l=1u ng=4
+XQ       q_sw    stack   vdd     vdd   sg13_lv_pmos w=40u l=1u ng=4
 XQN      q_d     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 XSV      vbias   q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 * XSN draws Iq from sum too, so XPO supplies the Iq that leaves the stack
@@ -166,5 +166,22 @@ XRS      stack   vbias   vss   rhigh w=0.5u l=18u
 
 * 0.6 pF across RS makes vbias follow stack at the loop's crossover
 XCB      stack   vbias   cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+* pd high pulls iref and vbias to vss, cuts XQ from XQN and lifts sum to vdd,
+* so no branch of the mirror or the stage conducts. A reference current that
+* the SoC leaves on goes to vss through XPDI.
+XPDI     iref    pd      vss     vss   sg13_lv_nmos w=4u l=0.13u
+XPDV     vbias   pd      vss     vss   sg13_lv_nmos w=2u l=0.13u
+* On XQ's drain, where its drop leaves Iq and the stack as they were. With
+* the stack at vss XQ would otherwise run fully on into XQN.
+XPDQ     q_sw    pd_b    q_d     vss   sg13_lv_nmos w=4u l=0.13u
+* Without it XPD and XPO copy the legs' leakage into the stack
+XPDS     sum     pd_b    vdd     vdd   sg13_lv_pmos w=1u l=0.5u
+XPDN     pd_b    pd      vss     vss   sg13_lv_nmos w=0.5u l=0.13u
+XPDP     pd_b    pd      vdd     vdd   sg13_lv_pmos w=1u l=0.13u
 
 .ends bias_mirror

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt foslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
-+ test_en clk level cmp vdd vss
++ test_en pd clk level cmp vdd vss
 
 * ------------------------------------------------------------------------------
 * Amplifier
@@ -11,7 +11,7 @@
 
 Xcore   rf_in gate src ld rf_out vbias vdd vss           lna_core
 Xbank   gate src bank0 bank1 bank2 bank3 vdd vss          cap_bank
-Xbias   iref trim0 trim1 trim2 trim3 vbias vdd vss        bias_mirror
+Xbias   iref trim0 trim1 trim2 trim3 pdown vbias vdd vss  bias_mirror
 
 * ------------------------------------------------------------------------------
 * Test mode
@@ -39,8 +39,12 @@ Xbuft0  trim0    bt0      vdd vss  sg13g2_buf_1
 Xbuft1  trim1    bt1      vdd vss  sg13g2_buf_1
 Xbuft2  trim2    bt2      vdd vss  sg13g2_buf_1
 Xbuft3  trim3    bt3      vdd vss  sg13g2_buf_1
-Xbufen  enable   test_en  vdd vss  sg13g2_buf_1
-Xbufck  strobe   clk      vdd vss  sg13g2_buf_2
+Xbufpd  pdown    pd       vdd vss  sg13g2_buf_1
+* The detector and the comparator run only with test_en high and pd low
+Xgaten  enable   pdown test_en vdd vss  sg13g2_nor2b_1
+* The strobe stops with enable, so a test clock left running in power-down
+* switches nothing inside the macro
+Xgatck  strobe   clk enable vdd vss  sg13g2_and2_2
 Xbufcm  cmp      decision vdd vss  sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -59,5 +63,6 @@ XWk2    bank2    vss  cparasitic c=2f
 XWk3    bank3    vss  cparasitic c=2f
 XWck    strobe   vss  cparasitic c=3f
 XWen    enable   vss  cparasitic c=3f
+XWpd    pdown    vss  cparasitic c=3f
 
 .ends foslar

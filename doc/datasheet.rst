@@ -11,7 +11,7 @@ gate, source and drain coils (Q of 10). A 4-bit cap_cmim bank across the gate an
 input device re-centres the input resonance, and a replica-mirror bias with a 4-bit trim sets
 the stage current to 25 times the reference current. A square-law detector on the drain, a
 StrongARM comparator and the controller trim_ctrl let a production tester trim the input match
-through a test mode.
+through a test mode. A power-down pin pd turns the stage, the mirror and the test mode off.
 
 ::
 
@@ -24,6 +24,7 @@ through a test mode.
                   bias_mirror -------- vbias (replica of M1 and M2)     | vdet
                   iref --------------> bias_mirror, bias_trim[3:0]      v
                   level (tester) -------------------------------> comparator
+                  pd -----------------> bias_mirror, detector, comparator, trim_ctrl (high: off)
                   clk, rst_n, test_en, start --> trim_ctrl --> bank[3:0]   | cmp
                                                       ^--------------------+
 
@@ -42,6 +43,7 @@ rf_out                    analog     output through the series capacitor, into 5
 iref                      analog in  reference current of 200 uA pushed in by the SoC
 bias_trim[3:0]            in         stage current trim, 8 is the untrimmed setting
 bank_code[3:0]            in         fused bank code, used while test_en is low
+pd                        in         power-down, high: stage, mirror, detector and comparator off
 clk                       in         20 MHz test clock
 rst_n                     in         active-low reset of trim_ctrl
 test_en                   in         test mode: detector and comparator on, trim_ctrl drives the bank
@@ -101,6 +103,9 @@ Stage current step, 1.08 or 1.32 V (%)    goal <= 1     0.73       0.95       0.
 Tone gain from power-up (dB)              >= 10         14.79      13.33      14.66      15.38      tran
 Model S21 against transistors (dB)        <= 1          0.055      0.047      0.036      0.077      model
 Kept code against best, model (codes)     <= 1          0          0          0          0          model
+Supply current, pd high (uA)              <= 1          0.058      0.085      0.021      0.045      pd
+Wake time after pd falls (ns)             <= 1000       300        380        430        230        wake
+S11 at 2.45 GHz, pd high (dB)             printed       -7.74      -10.25     -9.72      -5.94      pd
 ========================================  ============  =========  =========  =========  =========  =========
 
 The figures below are specified at typical alone.
@@ -170,7 +175,31 @@ fast_cold  8          -15.55 dB       -19.55 dB
 .. image:: sparam_typ.png
 .. image:: s11_by_code.png
 
-4.4 Noise and stability
+4.4 Power-down
+--------------
+
+With pd high the stage, the mirror, the detector and the comparator are off, whatever test_en
+says. The pd bench holds test_en high with the 20 MHz test clock running, raises pd and turns
+the reference off, and takes the supply current as its mean from 2.5 to 3 us later in the same
+transient. The table gives the power-down figures at each corner and at ff, 1.32 V and 85 C,
+the crossing of most leakage (pd and wake benches, extracted core and mirror).
+
+========================================  =========  =========  =========  =========  ==============
+Figure                                    typ        slow_hot   slow_cold  fast_cold  ff, 1.32 V, 85 C
+========================================  =========  =========  =========  =========  ==============
+Supply current, reference off (uA)        0.058      0.085      0.021      0.045      0.76
+Supply current, 200 uA left in iref (uA)  0.061      0.098      0.021      0.045      0.88
+iref pin, 200 uA left in iref (mV)        32         46         39         26         33
+S21 at 2.45 GHz, pd high (dB)             -35.2      -36.1      -35.8      -34.8      -35.0
+========================================  =========  =========  =========  =========  ==============
+
+A reference current that the SoC leaves on goes to vss inside the macro and does not reach
+the supply figure, which is taken from a separate source in that case. The wake time runs
+from the fall of pd, with the reference turned on at the same time, to the tone gain within
+0.5 dB of its settled value, read in windows of 10 ns. The gain stays off for about 60 ns
+and then follows the gate's bias through Rbias and Cdc.
+
+4.5 Noise and stability
 -----------------------
 
 The noise figure is an estimate from ``.noise`` with the source resistor held at 290 K. K
@@ -218,6 +247,13 @@ chosen again, and the nine coil cases of section 6.3 then hold only within two c
 sweeps of the whole macro at 2.05 GHz for 50 fF and 1.95 GHz for 100 fF, extracted core, S21 at
 f_trim without the detector).
 
+A receiver that shares its antenna holds pd high while it is idle. The SoC should turn iref
+off with pd, although a reference left on is safe (section 4.4). Turning iref off alone does
+not power the macro down, because the mirror's level shift then keeps about 15 uA flowing
+(schematic, slow_cold). The gain returns within 0.5 dB of its settled value at most 430 ns
+after pd falls, or after iref arrives if it comes later. pd may be high while the supply
+ramps.
+
 6 Production trim
 =================
 
@@ -252,6 +288,8 @@ The tester must keep the timing limits below.
 Limit                                  Value                 Reason
 =====================================  ====================  ======================================
 Supply and iref on to the first start  >= 2 us               gate bias through Rb and the 5.4 pF Cdc
+pd low through the trim                whole trim            pd high ends a sweep as test_en low does
+pd low to the first start              >= 2 us               the same gate bias after power-down
 rst_n low                              >= 1 clk cycle        asynchronous reset of trim_ctrl
 test_en high to the first start        >= 0.5 us             detector bias at the slow and cold corner
 start high                             >= 2 clk cycles       two-flop synchroniser, one edge is seen
@@ -316,7 +354,8 @@ trim_ctrl holds each code for six clk cycles (set, two cycles to settle, three s
 the majority of the three strobes, keeps the longest run of codes that beat the level (the
 first of equal runs) and reports kept = first + (length - 1) / 2. It raises wide for a run
 over three codes and empty when no code beats the level, and a sweep that ends wide or empty
-keeps bank_code on the bank.
+keeps bank_code on the bank. pd high acts as test_en low: a sweep ends without done, the flags
+drop and the bank returns to bank_code at once, and a start is ignored.
 
 The controller passes its self-checking bench around the model (failures 0) and a reset test
 in Icarus (unknown outputs 0), both at the logic bench. It goes through the kit's stock
@@ -347,7 +386,8 @@ gm Ls / C. The gate-to-drain coupling of the layout enters as a Miller term. The
 drain tank (Ld with its loss, the de-Q resistor and the cascode's output conductance) with
 the detector's load and Cout into 50 ohm. The detector is a square law with its baseline and
 compression, and the comparator has its offset and its noise, an estimate from ``.noise``,
-drawn from a seeded generator at each strobe.
+drawn from a seeded generator at each strobe. With pd high the detector reads 0 and the
+comparator's output is held low.
 
 Every parameter comes from runs of the blocks alone at the same corner in the model bench:
 admittances of lna_core with its bias at 2.45 GHz, of cap_bank at each code with its bits
@@ -385,7 +425,7 @@ Block          Area (um2)  Row, extracted                                Worst
 =============  ==========  ============================================  ==============
 lna_core       11406       S21 at 2.45 GHz with a stand-in bank          13.28 dB
 cap_bank       2280        step error from code to code                  0.26 LSB
-bias_mirror    4471        replica current error at trim code 8          4.74 %
+bias_mirror    4522        replica current error at trim code 8          4.74 %
 =============  ==========  ============================================  ==============
 
 M1 (fingers of 2.4 um) and M2 (fingers of 6 um) sit in two rows of 27 fingers, each with a
@@ -393,8 +433,9 @@ dummy at each end, inside a substrate-tie ring, beside the 60 um square Cdc. The
 plates, with the switches and the DC-path resistors beside it. The mirror's 72 reference and
 leg units are single devices in a common-centroid array of five rows of 17 slots with dummies
 at the row ends, and the turn-around pair is interdigitated in one row of 22 fingers of 10 um
-with a dummy at each end. The mirror's replica current error is worst at slow_hot, where the
-leg cascode is left 0.17 V at 1.08 V.
+with a dummy at each end. The power-down switches stand at the mirror's right edge, in the
+level-shift row and beside the reference's switch. The mirror's replica current error is worst at slow_hot,
+where the leg cascode is left 0.17 V at 1.08 V.
 
 .. image:: layout_lna_core.png
 .. image:: layout_cap_bank.png

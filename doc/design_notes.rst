@@ -877,6 +877,17 @@ place, with their shared gate bar moved above them. The mirror's outline and are
 Both blocks pass DRC and LVS in their configurations (signoff/lna_core.toml and
 signoff/bias_mirror.toml).
 
+5.11 Mirror's power-down switches
+---------------------------------
+
+The power-down switches grew the mirror from 4471 to 4522 um2, by 0.9 um at its right edge,
+with the unit arrays, the replica, the turn-around pair and XQ drawn as before. XPDI sits in the
+gap beside the reference's switch, XPDQ in the level-shift row between XQ and XQN, and XPDV,
+XPDS and the pd_b inverter in a column at the right edge, with the two PMOS in the lengthened
+n-well. The first drawing had XPDQ as a third PMOS in that column (section 9.3), where the three
+PMOS stood under 0.3 um apart so that their pSD merged. The mirror's error at code 8 is 4.74 %
+at slow_hot, as before (bias_mirror_check, extracted mirror).
+
 6 Corner crossings
 ==================
 
@@ -1252,3 +1263,81 @@ tester clock, the worst setup slack is 3.20 ns at the slow corner and the worst 
 0.19 ns at the fast corner, with no router, antenna or KLayout DRC violation (flow bench, run
 from an empty folder in about five minutes on two threads). The kit's full KLayout deck was
 also run on the final GDS outside the bench and found no error.
+
+9 Power-down
+============
+
+9.1 Switches
+------------
+
+pd acts in the mirror, at the test-mode enable and at the strobe, so the core and the bank are
+unchanged and the gate carries no new device. XPDI pulls iref to vss, which turns off the
+reference and every leg, and takes a reference current that the SoC leaves on at 26 to 46 mV
+(pd bench, every corner). XPDV pulls vbias to vss, and the gate follows through Rb. XPDQ
+opens XQ's drain, because with the stack at vss XQ would otherwise run fully on into XQN.
+XPDS lifts sum to vdd (section 9.2). XPDV's drain is the only new capacitance on vbias,
+behind Rb's 10 kohm. The enable of the detector and the comparator is test_en and not pd,
+from a kit nor2b cell, the strobe is clk and enable, from a kit and2 cell (section 9.6), and
+trim_ctrl takes pd as test_en low and clears its test_en synchroniser at once (section 9.7).
+
+9.2 Legs' leakage copied into the stack
+---------------------------------------
+
+The first cut drew 0.90 uA with pd high at ff, 1.32 V and 85 C (pd bench, crossing
+ff_hot_high_bcs, schematic). The mirror's share was 369 nA. The legs leak about 140 nA with
+their gates at vss, and XPD, floating 94 mV under vdd, passed it while XPO copied it into the
+stack and XRS to XPDV. XPDS now lifts sum to vdd in power-down. Of what is left, the detector
+draws 262 nA, the kit buffers about 100 nA and the comparator 49 nA (operating point with pd
+high, schematic).
+
+9.3 Level-shift switch on XQ's source
+-------------------------------------
+
+XPDQ was first a PMOS between vdd and XQ's source. Its drop of about 2 mV at the largest Iq
+lowered the stack, and with it the replica cascode's margin, from 44.69 to 41.86 mV at ff,
+1.32 V and 85 C and by about 2 mV at the corners (bias bench, schematic). The mirror check
+also read 5.14 % at slow_hot, because its copy of XQ kept its source at vdd and overstated Iq.
+XPDQ is now an NMOS on XQ's drain, gated by pd_b, where its drop leaves Iq and the stack as
+they were. The margin is 44.68 mV at that crossing and 74.90 mV at typ, and the mirror check
+reads 4.74 % at slow_hot, as before the power-down switches (bias and bias_mirror_check
+benches, schematic). The check's copy of XQ now takes its drain from q_sw.
+
+9.4 Operating point of the power-down decks
+-------------------------------------------
+
+ngspice takes a source's DC value, not its transient value at time zero, for the operating
+point of a transient when both are given. The pd deck first gave pd and iref DC values of the
+power-down state for its S-parameter run, so its transients started from that state. Each
+source's DC value is now that of the transient's start, and the control section alters it for
+the S-parameter run. The wake deck switches its state with one DC source that scales the pd
+and iref waveforms.
+
+9.5 Wake
+--------
+
+After pd falls the gain stays under -30 dB for about 60 ns, while iref, the stack and vbias
+come up, and then follows the gate's bias through Rb and Cdc with a time constant near 55 ns.
+It is within 0.5 dB of its settled value 230 ns (fast_cold) to 430 ns (slow_cold) after pd
+falls (wake bench, extracted core and mirror, 10 ns windows). The settled value is the gain of
+a run from the operating point with pd low at the same 20 ps step, and the wake run ends 1 us
+after pd falls. With iref 300 ns late the gain is within 0.5 dB 560 ns after pd falls (typ),
+and with iref ramped over 500 ns after 570 ns (slow_cold), so the wake time counts from the
+later of the two (scratch decks, schematic).
+
+9.6 Test clock in power-down
+----------------------------
+
+With the strobe buffered from clk alone, a 20 MHz clock left running with pd high drew
+1.62 uA at ff, 1.32 V and 85 C, against 0.76 uA with the clock stopped, and 0.52 uA at typ
+(scratch pd deck, schematic). The strobe is now clk and enable from a kit and2 cell of the
+buffer's output drive, so nothing inside the macro switches, and the pd bench runs the clock.
+
+9.7 Short pd pulse
+------------------
+
+pd reached trim_ctrl's sequencer only through the test_en synchroniser, so a pulse between
+two rising clock edges, or one while the clock was stopped, ended no sweep. The sweep then
+went on with the readings of a detector that was still settling, and kept 6 instead of 7 in an
+Icarus case with readings low for 400 ns after pd falls. On the transistors a 20 ns pulse left
+vdet 10.3 mV low 300 ns after pd fell (scratch deck, typ, schematic). pd now clears the
+synchroniser asynchronously, and the controller bench holds both pulses.

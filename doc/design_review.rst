@@ -15,7 +15,9 @@ design by measurement added R23 to R27, and a later review of the bias mirror an
 added R28 to R32. The redesign of the input network (design notes, section 2.7) was read
 against the specification and the coil rows by a reviewer who had no part in it, by
 measurement at the corners, at the crossings of the specification's ranges and over the coil
-cases, with the findings R33 to R38.
+cases, with the findings R33 to R38. The power-down mode was read the same way, by
+measurement on the schematic at the corners and crossings and in Icarus, with the findings
+R39 to R45.
 Each finding below has a failing case, a fix and the run that covers it. A covering run
 named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
 
@@ -381,3 +383,86 @@ The table lists every finding with its severity and present state.
      - None. The stage current's transfer from iref shows no peaking and no overshoot at
        any corner.
      - bias_loop bench, vbias_peaking_db and peaking_db at every corner
+   * - R39
+     - A pd pulse that spans no rising edge of clk ends no sweep, because pd reaches the
+       sequencer only through the test_en synchroniser. With a comparator stand-in that beats
+       the level at codes 6 to 8 and reads low for 400 ns after pd falls, a 20 ns pulse
+       between edges in code 7, or 1 us of pd with clk stopped, ends with done high, neither
+       flag and kept 6 instead of 7 (Icarus, rtl/trim_ctrl.sv). On transistors a 20 ns pulse
+       leaves vdet 101 mV low 150 ns after pd falls, 10.3 mV low at 300 ns and 2.1 mV low at
+       400 ns, against the 6 mV step to the second neighbour (scratch deck from the wake
+       bench with test_en high, -33 dBm at f_trim, code 7, typ, schematic).
+     - minor
+     - pd now clears the test_en synchroniser asynchronously, so any pulse ends the sweep
+       without done. Against the earlier controller both new cases fail with done high and
+       kept 7.
+     - controller bench, cases of a 20 ns pd pulse between rising edges and of a 1 us pulse
+       with clk stopped (logic bench)
+   * - R40
+     - Xbufck passes the test clock to the comparator whatever pd says, so a clock left
+       running in power-down adds its switching current. With clk at 20 MHz and test_en and
+       pd high the supply current is 1.62 uA at ff, 1.32 V and 85 C, against the 1 uA limit
+       of pd_current and 0.76 uA with clk stopped. It is 0.52 uA at typ and 0.70 uA at
+       fast_cold (scratch deck from the pd bench, schematic).
+     - minor
+     - The strobe is now clk and enable, from a kit and2 cell with the buffer's output
+       stage, so a running clock switches nothing inside the macro. The pd bench now runs
+       the 20 MHz clock with test_en high, and draws 0.72 uA at ff, 1.32 V and 85 C and
+       0.057 uA at typ (schematic).
+     - pd bench, pd_current at every corner; ff_hot_high_bcs in the crossing runs, outside
+       CI
+   * - R41
+     - XPDQ in series with XQ lowers the stack by its drop, and with it the replica
+       cascode's margin. Against the committed mirror the margin falls from 44.69 to 41.86 mV
+       at ff, 1.32 V and 85 C, the crossing of R35 (goal 50 mV), from 74.9 to 72.8 mV at typ
+       and from 74.1 to 72.2 mV at fast_cold. The supply drift at ss_hot_bcs rises from
+       1.055 to 1.062 %, the crossing of R36 (bias bench, schematic).
+     - minor
+     - XPDQ is now an NMOS on XQ's drain, gated by pd_b, where its drop leaves Iq and the
+       stack as they were. The margin is 44.68 mV at that crossing and 74.90 mV at typ, as
+       before the power-down switches (bias bench, schematic).
+     - bias bench row replica_cascode_margin at every corner; the crossing runs of R35 and
+       R36, outside CI
+   * - R42
+     - The datasheet gives S11 at 2.45 GHz with pd high of -7.74, -10.25, -9.72 and
+       -5.94 dB and S21 of -35.2 to -34.8 dB, while the pd bench reads -2.45, -3.44, -3.28
+       and -1.83 dB and -48.9, -50.3, -49.7 and -47.9 dB at typ, slow_hot, slow_cold and
+       fast_cold (schematic). A receiver that shares the antenna would plan its match on the
+       wrong figures.
+     - minor
+     - None needed. The datasheet's figures come from the pd bench on the extracted core and
+       mirror, as its performance section says, and the figures above from the same bench on
+       the schematic. The two views differ by the layout's capacitance.
+     - pd bench, pd_s11 printed at every corner
+   * - R43
+     - With pd low every row must stay as it was, and the power-down switches must add no
+       capacitance at the gate. Against the committed design the trimmed S11 moves from
+       -15.673 to -15.669 dB at typ, S21 by 0.002 dB and K by 0.002, and slow_cold and
+       fast_cold move alike (sparam bench). The trimmed current error moves by 0.04 % at most
+       (bias bench, every sign-off corner) and the supply power from 6.750 to 6.753 mW (power
+       bench, typ). All runs are schematic.
+     - holds
+     - None needed. No power-down device touches the gate, and XPDV loads vbias behind Rb.
+     - sparam, bias and power benches at every corner
+   * - R44
+     - The wake time must hold for other orders of supply, pd and iref. With the supply
+       ramped over 1 us while pd is high and pd falling 1 us later, the gain is within 0.5 dB
+       420 ns after pd falls (430 ns from the operating point, slow_cold). With iref 300 ns
+       late it takes 560 ns from pd (typ), and with iref ramped over 500 ns it takes 570 ns
+       (slow_cold). Held for 1 ms at ff, 1.32 V and 85 C, pd draws 0.761 uA at 100 us and at
+       1 ms, and at typ the current falls from 0.057 to 0.018 uA (scratch decks from the wake
+       and pd benches, schematic).
+     - holds
+     - None needed. The datasheet now says that the wake time counts from the later of pd
+       falling and iref arriving.
+     - wake bench at every corner; the scratch decks, outside CI
+   * - R45
+     - With pd low and iref off the level-shift loop keeps the mirror on without a
+       reference. After 20 us the macro draws 15 uA at slow_cold with vbias at 0.44 V, and
+       with the mirror's pd tied to vss (the planted mirror_ignores_pd) 52 uA at typ with
+       vbias at 0.35 V. The stage current is within 1 % 482 ns after iref arrives. That fault
+       fails pd_current only through this state, and detector_on_in_pd through the detector's
+       86 uA (scratch decks from the pd bench, schematic).
+     - note
+     - None. The datasheet now says that pd, not iref alone, turns the macro off.
+     - scratch pd decks at slow_cold and typ, outside CI; the planted faults of pd_current

@@ -42,8 +42,8 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# The tester launches every input from clk. That includes test_en, start and
-# cmp, which pass synchronisers, and rst_n, which is timed for recovery and
+# The tester launches every input from clk. That includes test_en, pd, start
+# and cmp, which pass synchronisers, and rst_n, which is timed for recovery and
 # removal at the asynchronous pins.
 set tester_delay [expr {0.2 * $clk_period}]
 set inputs       [all_inputs -no_clocks]

@@ -161,13 +161,17 @@ SENSE_X = 61.5       # XQ
 OFFSET_X = 68.6      # XPN and XPN2 with dummies
 CAP_X, CAP_Y = 62.0, 1.5
 RESISTOR_Y = 23.5
+POWER_X = 79.3       # power-down switches at the right edge
+POWER_Y = 35.5       # their NMOS row
+PD_Y = 39.75         # Metal2 pd line under the well
 
 IREF_X = 3.0         # Metal3 verticals
 VDD_X = 58.0
 STACK_X = 60.0
-Q_D_X = 70.0
+Q_SW_X = 70.0
 VBIAS_X = 72.53      # over the XSV and XPN drains
 SUM_X = 78.53        # over the XSN drain
+PD_X = 83.3
 VSS_X = 56.0         # Metal1 spine
 
 # ------------------------------------------------------------------------------
@@ -330,11 +334,11 @@ for k in (1, 21):
 # Level-shift PMOS
 # ------------------------------------------------------------------------------
 
-# XQ: sources vdd, drains q_d, gate stack
+# XQ: sources vdd, drains q_sw, gate stack
 sense = Device("pmos", 40.0, 1.0, 4, SENSE_X, PMOS_Y)
 sense.taps([0, 2, 4], source_y)
-sense.strap([1, 3], PMOS_Y + 3.0, extend_to=Q_D_X)
-via(Q_D_X, PMOS_Y + 3.0, "Metal2", "Metal3")
+sense.strap([1, 3], PMOS_Y + 3.0, extend_to=Q_SW_X)
+via(Q_SW_X, PMOS_Y + 3.0, "Metal2", "Metal3")
 sense_bar = sense.gate_bar(extend_to=STACK_X)
 via(STACK_X, sense_bar, "Metal1", "Metal3")
 
@@ -372,7 +376,7 @@ via(VDD_X, source_y, "Metal2", "Metal3")
 # Well and ties
 # ------------------------------------------------------------------------------
 
-tie_right = slots[3] + 2.0
+tie_right = PD_X - 0.3
 well_tie = pcell("ntap1", w=1e-6, l=(tie_right - ARRAY_X) * 1e-6)
 for tie_y in WELL_TIE_Y:
     place(well_tie, tie_right, tie_y, 90)
@@ -456,9 +460,7 @@ for slot, drain in enumerate(SHIFT_ROW):
         via(drain_x, y + 1.0, "Metal1", "Metal2")
         vwire("Metal2", drain_x, y + 1.0, track_y)
 q_d_y = y + 2.33
-hwire("Metal1", Q_D_X - 0.16, SHIFT_X + 3 * SLOT + 2.34, q_d_y, 0.26)
-via(Q_D_X, q_d_y, "Metal1", "Metal3", bare=("Metal1",))
-vwire("Metal3", Q_D_X, q_d_y, PMOS_Y + 3.0)
+hwire("Metal1", SHIFT_X + SLOT, SHIFT_X + 3 * SLOT + 2.34, q_d_y, 0.26)
 via(SUM_X, track_y, "Metal2", "Metal3")
 vwire("Metal3", SUM_X, track_y, sum_y)
 via(SUM_X, sum_y, "Metal2", "Metal3")
@@ -496,6 +498,75 @@ rect("Metal5", STACK_X - 0.45, feed_y - 0.45, STACK_X + 0.45, feed_y + 0.45)
 rect("TopVia1", STACK_X - 0.21, feed_y - 0.21, STACK_X + 0.21, feed_y + 0.21)
 rect("TopMetal1", STACK_X - 0.7, feed_y - 0.9, CAP_X + 1.5, feed_y + 0.9)
 vwire("Metal3", STACK_X, feed_y, sense_bar + 0.15)
+
+# ------------------------------------------------------------------------------
+# Power-down switches
+# ------------------------------------------------------------------------------
+
+# XPDI beside XSR, between the iref line and the tie
+switch_iref = Device("nmos", 4.0, 0.13, 1, IREF_X + 0.55, BAND_Y)
+via(IREF_X, BAND_Y + 2.0, "Metal1", "Metal3")
+hwire("Metal1", IREF_X, switch_iref.column(0), BAND_Y + 2.0)
+source_x = switch_iref.column(1)
+rect("Metal1", source_x - 0.08, 26.4, source_x + 0.08, BAND_Y)
+
+# XPDQ above XSV, where the q_sw line from XQ's drains comes down. Its
+# source drops onto the q_d gate line on Metal1.
+switch_q = Device("nmos", 4.0, 0.13, 1, Q_SW_X - 0.15, POWER_Y - 1.0)
+switch_q.taps([0], POWER_Y + 2.5)
+via(Q_SW_X, POWER_Y + 2.5, "Metal2", "Metal3")
+vwire("Metal3", Q_SW_X, POWER_Y + 2.5, PMOS_Y + 3.0)
+label("Metal3", Q_SW_X, PMOS_Y + 2.0, "q_sw")
+source_x = switch_q.column(1)
+rect("Metal1", source_x - 0.08, q_d_y, source_x + 0.08, switch_q.y)
+
+# XPDV and the inverter's NMOS above the shift row, the PMOS in the well
+switch_vbias = Device("nmos", 2.0, 0.13, 1, POWER_X, POWER_Y)
+inverter_n = Device("nmos", 0.5, 0.13, 1, POWER_X + 2.55, POWER_Y)
+switch_sum = Device("pmos", 1.0, 0.5, 1, POWER_X, PMOS_Y)
+inverter_p = Device("pmos", 1.0, 0.13, 1, POWER_X + 2.55, PMOS_Y)
+
+# NMOS sources down to the rail, PMOS sources to the lower well tie
+riser_x = inverter_n.column(0)
+source_x = switch_vbias.column(1)
+hwire("Metal1", SHIFT_X + 4 * SLOT + 2.5, riser_x + 0.15, rail_y)
+vwire("Metal1", riser_x, rail_y, POWER_Y)
+hwire("Metal1", source_x - 0.08, riser_x, POWER_Y - 0.5)
+rect("Metal1", source_x - 0.08, POWER_Y - 0.5, source_x + 0.08, POWER_Y)
+for x in (switch_sum.column(1), inverter_p.column(0)):
+    rect("Metal1", x - 0.08, WELL_TIE_Y[0] + 0.5, x + 0.08, PMOS_Y)
+
+# Drains: vbias on Metal2, sum on Metal1
+switch_vbias.taps([0], POWER_Y + 1.0)
+via(VBIAS_X, POWER_Y + 1.0, "Metal2", "Metal3")
+hwire("Metal2", VBIAS_X, switch_vbias.column(0) + 0.15, POWER_Y + 1.0)
+via(SUM_X, PMOS_Y + 0.5, "Metal1", "Metal3")
+hwire("Metal1", SUM_X, switch_sum.column(0), PMOS_Y + 0.5)
+
+# pd_b up a Metal3 line from the inverter, to XPDQ's gate on Metal1 and
+# XPDS's on Metal2
+drain_x = inverter_p.column(1)
+via(drain_x, POWER_Y + 0.25, "Metal1", "Metal3")
+via(drain_x, PMOS_Y + 0.5, "Metal1", "Metal3")
+via(drain_x, switch_q.gate_bar(extend_to=drain_x), "Metal1", "Metal3")
+bar = switch_sum.gate_bar()
+via(switch_sum.finger(0), bar, "Metal1", "Metal2")
+hwire("Metal2", switch_sum.finger(0), drain_x, bar)
+via(drain_x, bar, "Metal2", "Metal3")
+vwire("Metal3", drain_x, POWER_Y + 0.25, bar)
+
+# pd along the well from XPDI, then up the edge to the other gates
+bar = switch_iref.gate_bar()
+gate_x = switch_iref.finger(0)
+vwire("Metal1", gate_x, bar, PD_Y)
+via(gate_x, PD_Y, "Metal1", "Metal2")
+hwire("Metal2", gate_x, PD_X, PD_Y)
+via(PD_X, PD_Y, "Metal2", "Metal3")
+bars = [device.gate_bar(extend_to=PD_X) for device in (inverter_n, switch_vbias, inverter_p)]
+for bar in bars:
+    via(PD_X, bar, "Metal1", "Metal3")
+vwire("Metal3", PD_X, bars[0], bars[-1])
+label("Metal3", PD_X, PD_Y, "pd")
 
 # ------------------------------------------------------------------------------
 # Substrate ties and vss spine

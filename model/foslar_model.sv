@@ -67,6 +67,7 @@ endpackage
 module foslar_model (
     input  logic [3:0] bank,
     input  logic       enable,
+    input  logic       pd,
     input  logic       strobe,
     input  real        level,
     output real        vdet,
@@ -333,17 +334,17 @@ module foslar_model (
 
     // The filter settles within the two cycles that trim_ctrl waits at each
     // code, so the reading follows the bank at once
-    always @(bank or enable or loaded)
-        vdet = enable && loaded ? detector_law(ld_amplitude(bank)) : 0.0;
+    always @(bank or enable or pd or loaded)
+        vdet = enable && !pd && loaded ? detector_law(ld_amplitude(bank)) : 0.0;
 
     // ---------------------------------------------------------------------------
     // Comparator
     // ---------------------------------------------------------------------------
 
     // One noise draw at each strobe, the decision held until the next one
-    always @(posedge strobe or negedge enable) begin
+    always @(posedge strobe or negedge enable or posedge pd) begin
         real noise;
-        if (!enable) begin
+        if (!enable || pd) begin
             cmp <= 1'b0;
         end else begin
             noise = cmp_noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;

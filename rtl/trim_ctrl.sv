@@ -8,6 +8,7 @@ module trim_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
+    input  logic       pd,
     input  logic       start,
     input  logic       cmp,
     input  logic [3:0] bank_code,
@@ -27,6 +28,11 @@ module trim_ctrl (
     // Synchronisers
     // ---------------------------------------------------------------------------
 
+    // pd overrides test_en
+    logic test_request;
+
+    assign test_request = test_en & ~pd;
+
     logic [1:0] cmp_sync;
     logic [2:0] start_sync;
     logic [1:0] test_sync;
@@ -36,12 +42,23 @@ module trim_ctrl (
         if (!rst_n) begin
             cmp_sync   <= '0;
             start_sync <= '1;
-            test_sync  <= '0;
         end else begin
             cmp_sync   <= {cmp_sync[0], cmp};
             start_sync <= {start_sync[1:0], start};
-            test_sync  <= {test_sync[0], test_en};
         end
+    end
+
+    // pd clears test_sync at once, so a pulse between two clock edges, or
+    // one with the clock stopped, still ends the sweep
+    logic test_clear_n;
+
+    assign test_clear_n = rst_n & ~pd;
+
+    always_ff @(posedge clk or negedge test_clear_n) begin
+        if (!test_clear_n)
+            test_sync <= '0;
+        else
+            test_sync <= {test_sync[0], test_en};
     end
 
     logic decision;
@@ -214,18 +231,19 @@ module trim_ctrl (
         end
     end
 
-    // The bank and the flags follow test_en itself, not its synchronised copy,
-    // so the fused code returns at once even if the tester stops the clock
-    assign done  = done_q & test_en;
-    assign wide  = wide_q & test_en;
-    assign empty = empty_q & test_en;
+    // The bank and the flags follow test_en and pd themselves, not their
+    // synchronised copy, so the fused code returns at once even if the tester
+    // stops the clock
+    assign done  = done_q & test_request;
+    assign wide  = wide_q & test_request;
+    assign empty = empty_q & test_request;
 
     logic trimmed;
 
     assign trimmed = done & ~wide & ~empty;
 
     always_comb begin
-        if (!test_en || !test_mode)
+        if (!test_request || !test_mode)
             bank = bank_code;
         else if (sweeping)
             bank = code;

@@ -13,6 +13,7 @@ module model_trim_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_en = 1'b0;
+    logic       pd = 1'b0;
     logic       start = 1'b0;
     logic [3:0] bank_code = 4'd0;
     logic [3:0] bank, kept;
@@ -26,6 +27,7 @@ module model_trim_tb;
     foslar_model model (
         .bank   (bank),
         .enable (test_en),
+        .pd     (pd),
         .strobe (clk),
         .level  (level),
         .vdet   (vdet),

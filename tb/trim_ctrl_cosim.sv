@@ -6,14 +6,15 @@
 
 // d_cosim takes one input and one output vector, first element as the MSB
 module trim_ctrl_cosim (
-    input  logic [8:0]  din,
+    input  logic [9:0]  din,
     output logic [10:0] dout
 );
 
     trim_ctrl controller (
-        .clk       (din[8]),
-        .rst_n     (din[7]),
-        .test_en   (din[6]),
+        .clk       (din[9]),
+        .rst_n     (din[8]),
+        .test_en   (din[7]),
+        .pd        (din[6]),
         .start     (din[5]),
         .cmp       (din[4]),
         .bank_code (din[3:0]),

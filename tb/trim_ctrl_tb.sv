@@ -9,6 +9,7 @@ module trim_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_en = 1'b0;
+    logic       pd = 1'b0;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
     logic [3:0] bank_code = 4'd0;
@@ -244,6 +245,101 @@ module trim_ctrl_tb;
             repeat (3) @(negedge clk);
         end
         expect_kept("run 13..15 after an abort", 16'b1110_0000_0000_0000, -1, 4'd14);
+
+        // pd rising mid-sweep aborts without done
+        beats       = 16'b0000_0001_1100_0000;
+        error_phase = -1;
+        bank_code   = 4'd9;
+        pulse_start();
+        wait (dut.sweeping && dut.code == 4'd8);
+        @(posedge clk) #5 check("pd mid-sweep, bank on the sweep", bank == 4'd8);
+        pd = 1'b1;
+        #1 check("pd mid-sweep, bank_code at once", bank == 4'd9 && !done);
+        repeat (30) @(negedge clk);
+        check("pd mid-sweep, sweep stopped", !done && bank == 4'd9 && !dut.sweeping);
+        pd = 1'b0;
+        repeat (120) @(negedge clk);
+        check("pd mid-sweep, no done after pd falls", !done && bank == 4'd9);
+
+        // pd rising mid-sweep with the clock stopped
+        pulse_start();
+        wait (dut.sweeping && dut.code == 4'd8);
+        @(negedge clk) clock_run = 1'b0;
+        #100 check("pd with the clock stopped, bank on the sweep", bank == 4'd8);
+        pd = 1'b1;
+        #1 check("pd with the clock stopped, bank_code at once", bank == 4'd9 && !done);
+        #100 check("pd with the clock stopped, bank_code held", bank == 4'd9 && !done);
+        clock_run = 1'b1;
+        repeat (30) @(negedge clk);
+        check("pd with the clock stopped, sweep stopped", !done && !dut.sweeping);
+        pd = 1'b0;
+        repeat (120) @(negedge clk);
+        check("pd with the clock stopped, no done after pd falls", !done && bank == 4'd9);
+
+        // A pd pulse between two rising edges ends the sweep
+        pulse_start();
+        wait (dut.sweeping && dut.code == 4'd7);
+        @(posedge clk) #10 pd = 1'b1;
+        #20 pd = 1'b0;
+        repeat (120) @(negedge clk);
+        check("pd pulse between edges, no done", !done && bank == 4'd9 && !dut.sweeping);
+
+        // A pd pulse while the clock is stopped ends the sweep
+        pulse_start();
+        wait (dut.sweeping && dut.code == 4'd7);
+        @(negedge clk) clock_run = 1'b0;
+        #100 pd = 1'b1;
+        #1000 pd = 1'b0;
+        #100 clock_run = 1'b1;
+        repeat (120) @(negedge clk);
+        check("pd pulse with the clock stopped, no done", !done && bank == 4'd9 && !dut.sweeping);
+
+        // A start while pd is high does nothing, and one after pd falls sweeps
+        pd = 1'b1;
+        repeat (3) @(negedge clk);
+        pulse_start();
+        repeat (20) @(negedge clk);
+        check("start with pd high", !done && bank == 4'd9 && !dut.sweeping);
+        pd = 1'b0;
+        repeat (3) @(negedge clk);
+        expect_kept("run 6..8 after pd falls", 16'b0000_0001_1100_0000, -1, 4'd7);
+
+        // pd rising after done drops the flags and hands the bank back
+        @(posedge clk) #5 pd = 1'b1;
+        #1 check("pd after a trim", bank == 4'd9 && !done && !wide && !empty);
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        repeat (3) @(negedge clk);
+        check("pd after a trim, flags stay low", bank == 4'd9 && !done);
+        sweep(16'b0000_0011_1111_0000, -1);
+        check("wide before pd", done && wide);
+        @(posedge clk) #5 pd = 1'b1;
+        #1 check("pd after a wide sweep", bank == 4'd9 && !done && !wide && !empty);
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        repeat (3) @(negedge clk);
+        sweep(16'h0000, -1);
+        check("empty before pd", done && empty);
+        @(posedge clk) #5 pd = 1'b1;
+        #1 check("pd after an empty sweep", bank == 4'd9 && !done && !wide && !empty);
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+
+        // pd with test_en low changes nothing
+        test_en   = 1'b0;
+        bank_code = 4'd5;
+        repeat (3) @(negedge clk);
+        pd = 1'b1;
+        #1 check("pd in normal mode", bank == 4'd5 && !done && !wide && !empty);
+        bank_code = 4'd12;
+        #1 check("pd in normal mode, bank_code followed", bank == 4'd12);
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        #1 check("pd falling in normal mode", bank == 4'd12 && !done);
+        repeat (3) @(negedge clk);
+        test_en   = 1'b1;
+        bank_code = 4'd0;
+        repeat (3) @(negedge clk);
 
         // Start held high while reset ends starts nothing
         bank_code = 4'd9;

@@ -28,6 +28,7 @@ module trim_model_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_en = 1'b0;
+    logic       pd = 1'b0;
     logic       start = 1'b0;
     logic [3:0] bank_code = HOME_CODE;
     logic [3:0] bank, kept;
@@ -41,6 +42,7 @@ module trim_model_tb;
     foslar_model model (
         .bank   (bank),
         .enable (test_en),
+        .pd     (pd),
         .strobe (clk),
         .level  (level),
         .vdet   (vdet),
@@ -92,7 +94,7 @@ module trim_model_tb;
     endtask
 
     // Unknown outputs at any time after the first reset
-    always @(negedge clk or bank or kept or done or wide or empty or rst_n or test_en) begin
+    always @(negedge clk or bank or kept or done or wide or empty or rst_n or test_en or pd) begin
         #1;
         if (watching)
             expect_known($sformatf("at %0t ps", $time));
@@ -709,6 +711,20 @@ module trim_model_tb;
         test_en = 1'b1;
         quiet(QUIET_CYCLES, "after the aborted sweep");
         expect_sweep("sweep after test_en returns", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
+
+        // pd rising mid-sweep
+        case_name = "pd rising mid-sweep";
+        pulse_start();
+        wait_bank(4'd7, 80);
+        @(posedge clk) #5 pd = 1'b1;
+        #1 check(bank === bank_code && !done && !wide && !empty,
+                 $sformatf("bank %0d done %b as pd rises", bank, done));
+        #1 check(vdet == 0.0 && cmp === 1'b0,
+                 $sformatf("vdet %.3f V cmp %b with pd high", vdet, cmp));
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        quiet(QUIET_CYCLES, "after the aborted sweep");
+        expect_sweep("sweep after pd falls", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
 
         case_name = "test_en falling after a trim";
         @(posedge clk) #5 test_en = 1'b0;

@@ -17,9 +17,30 @@ trim sets the stage current from a reference current of 200 uA.
                bias_mirror -------- vbias (replica of M1 and M2)     | vdet
                iref (bench) ------> bias_mirror, bias_trim[3:0]      v
                level (tester) -------------------------------> comparator (StrongARM)
+               pd ----------------> bias_mirror, detector, comparator, trim_ctrl (high: off)
                clk, rst_n, test_en, start --> trim_ctrl --> bank[3:0]   | cmp
                                                    ^--------------------+
 ```
+
+The macro's pins are listed below. Supplies are vdd and vss.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | analog in | input after the off-core gate coil, DC-blocked inside |
+| src | analog | source of the input device, to the source coil |
+| ld | analog | drain of the cascode, to the drain coil from vdd |
+| rf_out | analog out | output through the series capacitor, into 50 ohm |
+| iref | analog in | reference current of 200 uA from the SoC |
+| bias_trim[3:0] | in | stage current trim, 8 is the untrimmed setting |
+| bank_code[3:0] | in | fused bank code, used while test_en is low |
+| pd | in | power-down, high: stage, mirror, detector and comparator off whatever test_en says |
+| clk | in | 20 MHz test clock |
+| rst_n | in | active-low reset of trim_ctrl |
+| test_en | in | test mode: detector and comparator on, trim_ctrl drives the bank |
+| start | in | starts one sweep of the sixteen bank codes |
+| level | analog in | comparator level from the tester, 0.2 to 1.0 V |
+| kept[3:0] | out | bank code kept by the last sweep |
+| done, wide, empty | out | sweep finished, run longer than three codes, no code beat the level |
 
 ## Results
 
@@ -48,6 +69,9 @@ named in each row.
 | Kept code against best code, co-simulated logic | at most 1 | 0 (kept 7, best 7) | trim, 15 ps step | typ | extracted core |
 | Kept code against best code, on the model | at most 1 | 0 | model | every corner | model, from extracted blocks |
 | Supply power, detector and comparator off | at most 12 mW | 6.75 mW | power | typ | extracted core |
+| Supply current with pd high (own row) | at most 1 uA | 0.085 uA | pd | slow_hot | extracted core |
+| Wake time after pd falls (own row) | at most 1 us | 430 ns | wake | slow_cold | extracted core |
+| S11 at 2.45 GHz with pd high (printed) | | -5.94 dB | pd | fast_cold | extracted core |
 | Tone gain at the kept code | at least 10 dB | 14.81 dB | trim, 15 ps step | typ | extracted core |
 | Tone gain from power-up | at least 10 dB | 13.33 dB | tran | slow_hot | extracted core |
 | Model S21 against transistors | at most 1 dB | 0.077 dB | model | fast_cold | model against extracted core |
@@ -74,6 +98,13 @@ worst corner (slow_hot) and steps 5.99 mV for a power 1.5 % below the peak, its 
 (slow_hot), all from the detector and comparator benches on the schematic. On the whole macro
 the second neighbours of the detected peak read 6.03 mV below it at typical (trim bench),
 over the 5 mV goal. Every open item is listed in `signoff/pending`.
+
+With pd high the stage, the mirror, the detector and the comparator are off, whatever test_en
+says, and trim_ctrl treats pd as test_en low. The supply current with pd high is 0.085 uA or
+less at the four corners and 0.76 uA at ff, 1.32 V and 85 C, from a transient with test_en
+high (pd bench). A reference current that the SoC leaves on goes to vss inside the macro, and
+the gain returns within 0.5 dB of its settled value at most 430 ns after pd falls (wake
+bench).
 
 The real-number model (`model/foslar_model.sv`) takes its parameters from runs of the blocks
 alone at each corner and agrees with the extracted transistors within 0.08 dB on S21 at

@@ -74,8 +74,10 @@ alter iref dc = 200u
 
 save i(vsup) v(iref)
 
-* Awake at the start, from the operating point with pd low
-tran 1n 3u
+* Awake at the start, from the operating point with pd low. Steps of up to
+* 0.5 ns, because with the comparator left clocked in power-down longer ones
+* stopped on a timestep too small.
+tran 1n 3u 0 0.5n
 meas tran awake_a avg i(vsup) from=5n to=15n
 meas tran supply_a avg i(vsup) from=2.5u to=3u
 meas tran early_a avg i(vsup) from=2u to=2.5u
@@ -88,7 +90,7 @@ echo "pd_current_drift_ua = $&pd_current_drift_ua"
 
 * The reference left on
 alter ikeep dc = 200u
-tran 1n 3u
+tran 1n 3u 0 0.5n
 meas tran supply_a avg i(vsup) from=2.5u to=3u
 meas tran iref_v max v(iref) from=2.5u to=3u
 let pd_iref_current_ua = -1e6 * supply_a

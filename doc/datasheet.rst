@@ -103,9 +103,9 @@ Stage current step, 1.08 or 1.32 V (%)    goal <= 1     0.73       0.95       0.
 Tone gain from power-up (dB)              >= 10         14.79      13.33      14.66      15.38      tran
 Model S21 against transistors (dB)        <= 1          0.055      0.047      0.036      0.077      model
 Kept code against best, model (codes)     <= 1          0          0          0          0          model
-Supply current, pd high (uA)              <= 1          0.058      0.085      0.021      0.045      pd
-Wake time after pd falls (ns)             <= 1000       300        380        430        230        wake
-S11 at 2.45 GHz, pd high (dB)             printed       -7.74      -10.25     -9.72      -5.94      pd
+Supply current, pd high (uA)              <= 1          0.058      0.083      0.020      0.052      pd
+Wake time after pd falls (ns)             <= 1000       300        370        420        230        wake
+S11 at 2.45 GHz, pd high (dB)             printed       -7.75      -10.26     -9.73      -5.95      pd
 ========================================  ============  =========  =========  =========  =========  =========
 
 The figures below are specified at typical alone.
@@ -187,8 +187,8 @@ the crossing of most leakage (pd and wake benches, extracted core and mirror).
 ========================================  =========  =========  =========  =========  ==============
 Figure                                    typ        slow_hot   slow_cold  fast_cold  ff, 1.32 V, 85 C
 ========================================  =========  =========  =========  =========  ==============
-Supply current, reference off (uA)        0.058      0.085      0.021      0.045      0.76
-Supply current, 200 uA left in iref (uA)  0.061      0.098      0.021      0.045      0.88
+Supply current, reference off (uA)        0.058      0.083      0.020      0.052      0.72
+Supply current, 200 uA left in iref (uA)  0.061      0.096      0.020      0.052      0.84
 iref pin, 200 uA left in iref (mV)        32         46         39         26         33
 S21 at 2.45 GHz, pd high (dB)             -35.2      -36.1      -35.8      -34.8      -35.0
 ========================================  =========  =========  =========  =========  ==============
@@ -250,7 +250,7 @@ f_trim without the detector).
 A receiver that shares its antenna holds pd high while it is idle. The SoC should turn iref
 off with pd, although a reference left on is safe (section 4.4). Turning iref off alone does
 not power the macro down, because the mirror's level shift then keeps about 15 uA flowing
-(schematic, slow_cold). The gain returns within 0.5 dB of its settled value at most 430 ns
+(schematic, slow_cold). The gain returns within 0.5 dB of its settled value at most 420 ns
 after pd falls, or after iref arrives if it comes later. pd may be high while the supply
 ramps.
 

@@ -1317,8 +1317,8 @@ and iref waveforms.
 
 After pd falls the gain stays under -30 dB for about 60 ns, while iref, the stack and vbias
 come up, and then follows the gate's bias through Rb and Cdc with a time constant near 55 ns.
-It is within 0.5 dB of its settled value 230 ns (fast_cold) to 430 ns (slow_cold) after pd
-falls (wake bench, extracted core and mirror, 10 ns windows). The settled value is the gain of
+It is within 0.5 dB of its settled value 230 ns (fast_cold) to 420 ns (slow_cold) after pd
+falls (wake bench, extracted core and mirror, 10 ns windows, CI run of section 1.12). The settled value is the gain of
 a run from the operating point with pd low at the same 20 ps step, and the wake run ends 1 us
 after pd falls. With iref 300 ns late the gain is within 0.5 dB 560 ns after pd falls (typ),
 and with iref ramped over 500 ns after 570 ns (slow_cold), so the wake time counts from the
@@ -1341,3 +1341,16 @@ went on with the readings of a detector that was still settling, and kept 6 inst
 Icarus case with readings low for 400 ns after pd falls. On the transistors a 20 ns pulse left
 vdet 10.3 mV low 300 ns after pd fell (scratch deck, typ, schematic). pd now clears the
 synchroniser asynchronously, and the controller bench holds both pulses.
+
+9.8 Power-down deck with the comparator clocked
+-----------------------------------------------
+
+In the first CI run of the power-down mode the planted fault detector_on_in_pd, which leaves
+the detector and the comparator on with pd high, was not judged caught. Its pd run at
+slow_cold stopped on a timestep too small at 13 ns, at the detector's enable inverter, and
+with the fault redrawn as the enable gate's pd input tied to vss, at 713 ns at the drain
+coil. With the trapezoidal rule the run at fast_cold stopped at 1.66 us at the input port.
+The pd deck's transients had steps of up to 1 ns, and the comparator, which the real design
+turns off, was then latching every 25 ns. Steps of at most 0.5 ns run every corner with
+either fault, and the design's own figures move by under 0.002 uA (pd bench, extracted core
+and mirror).

@@ -76,11 +76,12 @@ save i(vsup) v(iref)
 
 * Awake at the start, from the operating point with pd low. Steps of up to
 * 0.5 ns, because with the comparator left clocked in power-down longer ones
-* stopped on a timestep too small.
-tran 1n 3u 0 0.5n
+* stopped on a timestep too small. The current still falls slowly after 1 us,
+* so the mean from 1 to 1.5 us overstates it a little.
+tran 1n 1.5u 0 0.5n
 meas tran awake_a avg i(vsup) from=5n to=15n
-meas tran supply_a avg i(vsup) from=2.5u to=3u
-meas tran early_a avg i(vsup) from=2u to=2.5u
+meas tran supply_a avg i(vsup) from=1u to=1.5u
+meas tran early_a avg i(vsup) from=0.5u to=1u
 let awake_ma = -1000 * awake_a
 let pd_current_ua = -1e6 * supply_a
 let pd_current_drift_ua = 1e6 * abs(supply_a - early_a)
@@ -90,9 +91,9 @@ echo "pd_current_drift_ua = $&pd_current_drift_ua"
 
 * The reference left on
 alter ikeep dc = 200u
-tran 1n 3u 0 0.5n
-meas tran supply_a avg i(vsup) from=2.5u to=3u
-meas tran iref_v max v(iref) from=2.5u to=3u
+tran 1n 1.5u 0 0.5n
+meas tran supply_a avg i(vsup) from=1u to=1.5u
+meas tran iref_v max v(iref) from=1u to=1.5u
 let pd_iref_current_ua = -1e6 * supply_a
 let pd_iref_pin_mv = 1000 * iref_v
 echo "pd_iref_current_ua = $&pd_iref_current_ua"

@@ -1353,4 +1353,8 @@ coil. With the trapezoidal rule the run at fast_cold stopped at 1.66 us at the i
 The pd deck's transients had steps of up to 1 ns, and the comparator, which the real design
 turns off, was then latching every 25 ns. Steps of at most 0.5 ns run every corner with
 either fault, and the design's own figures move by under 0.002 uA (pd bench, extracted core
-and mirror).
+and mirror). That fault's runs then took about 2 minutes each and its check 8.7 minutes, which
+made the second CI run 45.8 minutes long. The deck's transients now end 1.5 us after pd rises
+instead of 3 us, and the supply current is the mean from 1 to 1.5 us. It still falls slowly
+there, so the figure is higher, 0.098 uA against 0.060 uA at typ, and the fault's runs take
+about 85 seconds.

@@ -103,7 +103,7 @@ Stage current step, 1.08 or 1.32 V (%)    goal <= 1     0.73       0.95       0.
 Tone gain from power-up (dB)              >= 10         14.79      13.33      14.66      15.38      tran
 Model S21 against transistors (dB)        <= 1          0.055      0.047      0.036      0.077      model
 Kept code against best, model (codes)     <= 1          0          0          0          0          model
-Supply current, pd high (uA)              <= 1          0.058      0.083      0.020      0.052      pd
+Supply current, pd high (uA)              <= 1          0.098      0.139      0.046      0.081      pd
 Wake time after pd falls (ns)             <= 1000       300        370        420        230        wake
 S11 at 2.45 GHz, pd high (dB)             printed       -7.75      -10.26     -9.73      -5.95      pd
 ========================================  ============  =========  =========  =========  =========  =========
@@ -180,15 +180,17 @@ fast_cold  8          -15.55 dB       -19.55 dB
 
 With pd high the stage, the mirror, the detector and the comparator are off, whatever test_en
 says. The pd bench holds test_en high with the 20 MHz test clock running, raises pd and turns
-the reference off, and takes the supply current as its mean from 2.5 to 3 us later in the same
-transient. The table gives the power-down figures at each corner and at ff, 1.32 V and 85 C,
-the crossing of most leakage (pd and wake benches, extracted core and mirror).
+the reference off, and takes the supply current as its mean from 1 to 1.5 us later in the same
+transient, while it is still falling slowly. The table gives the power-down figures at each
+corner and at ff, 1.32 V and 85 C, the crossing of most leakage (pd bench, extracted core and
+mirror, the corners from the CI run of the design notes' section 1.12 and the crossing from a
+separate run of the crossing configuration).
 
 ========================================  =========  =========  =========  =========  ==============
 Figure                                    typ        slow_hot   slow_cold  fast_cold  ff, 1.32 V, 85 C
 ========================================  =========  =========  =========  =========  ==============
-Supply current, reference off (uA)        0.058      0.083      0.020      0.052      0.72
-Supply current, 200 uA left in iref (uA)  0.061      0.096      0.020      0.052      0.84
+Supply current, reference off (uA)        0.098      0.139      0.046      0.081      0.74
+Supply current, 200 uA left in iref (uA)  0.100      0.151      0.046      0.081      0.85
 iref pin, 200 uA left in iref (mV)        32         46         39         26         33
 S21 at 2.45 GHz, pd high (dB)             -35.2      -36.1      -35.8      -34.8      -35.0
 ========================================  =========  =========  =========  =========  ==============
@@ -364,11 +366,11 @@ OpenROAD flow by ``flow/run_flow.sh``, as the table below gives (flow bench).
 ===========================  ===============  ======================================
 Figure                       Result           Condition
 ===========================  ===============  ======================================
-Worst setup slack            3.20 ns          slow Liberty corner, 5 % derate
-Worst hold slack             0.19 ns          fast Liberty corner, 5 % derate
+Worst setup slack            3.03 ns          slow Liberty corner, 5 % derate
+Worst hold slack             0.20 ns          fast Liberty corner, 5 % derate
 Violations                   0                router DRC, antennas, KLayout DRC
-Cells                        366              60 flip-flops, 6011 um2 of cell area
-Die                          136.5 um square  30 % utilisation
+Cells                        438              60 flip-flops, 6893 um2 of cell area
+Die                          138.8 um square  30 % core utilisation target
 Clock                        50 ns            20 MHz tester clock
 ===========================  ===============  ======================================
 

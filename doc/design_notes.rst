@@ -102,45 +102,46 @@ model_coils the nine coil cases in 2.8 (typ, extracted core).
 1.12 CI run time
 ----------------
 
-With the input network of section 2.7, ``.ci/run`` took 42.1 minutes and 170.8 CPU minutes
-(168.0 user and 2.8 system, as ``time`` prints them) on a clean clone with 8 cores, with a
-Python that held no packages beforehand, over the 30 minutes aimed at. The run before it took
-32.9 minutes and 116.7 CPU minutes. Most of the rise is the trim bench, whose held-code
-references now run 1.5 us instead of 0.64 us (section 4.17), so the bench took 84.5 CPU
-minutes against 45.5. The spec check of ``signoff/foslar.toml`` took about 38 minutes, its four
-planted faults 3.0 minutes, and the three block configurations, the controller bench and the
-measurement tests under two minutes together. The run was not repeated on 2 cores, where its
-CPU time alone gives at least 85 minutes. A first CI run of the same design failed at the
-planted faults (section 7.5), and the figures of both runs agree.
+With the power-down mode of section 9, ``.ci/run`` took 42.0 minutes and 181.1 CPU minutes
+(179.4 user and 1.7 system, as ``time`` prints them) on a clean clone with 8 cores, with a
+Python that held no packages beforehand, over the 30 minutes aimed at. The spec check of
+``signoff/foslar.toml`` took 34.7 minutes, its six planted faults 6.4 minutes, and the three
+block configurations, the controller bench and the measurement tests under two minutes
+together. The run was not repeated on 2 cores, where its CPU time alone gives at least 90
+minutes. Two earlier CI runs of the power-down design came first: one failed at the planted
+faults (section 9.8), and one passed in 45.8 minutes and 196.1 CPU minutes with the pd deck's
+transients 3 us long. The run before the power-down mode took 42.1 minutes and 170.8 CPU
+minutes, and the pd and wake benches now add about 22 CPU minutes to it.
 
-The table gives each bench of the spec check in that run. Minutes run from the first run of
-the bench to the end of its last. CPU minutes are printed by the trim and model benches for the
-runs they start, and for a deck bench they are the sum of its runs' times, each one ngspice
-thread, which overstates them where the 8 cores were shared by more runs, as they were through
-most of this run.
+The table gives each bench of the spec check in the last run. Minutes run from the first run
+of the bench to the end of its last. CPU minutes are printed by the trim and model benches for
+the runs they start, and for a deck bench they are the sum of its runs' times, each one
+ngspice thread, which overstates them where the 8 cores were shared by more runs, as they
+were through most of this run.
 
-===========  ====  =======  ===========
+===========  ====  =======  ============
 Bench        Runs  Minutes  CPU minutes
-===========  ====  =======  ===========
-trim         1     37.4     84.5
-tran         4     10.0     29.6
-model_coils  4     6.1      17.8
-bias         64    9.5      13.4
-linearity    1     11.2     11.2
-detector     4     4.5      8.6
-flow         1     7.6      not measured
-model        4     2.8      6.6
-comparator   4     1.3      2.4
-bias_loop    4     0.5      1.7
-sparam       4     0.5      1.5
+===========  ====  =======  ============
+trim         1     33.8     79.0
+tran         4     7.7      22.2
+wake         4     6.9      18.4
+model_coils  4     5.4      16.0
+bias         64    8.0      13.3
+linearity    1     9.1      9.1
+model        4     3.0      6.7
+detector     4     2.7      5.6
+pd           4     2.5      3.4
+flow         1     3.5      not measured
+comparator   4     1.1      1.9
+bias_loop    4     0.6      1.8
+sparam       4     0.5      1.6
 noise        4     0.4      1.2
-power        1     0.1      0.1
+power        1     0.2      0.2
 logic        1     0.0      0.0
-===========  ====  =======  ===========
+===========  ====  =======  ============
 
-The run before, at 32.9 minutes, gave 28.5 minutes and 45.5 CPU minutes for the trim bench and
-7.1 and 20.8 for tran. ``make typical`` was last run on a clean clone before section 2.7
-(32.7 minutes, kept code 7 against a best code of 8) and not since.
+``make typical`` was last run on a clean clone before section 2.7 (32.7 minutes, kept code 7
+against a best code of 8) and not since.
 
 2 Amplifier
 ===========
@@ -1257,12 +1258,14 @@ core is at 30 %.
 8.2 Result
 ----------
 
-The controller maps to 366 standard cells (60 flip-flops) with 6011 um2 of cell area on a
-136.5 um square die. With the slow and fast Liberty corners, a 5 % derate and the 50 ns
-tester clock, the worst setup slack is 3.20 ns at the slow corner and the worst hold slack
-0.19 ns at the fast corner, with no router, antenna or KLayout DRC violation (flow bench, run
-from an empty folder in about five minutes on two threads). The kit's full KLayout deck was
-also run on the final GDS outside the bench and found no error.
+The routed controller holds 438 standard cells (60 flip-flops, fill and decap cells left
+out, counted from the routed DEF) with 6893 um2 of cell area on a 138.8 um square die. With the slow
+and fast Liberty corners, a 5 % derate and the 50 ns tester clock, the worst setup slack is
+3.03 ns at the slow corner and the worst hold slack 0.20 ns at the fast corner, with no
+router, antenna or KLayout DRC violation (flow bench in the CI run of section 1.12, from an
+empty folder in 3.5 minutes on two threads). The kit's full KLayout deck was run on the final
+GDS of an earlier design of the controller, before the power-down input, outside the bench,
+and found no error. It was not run on this one.
 
 9 Power-down
 ============
@@ -1357,4 +1360,6 @@ and mirror). That fault's runs then took about 2 minutes each and its check 8.7 
 made the second CI run 45.8 minutes long. The deck's transients now end 1.5 us after pd rises
 instead of 3 us, and the supply current is the mean from 1 to 1.5 us. It still falls slowly
 there, so the figure is higher, 0.098 uA against 0.060 uA at typ, and the fault's runs take
-about 85 seconds.
+about 85 seconds. The planted faults' check then took 6.4 minutes in the last CI run (section
+1.12). At ff, 1.32 V and 85 C the supply current is 0.74 uA, and 0.85 uA with 200 uA left in
+iref (pd bench, crossing run, extracted core and mirror).

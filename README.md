@@ -69,7 +69,7 @@ named in each row.
 | Kept code against best code, co-simulated logic | at most 1 | 0 (kept 7, best 7) | trim, 15 ps step | typ | extracted core |
 | Kept code against best code, on the model | at most 1 | 0 | model | every corner | model, from extracted blocks |
 | Supply power, detector and comparator off | at most 12 mW | 6.75 mW | power | typ | extracted core |
-| Supply current with pd high (own row) | at most 1 uA | 0.083 uA | pd | slow_hot | extracted core |
+| Supply current with pd high (own row) | at most 1 uA | 0.139 uA | pd | slow_hot | extracted core |
 | Wake time after pd falls (own row) | at most 1 us | 420 ns | wake | slow_cold | extracted core |
 | S11 at 2.45 GHz with pd high (printed) | | -5.95 dB | pd | fast_cold | extracted core |
 | Tone gain at the kept code | at least 10 dB | 14.81 dB | trim, 15 ps step | typ | extracted core |
@@ -77,8 +77,8 @@ named in each row.
 | Model S21 against transistors | at most 1 dB | 0.077 dB | model | fast_cold | model against extracted core |
 | Controller bench around the model, failures | 0 | 0 | logic | Icarus | RTL and model |
 | Controller reset, unknown outputs | 0 | 0 | logic | Icarus | RTL and model |
-| Controller setup slack, slow Liberty, 5 % derate | at least 0 ns | 3.20 ns | flow | slow | routed |
-| Controller hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.19 ns | flow | fast | routed |
+| Controller setup slack, slow Liberty, 5 % derate | at least 0 ns | 3.03 ns | flow | slow | routed |
+| Controller hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.20 ns | flow | fast | routed |
 | Controller routing, antenna and KLayout DRC violations | 0 | 0 | flow | | routed |
 | IIP3 (stretch) | at least -10 dBm | -2.93 dBm | linearity | typ | extracted core |
 | Input P1dB (stretch) | at least -20 dBm | -13.78 dBm | linearity | typ | extracted core |
@@ -100,10 +100,10 @@ the second neighbours of the detected peak read 6.03 mV below it at typical (tri
 over the 5 mV goal. Every open item is listed in `signoff/pending`.
 
 With pd high the stage, the mirror, the detector and the comparator are off, whatever test_en
-says, and trim_ctrl treats pd as test_en low. The supply current with pd high is 0.083 uA or
-less at the four corners and 0.72 uA at ff, 1.32 V and 85 C, from a transient with test_en
-high and the test clock running (pd bench). A reference current that the SoC leaves on goes to vss inside the macro, and
-the gain returns within 0.5 dB of its settled value at most 420 ns after pd falls (wake
+says, and trim_ctrl treats pd as test_en low. The supply current with pd high is 0.139 uA or
+less at the four corners and 0.74 uA at ff, 1.32 V and 85 C, from a transient with test_en
+high and the test clock running (pd bench). A reference current that the SoC leaves on goes
+to vss inside the macro, and the gain returns within 0.5 dB of its settled value at most 420 ns after pd falls (wake
 bench).
 
 The real-number model (`model/foslar_model.sv`) takes its parameters from runs of the blocks

@@ -2,24 +2,17 @@
 * cap_bank_check.sp   Bank capacitance against code
 * ==============================================================================
 
+.include benches/lib/bank_code.spice
+
 Vsupply  vdd   0  dc {vdd}
 Vgate    gate  0  dc 0 ac 1
-Vb0      b0    0  dc 0
-Vb1      b1    0  dc 0
-Vb2      b2    0  dc 0
-Vb3      b3    0  dc 0
+Vcode    code_level  0  dc 0
+Xcode    code_level  b0 b1 b2 b3 vdd  bank_code
 
 Xbank    gate 0 b0 b1 b2 b3 vdd 0  cap_bank
 
 .control
 
-* ------------------------------------------------------------------------------
-* Supply of the corner
-* ------------------------------------------------------------------------------
-
-op
-let probe = v(vdd)
-set supply = "$&probe"
 setplot const
 let cap = vector(16)
 
@@ -29,14 +22,7 @@ let cap = vector(16)
 
 let code = 0
 while code < 16
-  let level0 = $supply * (code - 2 * floor(code / 2))
-  let level1 = $supply * (floor(code / 2) - 2 * floor(code / 4))
-  let level2 = $supply * (floor(code / 4) - 2 * floor(code / 8))
-  let level3 = $supply * floor(code / 8)
-  alter vb0 dc = $&level0
-  alter vb1 dc = $&level1
-  alter vb2 dc = $&level2
-  alter vb3 dc = $&level3
+  alter vcode dc = $&code
   ac lin 1 2.00e9 2.00e9
   let probe = imag(-i(vgate)) / (2 * pi * 2.00e9)
   set value = "$&probe"

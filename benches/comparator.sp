@@ -62,14 +62,18 @@ Xload  cmp_load cmp vdd 0 sg13g2_buf_1
 
 * One copy always decides 1 and one always 0, so the difference of what is
 * left at the next strobe is the part of the kickback that follows the decision.
-* Each copy has its own level source, so no kickback is shared.
+* Each copy has its own level source, so no kickback is shared. The level
+* passes 1 kohm of tester and the macro's 7.1 kohm and 700 fF, so what is left
+* on vdet against the level is the offset that the kickback gives.
 Vkhi   khi_src 0 {cm+5m}
 Rkhi1  khi_src khi_raw 17.95k
 Ckhi1  khi_raw 0 250f
 Rkhi2  khi_raw khi 7.1k
 Ckhi2  khi 0 700f
 Vkhl   khl_src 0 {cm}
-Rkhl   khl_src khl 1k
+Rkhl   khl_src khl_pin 1k
+Rkhl2  khl_pin khl 7.1k
+Ckhl2  khl 0 700f
 Xkhi   khi khl clk en cmp_khi vdd 0 comparator
 
 Vklo   klo_src 0 {cm-5m}
@@ -78,7 +82,9 @@ Cklo1  klo_raw 0 250f
 Rklo2  klo_raw klo 7.1k
 Cklo2  klo 0 700f
 Vkll   kll_src 0 {cm}
-Rkll   kll_src kll 1k
+Rkll   kll_src kll_pin 1k
+Rkll2  kll_pin kll 7.1k
+Ckll2  kll 0 700f
 Xklo   klo kll clk en cmp_klo vdd 0 comparator
 
 * Disabled, clock running
@@ -103,10 +109,12 @@ tran 10p 260n 0 20p
 let mid = 0.5*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
+* Each output edge is looked for from its clock edge on, because the latch's
+* state at the operating point decides whether cmp rises at the first strobe
 meas tran t_edge_fall when v(clk)=$&mid rise=3
-meas tran t_cmp_fall when v(cmp)=$&low fall=1
+meas tran t_cmp_fall when v(cmp)=$&low fall=1 from=t_edge_fall
 meas tran t_edge_rise when v(clk)=$&mid rise=5
-meas tran t_cmp_rise when v(cmp)=$&high rise=2
+meas tran t_cmp_rise when v(cmp)=$&high rise=1 from=t_edge_rise
 meas tran cmp_1 find v(cmp) at=45n
 meas tran cmp_2 find v(cmp) at=145n
 meas tran cmp_3 find v(cmp) at=245n
@@ -114,6 +122,8 @@ meas tran kick_min min v(khi) from=150n to=200n
 meas tran kick_max max v(khi) from=150n to=200n
 meas tran khi_end find v(khi) at=174.9n
 meas tran klo_end find v(klo) at=174.9n
+meas tran khl_end find v(khl) at=174.9n
+meas tran kll_end find v(kll) at=174.9n
 meas tran i_off avg i(Vddoff) from=20n to=260n
 let fall_ns = 1e9*(t_cmp_fall-t_edge_fall)
 let rise_ns = 1e9*(t_cmp_rise-t_edge_rise)
@@ -122,12 +132,16 @@ let polarity_ok = (cmp_1 gt high) * (cmp_2 lt low) * (cmp_3 gt high)
 let kick_mv = 1000*(kick_max-kick_min)
 let kick_end_mv = 1000*(khi_end-v(khi_src)[0])
 let kick_hyst_mv = 1000*((khi_end-v(khi_src)[0])-(klo_end-v(klo_src)[0]))
+let kick_diff_hi = (khi_end-v(khi_src)[0])-(khl_end-v(khl_src)[0])
+let kick_diff_lo = (klo_end-v(klo_src)[0])-(kll_end-v(kll_src)[0])
+let kick_offset_mv = 1000*max(abs(kick_diff_hi),abs(kick_diff_lo))
 let off_ua = -1e6*i_off
 echo "decision_ns = $&decision_ns"
 echo "polarity_ok = $&polarity_ok"
 echo "kick_mv = $&kick_mv"
 echo "kick_end_mv = $&kick_end_mv"
 echo "kick_hyst_mv = $&kick_hyst_mv"
+echo "kick_offset_mv = $&kick_offset_mv"
 echo "off_ua = $&off_ua"
 .endc
 

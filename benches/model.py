@@ -8,15 +8,15 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from sparam_post import UNTRIMMED
-from trim import (CODES, ROOT, best_code, by_code, children_cpu_minutes, code_error, deck,
-                  macro_kit_cells, read_figures, require, s11_by_code, simulate,
-                  write_spiceinit)
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+from ngspice_bench import (CODES, ROOT, Runs, best_code, by_code,  # noqa: E402
+                           children_cpu_minutes, code_error, deck, macro_kit_cells,
+                           read_figures, require, s11_by_code, write_spiceinit)
+from sparam_post import UNTRIMMED  # noqa: E402
 
 BOARD = ROOT / "benches/lib/board.spice"
 MACRO = ROOT / "cells/foslar.spice"
@@ -24,11 +24,20 @@ SOURCES = ["rtl/trim_ctrl.sv", "model/foslar_model.sv", "tb/model_trim_tb.sv"]
 
 R_PORT = 50.0
 
+# The blocks run one after another beside the macro's S11 sweeps
+PROCESSES = 2
+
 # Tester search and noise draws
 DRAWS = 24
 FIRST_LEVEL = 0.2
 COARSE_STEP = 0.01
 FINE_STEP = 0.25e-3
+
+# Tone levels of the margin runs against p_trim_dbm
+TONE_STEPS_DB = {"tone_low": -3.0, "tone_high": 3.0}
+
+# Largest amplitude that counts as no tone in the detector's run
+NO_TONE = 1e-3
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -158,14 +167,38 @@ def bank_parameters(y, omega):
 
 
 def detector_law(amplitudes, readings):
-    """Baseline, square-law gain and compression: v0 + k2 a^2 + k4 a^4."""
-    amplitudes = np.asarray(amplitudes, float)
-    readings = np.asarray(readings, float)
-    if len(amplitudes) < 4:
-        raise ValueError("the detector law needs at least four amplitudes")
-    basis = np.column_stack([np.ones_like(amplitudes), amplitudes**2, amplitudes**4])
-    (v0, k2, k4), *_ = np.linalg.lstsq(basis, readings, rcond=None)
-    return {"det_v0": v0, "det_k2": k2, "det_k4": k4, "det_a_max": float(amplitudes.max())}
+    """The detector's reading at each amplitude of its run, the no-tone reading first.
+
+    The model reads a square law between neighbouring points. The readings are
+    kept as measured, so a detector that does not rise shows in the trim.
+    """
+    points = sorted(zip(amplitudes, readings))
+    if len(points) < 4:
+        raise ValueError("the detector law needs the no-tone reading and three amplitudes")
+    if abs(points[0][0]) > NO_TONE:
+        raise ValueError(f"the detector's run has no reading without a tone "
+                         f"(lowest amplitude {points[0][0]} V)")
+    law = {"det_points": len(points)}
+    for index, (amplitude, reading) in enumerate(points):
+        if index and amplitude <= points[index - 1][0] + NO_TONE:
+            raise ValueError(f"the detector's run repeats the amplitude {amplitude} V")
+        law[f"det_amplitude{index}"] = amplitude
+        law[f"det_reading{index}"] = reading
+    return law
+
+
+def law_exponent(law, low, high):
+    """Least-squares slope of log(rise) against log(amplitude) from low to high."""
+    v0 = law["det_reading0"]
+    inside = [(law[f"det_amplitude{index}"], law[f"det_reading{index}"] - v0)
+              for index in range(1, law["det_points"])
+              if low <= law[f"det_amplitude{index}"] <= high]
+    if len(inside) < 2:
+        raise ValueError(f"fewer than two swept amplitudes lie from {low} to {high} V")
+    if min(rise for _, rise in inside) <= 0:
+        raise ValueError("the detector does not rise above its no-tone reading")
+    slope, _ = np.polyfit(np.log([a for a, _ in inside]), np.log([r for _, r in inside]), 1)
+    return float(slope)
 
 
 def comparator_offset(strobes):
@@ -182,6 +215,13 @@ def comparator_offset(strobes):
 def open_circuit_amplitude(power_dbm, resistance=R_PORT):
     """Peak open-circuit voltage of a source that makes power_dbm available."""
     return 2 * math.sqrt(2 * resistance * 10 ** ((power_dbm - 30) / 10))
+
+
+def tone_margin(errors):
+    """Worse code error of the runs with the tone off its production level."""
+    if set(errors) != set(TONE_STEPS_DB):
+        raise ValueError(f"the tone margin needs the runs {sorted(TONE_STEPS_DB)}")
+    return max(errors.values())
 
 
 # ------------------------------------------------------------------------------
@@ -319,38 +359,43 @@ def coil_scale(name):
     return float(os.environ.get(f"MODEL_{name.upper()}_SCALE", "1"))
 
 
-def simulate_block(template, name, header, netlist, folder, extra="", replace=None):
+def block_deck(template, header, netlist, extra="", replace=None):
     text = deck(template, header, netlist, extra)
     for token, value in (replace or {}).items():
         text = text.replace(token, value)
-    return simulate(tightened(text), name, folder)
+    return tightened(text)
 
 
-def block_decks(header, netlist, folder, extra):
-    """Run the blocks alone and return the model's parameters."""
+def simulate_block(runs, template, name, header, netlist, extra="", replace=None):
+    return runs.run(name, block_deck(template, header, netlist, extra, replace))
+
+
+def block_decks(runs, header, netlist, extra):
+    """Run the blocks alone, after the core run already queued, and return the parameters."""
     text = BOARD.read_text()
     macro = MACRO.read_text()
     f_rf, f_trim = board("f_rf", text), board("f_trim", text)
     omega_rf, omega_trim = 2 * math.pi * f_rf, 2 * math.pi * f_trim
 
-    core_log = simulate_block("benches/model_core.sp", "core", header, netlist, folder)
+    runs.wait("core")
+    core_log = runs.logs["core"]
     core = core_parameters(admittances(core_log, CORE_PINS)[()], omega_rf)
     v_bias = require(read_figures(core_log), "v_bias")
 
-    bank_log = simulate_block("benches/model_bank.sp", "bank", header, netlist, folder, extra,
+    bank_log = simulate_block(runs, "benches/model_bank.sp", "bank", header, netlist, extra,
                               {"@VBIAS@": f"{v_bias:.6f}"})
     bank = admittances(bank_log, BANK_PINS, key_fields=1)
     if sorted(bank) != [(code,) for code in range(CODES)]:
         raise ValueError("the bank run did not cover every code")
 
-    detector_log = simulate_block("benches/model_detector.sp", "detector", header, netlist,
-                                  folder, extra)
+    detector_log = simulate_block(runs, "benches/model_detector.sp", "detector", header,
+                                  netlist, extra)
     loads = {state: complex(float(re_), float(im)) for state, re_, im in
              tagged(detector_log, "load", 3)}
     law = [(float(a), float(v)) for _, a, v in tagged(detector_log, "law", 3)]
 
-    comparator_log = simulate_block("benches/model_comparator.sp", "comparator", header,
-                                    netlist, folder, extra)
+    comparator_log = simulate_block(runs, "benches/model_comparator.sp", "comparator",
+                                    header, netlist, extra)
     strobes = [(float(d), float(b) > 0.5) for _, d, b in tagged(comparator_log, "strobe", 3)]
 
     parameters = {
@@ -419,8 +464,8 @@ def case_coils(lg_factor, quality, nominal):
     return {"lg": nominal["lg"] * lg_factor, "ls": nominal["ls"], "q_coil": quality}
 
 
-def transistor_case(lg_factor, quality, nominal, header, netlist, extra, folder):
-    """Worst in-band S11 and S21 by code of the whole macro with one case's coils."""
+def add_transistor_case(runs, lg_factor, quality, nominal, header, netlist, extra, folder):
+    """Queue the whole macro's S11 sweep over the codes with one case's coils."""
     name = case_name(lg_factor, quality)
     board_file = folder / f"board_{name}.spice"
     board_file.write_text(case_board(BOARD.read_text(), case_coils(lg_factor, quality, nominal)))
@@ -429,9 +474,14 @@ def transistor_case(lg_factor, quality, nominal, header, netlist, extra, folder)
     if macro_deck.count(include) != 1:
         raise ValueError("the S11 sweep does not include the board file once")
     macro_deck = macro_deck.replace(include, f".include {board_file.name}")
-    sweep = read_figures(simulate(tightened(macro_deck), f"macro_{name}", folder))
-    return {"name": name, "lg_factor": lg_factor, "quality": quality,
-            "s11": s11_by_code(sweep), "s21": by_code(sweep, "s21_code")}
+    runs.add(f"macro_{name}", tightened(macro_deck))
+    return {"name": name, "lg_factor": lg_factor, "quality": quality}
+
+
+def transistor_figures(runs, case):
+    """Worst in-band S11 and S21 by code of the whole macro in one case."""
+    sweep, = runs.wait(f"macro_{case['name']}")
+    return {**case, "s11": s11_by_code(sweep), "s21": by_code(sweep, "s21_code")}
 
 
 def print_case(case):
@@ -474,13 +524,18 @@ def main():
         cases = coil_cases(text)
 
     # The coils sit off the core, so the blocks are run once for every coil case,
-    # while the whole macro's S11 sweeps of the cases run beside them
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        sweeps = [pool.submit(transistor_case, lg_factor, quality, nominal, header, netlist,
-                              extra, folder)
-                  for lg_factor, quality in cases]
-        parameters = block_decks(header, netlist, folder, extra)
-        cases = [future.result() for future in sweeps]
+    # while the whole macro's S11 sweeps of the cases run beside them. The core goes
+    # first, and each block then takes the place that the one before it freed.
+    runs = Runs(folder, PROCESSES)
+    try:
+        runs.add("core", block_deck("benches/model_core.sp", header, netlist))
+        cases = [add_transistor_case(runs, lg_factor, quality, nominal, header, netlist, extra,
+                                     folder)
+                 for lg_factor, quality in cases]
+        parameters = block_decks(runs, header, netlist, extra)
+        cases = [transistor_figures(runs, case) for case in cases]
+    finally:
+        runs.stop()
 
     vvp = compile_model(folder)
     for case in cases:
@@ -502,9 +557,20 @@ def main():
     centre = cases[0]
     best = best_code(centre["s11"])
     worst, within_one = trim_figures(centre["draws"], best)
+
+    # The same blocks with the tone 3 dB either side of its level
+    coils = case_coils(centre["lg_factor"], centre["quality"], nominal)
+    tones = {}
+    for name, step_db in TONE_STEPS_DB.items():
+        tone = {**parameters, **coils, "a_trim": parameters["a_trim"] * 10 ** (step_db / 20)}
+        tones[name] = model_results(run_model(vvp, tone, folder, f"model_{name}"))
+
     for name in ("gm", "c_gs", "c_g", "c_s", "alpha", "g_d", "c_d", "c_out",
-                 "det_v0", "det_k2", "det_k4", "cmp_offset", "cmp_noise"):
+                 "cmp_offset", "cmp_noise"):
         print(f"param_{name} = {parameters[name]:.6e}")
+    last = parameters["det_points"] - 1
+    print(f"param_det_v0 = {parameters['det_reading0']:.6e}")
+    print(f"param_det_amplitude_max = {parameters[f'det_amplitude{last}']:.6e}")
     for code in range(CODES):
         print(f"s21_code{code} = {centre['s21'][code]:.3f}")
         print(f"model_s21_code{code} = {centre['s21_model'][code]:.3f}")
@@ -514,6 +580,22 @@ def main():
     print(f"kept codes of the draws: {' '.join(str(r['kept']) for r in centre['draws'])}")
     print(f"code_error = {worst}")
     print(f"within_one_pct = {within_one:.1f}")
+
+    errors = {}
+    for name, tone in tones.items():
+        errors[name], _ = trim_figures(tone["draws"], best)
+        print(f"{name} kept codes of the draws: {' '.join(str(r['kept']) for r in tone['draws'])}")
+        print(f"{name}_amplitude_max_mv = {1000 * max(tone['amplitudes']):.2f}")
+        print(f"{name}_code_error = {errors[name]}")
+    print(f"tone_margin = {tone_margin(errors)}")
+
+    # A detector that does not rise has no exponent, and its trim shows it
+    low = min(tones["tone_low"]["amplitudes"])
+    high = max(tones["tone_high"]["amplitudes"])
+    try:
+        print(f"detector_exponent = {law_exponent(parameters, low, high):.3f}")
+    except ValueError as error:
+        print(f"no detector exponent: {error}")
     print(f"cpu_minutes = {children_cpu_minutes():.1f}")
 
 

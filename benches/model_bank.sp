@@ -5,15 +5,14 @@ Model parameters of cap_bank
 
 @HEADER@
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 
 .csparam vsupply = {vdd}
 .csparam f_rf    = {f_rf}
 
 Vdd    vdd    0      {vdd}
-Vb0    b0     0      0
-Vb1    b1     0      0
-Vb2    b2     0      0
-Vb3    b3     0      0
+Vcode  code_level   0      0
+Xcode  code_level   b0 b1 b2 b3 vdd  bank_code
 
 * Bits through the macro's kit buffers and wire loads, because the buffers'
 * output resistance sets the AC level on the switch gates
@@ -36,10 +35,7 @@ Vsrc   src    0      dc 0       ac 0
 set noaskquit
 let code = 0
 while code < 16
-  alter vb0 dc = vsupply*(code % 2)
-  alter vb1 dc = vsupply*(floor(code/2) % 2)
-  alter vb2 dc = vsupply*(floor(code/4) % 2)
-  alter vb3 dc = vsupply*(floor(code/8) % 2)
+  alter vcode dc = $&code
   foreach drive vgate vsrc
     alter vgate ac = 0
     alter vsrc ac = 0

@@ -43,14 +43,21 @@ Xdet   sense en vdet vdd 0 detector
 Ccmp   vdet   0     12f
 .ends tone_detector
 
+* Up to 200 mV, past the strongest code at fast_cold with the tone 3 dB high,
+* because the model stops at an amplitude that this run did not reach
 Xa0    en vdd tone_detector amplitude=0
 Xa1    en vdd tone_detector amplitude=30m
-Xa2    en vdd tone_detector amplitude=50m
-Xa3    en vdd tone_detector amplitude=70m
-Xa4    en vdd tone_detector amplitude=90m
-Xa5    en vdd tone_detector amplitude=110m
-Xa6    en vdd tone_detector amplitude=130m
-Xa7    en vdd tone_detector amplitude=150m
+Xa2    en vdd tone_detector amplitude=45m
+Xa3    en vdd tone_detector amplitude=60m
+Xa4    en vdd tone_detector amplitude=75m
+Xa5    en vdd tone_detector amplitude=90m
+Xa6    en vdd tone_detector amplitude=105m
+Xa7    en vdd tone_detector amplitude=120m
+Xa8    en vdd tone_detector amplitude=135m
+Xa9    en vdd tone_detector amplitude=150m
+Xa10   en vdd tone_detector amplitude=165m
+Xa11   en vdd tone_detector amplitude=180m
+Xa12   en vdd tone_detector amplitude=200m
 
 * ------------------------------------------------------------------------------
 * Load on ld, on and off
@@ -80,7 +87,7 @@ tran 5p 400n 0 20p
 * A failed meas keeps the last point's value, so both readings start at -1.
 * pp and avg read 0 rather than fail for a window past the end of the run,
 * and an enabled detector never reads 0 V.
-foreach point xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7
+foreach point xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8 xa9 xa10 xa11 xa12
   let swing = -1
   let reading = -1
   meas tran swing pp v({$point}.sense) from=350n to=400n

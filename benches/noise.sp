@@ -5,6 +5,7 @@ noise bench
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 * ------------------------------------------------------------------------------
@@ -42,10 +43,8 @@ Vin    source 0      dc 0 ac 1
 Rsource source port1 50
 Rload  rf_out 0      50
 
-Vb0    b0     0      0
-Vb1    b1     0      0
-Vb2    b2     0      0
-Vb3    b3     0      0
+Vcode  code_level   0      0
+Xcode  code_level   b0 b1 b2 b3 vdd  bank_code
 
 * Corner temperature, kept for the return from the nominal pass
 Btemp  tcorner 0     v=temper
@@ -63,10 +62,7 @@ option temp=27
 alter vdd dc = 1.2
 let code = 0
 while code < 16
-  alter vb0 dc = 1.2*(code % 2)
-  alter vb1 dc = 1.2*(floor(code/2) % 2)
-  alter vb2 dc = 1.2*(floor(code/4) % 2)
-  alter vb3 dc = 1.2*(floor(code/8) % 2)
+  alter vcode dc = $&code
   ac lin 9 2.40g 2.48g
   let s11 = 2*v(port1) - 1
   set number = $&code
@@ -83,10 +79,7 @@ alter vdd dc = $&vcorner
 alter rsource dtemp = 16.85 - tcorner
 let code = 0
 while code < 16
-  alter vb0 dc = vcorner*(code % 2)
-  alter vb1 dc = vcorner*(floor(code/2) % 2)
-  alter vb2 dc = vcorner*(floor(code/4) % 2)
-  alter vb3 dc = vcorner*(floor(code/8) % 2)
+  alter vcode dc = $&code
   noise v(rf_out) vin lin 1 2.45g 2.45g 1
   setplot noise1
   set number = $&code

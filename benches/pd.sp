@@ -5,6 +5,7 @@ Foslar supply current and input match with pd high
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 .csparam f_band = {f_rf}
@@ -41,10 +42,8 @@ Vtest   test_en 0 {vdd}
 Vclk    clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 Rclk    clk_src clk 50
 Vlevel  level 0   0.5
-Vbk0    bk0 0     {bank_fused_b0*vdd}
-Vbk1    bk1 0     {bank_fused_b1*vdd}
-Vbk2    bk2 0     {bank_fused_b2*vdd}
-Vbk3    bk3 0     {bank_fused_b3*vdd}
+Vcode   code_level 0     {bank_code_typ}
+Xcode   code_level bk0 bk1 bk2 bk3 vdd bank_code
 Vbt0    bt0 0     0
 Vbt1    bt1 0     0
 Vbt2    bt2 0     0

@@ -5,6 +5,7 @@ Foslar supply power from power-up with the test mode off
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 * ------------------------------------------------------------------------------
@@ -31,10 +32,8 @@ Vtest   test_en 0  0
 Vpd     pd      0  0
 Vstart  start 0    0
 Vlevel  level 0    0.5
-Vbc0    bc0 0  {bank_fused_b0*vdd}
-Vbc1    bc1 0  {bank_fused_b1*vdd}
-Vbc2    bc2 0  {bank_fused_b2*vdd}
-Vbc3    bc3 0  {bank_fused_b3*vdd}
+Vcode   code_level 0  {bank_code_typ}
+Xcode   code_level bc0 bc1 bc2 bc3 vdd bank_code
 Vbt0    bt0 0  0
 Vbt1    bt1 0  0
 Vbt2    bt2 0  0

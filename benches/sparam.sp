@@ -5,6 +5,7 @@ sparam bench
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 * ------------------------------------------------------------------------------
@@ -41,10 +42,8 @@ Xld    vdd    ld     coil   l={ld}
 V1     port1  0      dc 0 ac 1 portnum 1 z0 50
 V2     rf_out 0      dc 0 ac 0 portnum 2 z0 50
 
-Vb0    b0     0      0
-Vb1    b1     0      0
-Vb2    b2     0      0
-Vb3    b3     0      0
+Vcode  code_level   0      0
+Xcode  code_level   b0 b1 b2 b3 vdd  bank_code
 
 * Corner temperature, kept for the return from the nominal pass
 Btemp  tcorner 0     v=temper
@@ -77,10 +76,7 @@ while pass < 2
 
   let code = 0
   while code < 16
-    alter vb0 dc = vsupply*(code % 2)
-    alter vb1 dc = vsupply*(floor(code/2) % 2)
-    alter vb2 dc = vsupply*(floor(code/4) % 2)
-    alter vb3 dc = vsupply*(floor(code/8) % 2)
+    alter vcode dc = $&code
     sp lin 991 0.1g 10g
     set number = $&code
     wrdata {$prefix}_{$number}.txt s_1_1 s_2_1 s_1_2 s_2_2

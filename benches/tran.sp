@@ -5,6 +5,7 @@ Foslar tone gain from power-up with trim_ctrl co-simulated
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 .param   a_tone  = 6.325e-3
@@ -61,10 +62,7 @@ Bcode   code 0     v = abs({vdd}-1.20) < 1e-3 && abs(v(tcorner)-27) < 0.5 ? {ban
 +                    : abs({vdd}-1.08) < 1e-3 && abs(v(tcorner)+40) < 0.5 ? {bank_code_slow_cold}
 +                    : abs({vdd}-1.32) < 1e-3 && abs(v(tcorner)+40) < 0.5 ? {bank_code_fast_cold}
 +                    : -1
-Bbc0    bc0 0      v = {vdd} * (nint(v(code)) - 2*floor(nint(v(code))/2))
-Bbc1    bc1 0      v = {vdd} * (floor(nint(v(code))/2) - 2*floor(nint(v(code))/4))
-Bbc2    bc2 0      v = {vdd} * (floor(nint(v(code))/4) - 2*floor(nint(v(code))/8))
-Bbc3    bc3 0      v = {vdd} * floor(nint(v(code))/8)
+Xcode   code bc0 bc1 bc2 bc3 vdd bank_code
 
 * ------------------------------------------------------------------------------
 * Controller

@@ -6,6 +6,7 @@ Foslar input-match trim with trim_ctrl co-simulated
 @HEADER@
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 * ------------------------------------------------------------------------------
@@ -38,6 +39,18 @@ Foslar input-match trim with trim_ctrl co-simulated
 .csparam t_settle      = 248n
 .csparam held_code     = -1
 .csparam vsupply       = {vdd}
+
+* Level search of a held-code run, from the strobe after its read
+.param   search        = 0
+.param   t_search      = 1410.5n
+.param   search_window = 2m
+.param   search_steps  = 10
+.param   search_reach  = {search_window*(1 - pwr(2, -search_steps))}
+.csparam search        = {search}
+.csparam t_search      = {t_search}
+.csparam search_window = {search_window}
+.csparam search_steps  = {search_steps}
+.csparam search_reach  = {search_reach}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and ports
@@ -72,18 +85,36 @@ Rpd     pd_src pd     1k
 * detector bias to settle at the slow and cold corner
 Vstart  start_src 0   pwl(0 0 700n 0 701n {vdd} 900n {vdd} 901n 0)
 Rstart  start_src start 1k
-Vlevel  level_src 0   dc {level_trim}
+Blevel  level_src 0   v = level_trim + v(search_on)*(v(held) + v(offset) - level_trim)
 Rlevel  level_src level 1k
 * A reference run holds its code on bank_code and gets no start. The bank then
 * takes bank_code through the controller and the same bridges as in the sweep.
-Vbc0    bc0 0  0
-Vbc1    bc1 0  0
-Vbc2    bc2 0  0
-Vbc3    bc3 0  0
+Vcode   code_level 0  0
+Xcode   code_level bc0 bc1 bc2 bc3 vdd bank_code
 Vbt0    bt0 0  0
 Vbt1    bt1 0  0
 Vbt2    bt2 0  0
 Vbt3    bt3 0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Level search
+* ------------------------------------------------------------------------------
+
+* A held-code run bisects the level around its reading, one strobe a step. held
+* keeps vdet from the read on, and each step moves offset by half the last step
+* towards the decision, 4.5 to 15.5 ns after its strobe. The level then settles
+* for 35 ns, over six of the level filter's time constants, so its lag does not
+* enter the flip. The sweep keeps the fixed level.
+Bhold   0 held    i = 1m*(v(xfoslar.vdet) - v(held))*v(track)
+Chold   held 0    1p
+Rhold   held 0    1T
+Vtrack  track 0   pwl(0 1 {t_search - 2.5n} 1 {t_search - 2n} 0)
+Von     search_on 0  pwl(0 0 {t_search + 4.5n} 0 {t_search + 5.5n} {search})
+Vstep   step_on 0    pulse(0 {search} {t_search + 54.5n} 1n 1n 9n 50n {search_steps})
+Boffset 0 offset  i = 1p/10n*search_window*pwr(2, -floor((time - t_search)/50n))
++                 * v(step_on)*(v(cmp) > vdd/2 ? 1 : -1)
+Coffset offset 0  1p
+Roffset offset 0  1T
 
 * ------------------------------------------------------------------------------
 * Controller
@@ -109,7 +140,7 @@ Xfoslar rf_in src ld rf_out iref bt0 bt1 bt2 bt3 bk0 bk1 bk2 bk3
 .control
 set noaskquit
 
-save v(bk0) v(bk1) v(bk2) v(bk3) v(kp0) v(kp1) v(kp2) v(kp3) v(done) v(wide) v(empty) v(rf_out) v(xfoslar.vdet) v(cmp) v(clk) v(test_en)
+save v(bk0) v(bk1) v(bk2) v(bk3) v(kp0) v(kp1) v(kp2) v(kp3) v(done) v(wide) v(empty) v(rf_out) v(xfoslar.vdet) v(cmp) v(clk) v(test_en) v(level_src) v(held)
 tran 50p $&t_stop 0 $&t_step
 let half = vsupply / 2
 
@@ -142,6 +173,28 @@ if held_code >= 0
   echo "reference_code$&held_code = $&reading"
   echo "reference_decision = $&decided"
   echo "reference_after_test_ns = $&after_test_ns"
+
+  * Mean of vdet over the clock period that ends at the read
+  let t_mean = t_read - 50n
+  let reading_mean = -1
+  meas tran reading_mean avg v(xfoslar.vdet) from=$&t_mean to=$&t_read
+  echo "reference_mean = $&reading_mean"
+
+  * The search must start on the strobe after the read
+  if search gt 0
+    if abs(t_read + 2n - t_search) gt 0.5n
+      echo "Error: the level search starts at $&t_search s, not on the strobe after the read"
+      quit
+    end
+    let t_flip = t_search + (search_steps + 0.4) * 50n
+    let flip = -1
+    meas tran flip find v(level_src) at=$&t_flip
+    let held_level = -1
+    meas tran held_level find v(held) at=$&t_flip
+    let search_edge = abs(flip - held_level) gt 0.99 * search_reach
+    echo "reference_flip = $&flip"
+    echo "reference_search_edge = $&search_edge"
+  end
   quit
 end
 

@@ -5,6 +5,7 @@ Foslar tone gain after pd falls
 
 .include benches/lib/coil.spice
 .include benches/lib/board.spice
+.include benches/lib/bank_code.spice
 .include cells/foslar.spice
 
 .param   a_tone  = 6.325e-3
@@ -46,10 +47,8 @@ Vport2  rf_out 0  dc 0 portnum 2 z0 50
 Vtest   test_en 0 0
 Vclk    clk 0     0
 Vlevel  level 0   0.5
-Vbk0    bk0 0     {bank_fused_b0*vdd}
-Vbk1    bk1 0     {bank_fused_b1*vdd}
-Vbk2    bk2 0     {bank_fused_b2*vdd}
-Vbk3    bk3 0     {bank_fused_b3*vdd}
+Vcode   code_level 0     {bank_code_typ}
+Xcode   code_level bk0 bk1 bk2 bk3 vdd bank_code
 Vbt0    bt0 0     0
 Vbt1    bt1 0     0
 Vbt2    bt2 0     0

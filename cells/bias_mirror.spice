@@ -8,8 +8,7 @@
 * Reference, 32 units
 * ------------------------------------------------------------------------------
 
-* Unit of every leg, 1 um2 for 3.9 mV of threshold sigma. It runs in triode
-* with 0.2 to 0.3 V on its drain, so every leg must see the reference's drain.
+* Unit of every leg, 1 um2 for 3.9 mV of threshold sigma
 XMR1     ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR2     ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR3     ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -43,8 +42,7 @@ XMR30    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR31    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMR32    ref_d   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 
-* Switch and cascode at 2 um and 1 um a unit, as in every leg, so every
-* unit sees the same drain voltage
+* Switch and cascode as in every leg, so every unit sees the same drain
 XSR      ref_c   vdd     ref_d   vss   sg13_lv_nmos w=64u l=0.13u ng=8
 XCR      iref    iref    ref_c   vss   sg13_lv_nmos w=64u l=1u ng=8
 
@@ -52,9 +50,7 @@ XCR      iref    iref    ref_c   vss   sg13_lv_nmos w=64u l=1u ng=8
 * Trim legs, 25 + 1, 2, 4, 8 units
 * ------------------------------------------------------------------------------
 
-* Code 8 puts 33 units on sum against the reference's 32, which centres the
-* stage current on 5 mA at code 8. Each leg's switch is 2 um a unit, as XSR,
-* in fingers of up to 10 um, so every leg drops the same few millivolts.
+* 33 units at code 8 against 32 centre the stage on 5 mA, switches as XSR
 
 * Main leg
 XMA1     leg_m   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
@@ -111,18 +107,14 @@ XMB3_7   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XMB3_8   leg_3   iref    vss     vss   sg13_lv_nmos w=0.5u l=2u
 XSB3     legs    t3      leg_3   vss   sg13_lv_nmos w=16u l=0.13u ng=2
 
-* Leg cascode as wide as the reference's, so at code 8 both run at the same
-* current density and the units of both see the same drain. Both are 1 um
-* long, so sum's swing with vdd moves legs by a few millivolts only.
+* As XCR, so both cascodes run at one current density at code 8
 XCL      sum     iref    legs    vss   sg13_lv_nmos w=66u l=1u ng=8
 
 * ------------------------------------------------------------------------------
 * Turn-around, 1:1
 * ------------------------------------------------------------------------------
 
-* Long and wide for matching, ten fingers of 10 um, the widest finger the
-* kit's models cover. The loop below holds XPO's drain one PMOS threshold
-* under vdd, so XPO stays saturated at every corner.
+* Ten fingers of 10 um, the widest that the models cover, for matching
 XPD      sum     sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
 XPO      stack   sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
 
@@ -130,9 +122,7 @@ XPO      stack   sum     vdd     vdd   sg13_lv_pmos w=100u l=1u ng=10
 * Replica of M1 and M2, one finger of each
 * ------------------------------------------------------------------------------
 
-* One 2.4 um finger of M1 and one 6 um finger of M2, at the stage's own
-* current density. XM2R has its gate at vdd like M2, so drain_r follows the
-* drain of M1.
+* One finger each of M1 and M2, at the stage's current density
 XM1R     drain_r vbias   vss     vss   sg13_lv_nmos w=2.4u l=0.13u ng=1
 XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=6u l=0.13u ng=1
 
@@ -140,25 +130,19 @@ XM2R     stack   vdd     drain_r vss   sg13_lv_nmos w=6u l=0.13u ng=1
 * Level shift from stack to vbias
 * ------------------------------------------------------------------------------
 
-* vbias = stack - RS * (Iq - In). XQ senses XPO's drain: its current Iq
-* falls steeply as stack rises, so the loop settles with stack one XQ
-* source-gate voltage under vdd, about 0.4 V, which leaves XM2R 0.1 V or
-* more above saturation. The shift runs from about -0.1 V at slow_cold to
-* +0.3 V at fast_cold.
+* vbias = stack - RS * (Iq - In)
 
-* XQ is wide, so it runs near threshold at 3 to 11 uA, and 1 um long like
-* XPO, so its threshold follows XPO's. XQN, XSV and XSN are 4 um2 each, so
-* the mismatch of their copies of Iq moves the replica by an estimated 0.2 %.
+* Wide, near threshold, and 1 um long, so it follows XPO's threshold
 XQ       q_sw    stack   vdd     vdd   sg13_lv_pmos w=40u l=1u ng=4
+* 4 um2 each, so their copies of Iq match within about 0.2 %
 XQN      q_d     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 XSV      vbias   q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
-* XSN draws Iq from sum too, so XPO supplies the Iq that leaves the stack
-* through XRS, and the replica keeps the legs' current
+* Draws Iq from sum, so the replica keeps the legs' current
 XSN      sum     q_d     vss     vss   sg13_lv_nmos w=2u l=2u ng=1
 
-* In, 1/20 of XPD's current, lets the shift go below zero. XPN2 feeds sum
-* the same In, so XPO carries In less and the stack gets it back through XRS.
+* In, 1/20 of XPD's current, lets the shift go below zero
 XPN      vbias   sum     vdd     vdd   sg13_lv_pmos w=5u l=1u ng=1
+* The same In into sum, which the stack gets back through XRS
 XPN2     sum     sum     vdd     vdd   sg13_lv_pmos w=5u l=1u ng=1
 
 * 50 kohm: In * RS is about 0.5 V
@@ -171,15 +155,12 @@ XCB      stack   vbias   cap_cmim w=20u l=20u
 * Power-down
 * ------------------------------------------------------------------------------
 
-* pd high pulls iref and vbias to vss, cuts XQ from XQN and lifts sum to vdd,
-* so no branch of the mirror or the stage conducts. A reference current that
-* the SoC leaves on goes to vss through XPDI.
+* Reference current left on by the SoC goes to vss
 XPDI     iref    pd      vss     vss   sg13_lv_nmos w=4u l=0.13u
 XPDV     vbias   pd      vss     vss   sg13_lv_nmos w=2u l=0.13u
-* On XQ's drain, where its drop leaves Iq and the stack as they were. With
-* the stack at vss XQ would otherwise run fully on into XQN.
+* On XQ's drain, so its drop leaves Iq and the stack as they were
 XPDQ     q_sw    pd_b    q_d     vss   sg13_lv_nmos w=4u l=0.13u
-* Without it XPD and XPO copy the legs' leakage into the stack
+* Holds sum at vdd, so XPD and XPO copy no leakage into the stack
 XPDS     sum     pd_b    vdd     vdd   sg13_lv_pmos w=1u l=0.5u
 XPDN     pd_b    pd      vss     vss   sg13_lv_nmos w=0.5u l=0.13u
 XPDP     pd_b    pd      vdd     vdd   sg13_lv_pmos w=1u l=0.13u

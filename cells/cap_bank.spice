@@ -15,9 +15,7 @@ XCfix  gate   src    cap_cmim w=3u l=3u
 * Unit capacitors
 * ------------------------------------------------------------------------------
 
-* 23 fF units, a step near 8 % of Ctot. A step of 5 % left the detected
-* peak too flat for the trim to find.
-* Top plates on the gate, bottom plates on the switched nodes
+* 23 fF units, a step of 8 % of Ctot, top plates on the gate
 XU0    gate   n0     cap_cmim w=3.9u l=3.9u
 XU1    gate   n1     cap_cmim w=3.9u l=3.9u
 XU2    gate   n1     cap_cmim w=3.9u l=3.9u
@@ -40,8 +38,7 @@ XU15   vss    vss    cap_cmim w=3.9u l=3.9u
 * Switches
 * ------------------------------------------------------------------------------
 
-* 4 um a unit gives 160 ohm in series with 23 fF, a branch Q near 18 at
-* 2.45 GHz and 1.2 V, while the off capacitance stays a small share of the unit
+* 4 um a unit, 160 ohm with 23 fF for a branch Q near 18
 XS0    n0     b0     src    vss  sg13_lv_nmos w=4u l=0.13u ng=1
 XS1    n1     b1     src    vss  sg13_lv_nmos w=8u l=0.13u ng=2
 XS2    n2     b2     src    vss  sg13_lv_nmos w=16u l=0.13u ng=4

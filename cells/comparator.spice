@@ -13,9 +13,13 @@ XMgn1  clkn   clk    gmid   vss  sg13_lv_nmos w=1u l=0.13u
 XMgn2  gmid   en     vss    vss  sg13_lv_nmos w=1u l=0.13u
 XMgp1  clkn   clk    vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 XMgp2  clkn   en     vdd    vdd  sg13_lv_pmos w=1u l=0.13u
-* Twice unit size, it drives the tail and four precharge gates within 100 ps
+* Twice unit size, it drives the tail and five precharge gates within 100 ps
 XMcn   clkg   clkn   vss    vss  sg13_lv_nmos w=2u l=0.13u
 XMcp   clkg   clkn   vdd    vdd  sg13_lv_pmos w=4u l=0.13u
+
+* The copies' own driver, the size of the tail's
+XMkn   clkk   clkn   vss    vss  sg13_lv_nmos w=2u l=0.13u
+XMkp   clkk   clkn   vdd    vdd  sg13_lv_pmos w=4u l=0.13u
 
 * Small inverter, enb only gates the output stage
 XMen   enb    en     vss    vss  sg13_lv_nmos w=0.5u l=0.13u
@@ -38,11 +42,17 @@ XM4    outp   outn   dn     vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XM5    outn   outp   vdd    vdd  sg13_lv_pmos w=2u l=0.13u
 XM6    outp   outn   vdd    vdd  sg13_lv_pmos w=2u l=0.13u
 
+* Copies of the pair swung against it, so each input's gate charge never moves
+XMk1   clkk   vdet   clkk   vss  sg13_lv_nmos w=16u l=0.13u ng=8
+XMk2   clkk   level  clkk   vss  sg13_lv_nmos w=16u l=0.13u ng=8
+
 * Precharge at unit size, 25 ns of low clock is ample
 XMr1   outn   clkg   vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 XMr2   outp   clkg   vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 XMr3   dp     clkg   vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 XMr4   dn     clkg   vdd    vdd  sg13_lv_pmos w=1u l=0.13u
+* Tail to vdd as well, so the pair's gate charge in precharge is the copies'
+XMr5   tail   clkg   vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 
 * ------------------------------------------------------------------------------
 * SR latch
@@ -86,6 +96,7 @@ XW2    outn   vss    cparasitic c=2f
 XW3    dp     vss    cparasitic c=1f
 XW4    dn     vss    cparasitic c=1f
 XW5    clkg   vss    cparasitic c=3f
+XW7    clkk   vss    cparasitic c=3f
 XW6    cmp    vss    cparasitic c=5f
 
 .ends comparator

@@ -17,17 +17,18 @@ XMenn  enb    en     vss    vss  sg13_lv_nmos w=0.74u l=0.13u
 * ------------------------------------------------------------------------------
 
 * Under 10 mV of drop at the bias current
-XMsw   feed   enb    vdd    vdd  sg13_lv_pmos w=2u l=0.13u
-* About 7 uA into the diodes, so Md sits near 0.1 V of overdrive
-XRb    feed   vc     vss  rppd w=0.5u l=150u
-* Stacked diodes, so Md, Mr and Mb all sit at a drain voltage of one Vgs.
-* Mb is Md's shape and Mbc the cascodes' shape, so the copies are exact.
-XMbc   vc     vc     vb     vss  sg13_lv_nmos w=8u l=0.5u
-XMb    vb     vb     vss    vss  sg13_lv_nmos w=4u l=0.5u
+XMsw   feed   enb    vdd    vdd  sg13_lv_pmos w=6u l=0.13u
+* About 15 uA into Mb, so Md sits near 0.1 V of overdrive at typical
+XRb    feed   vb     vss  rppd w=0.5u l=110u
+* Diode through its cascode, so Mb's drain follows vc rather than its gate
+XMbc   vb     vc     nb     vss  sg13_lv_nmos w=8u l=0.5u ng=8
+XMb    nb     vb     vss    vss  sg13_lv_nmos w=4u l=0.5u ng=8
+* Weak long diode, so vc holds Md, Mb and Mr at 0.3 to 0.45 V of drain
+XRc    feed   vc     vss  rppd w=0.5u l=150u
+XMvc   vc     vc     vss    vss  sg13_lv_nmos w=0.5u l=8u
 * Minimum size, it only pulls vc low when off, so no branch conducts
 XMoff  vc     enb    vss    vss  sg13_lv_nmos w=0.5u l=0.13u
-* 300 fF keeps the tone that leaks through Rg off the replica gate, and is
-* small enough for the bias to settle within 350 ns at the slow and cold corner
+* 300 fF keeps the tone that leaks through Rg off the replica gate
 XCb    vb     vss    cap_cmim w=14u l=14u
 * 100 fF quiets the cascode gates
 XCbc   vc     vss    cap_cmim w=8.2u l=8.2u
@@ -36,40 +37,44 @@ XCbc   vc     vss    cap_cmim w=8.2u l=8.2u
 * Square-law device
 * ------------------------------------------------------------------------------
 
-* 150 fF passes 88 % of the tone to the 21 fF of gate, Rg and wire, and loads
-* ld with 19 fF and 34 kohm when on, 13 fF and 58 kohm when off.
-* Bottom plate on sense, so its substrate capacitance stays off the gate.
-XCc    gate   sense  cap_cmim w=10u l=10u
-* 50 kohm is 30 times the gate reactance at f_trim
+* 90 fF against the 30 fF of Md, Rg and the wire puts about 70 % of the tone
+* on the gate. Bottom plate on sense, so its substrate capacitance stays
+* off the gate.
+XCc    gate   sense  cap_cmim w=7.75u l=7.75u
+* 50 kohm is about 80 times the gate's reactance at f_trim
 XRg    vb     gate   vss  rppd w=0.5u l=97u
-* L of 0.5 um keeps the law square with under 10 fF of gate
-XMd    dd     gate   vss    vss  sg13_lv_nmos w=4u l=0.5u
-* Twice Md's width for a low overdrive, so Md keeps its drain at Vgs
-XMdc   drain  vc     dd     vss  sg13_lv_nmos w=8u l=0.5u
+* 4.5 um2 of gate sets the replica's mismatch and stays within the divider's
+* gate leg. L of 0.5 um keeps the law square through the trim's amplitudes.
+XMd    dd     gate   vss    vss  sg13_lv_nmos w=9u l=0.5u ng=18
+* Mbc's copy, so Md's drain sits at Mb's
+XMdc   drain  vc     dd     vss  sg13_lv_nmos w=18u l=0.5u ng=18
+* 500 fF takes Md's fundamental before the cascode, so it does not reach raw
+* through Mp2's gate-drain capacitance
+XCd    dd     vss    cap_cmim w=18.3u l=18.3u
 
 * ------------------------------------------------------------------------------
 * Replica subtraction
 * ------------------------------------------------------------------------------
 
-* Mirror of 5 to 46 units against a replica of 8 Md, so the output carries
-* 9.2 times the detected current and 15 % of the replica current sets the
-* baseline. The baseline is kept low because it follows vdd through Rb, and the
-* peak must stay under 1.0 V at the fast and cold corner. The gates of Mp2
-* shunt the fundamental at the mirror node.
-XMp1   drain  drain  vdd    vdd  sg13_lv_pmos w=10u l=0.5u ng=5
-XMp2   raw    drain  vdd    vdd  sg13_lv_pmos w=92u l=0.5u ng=46
-* Cascoded, because its output conductance would otherwise halve the load
-XMrc   raw    vc     rd     vss  sg13_lv_nmos w=64u l=0.5u ng=16
-XMr    rd     vb     vss    vss  sg13_lv_nmos w=32u l=0.5u ng=8
+* Twice Md's fingers, so its own mismatch adds little to Md's
+XMr    rd     vb     vss    vss  sg13_lv_nmos w=18u l=0.5u ng=36
+XMrc   copy   vc     rd     vss  sg13_lv_nmos w=36u l=0.5u ng=36
+* Mq2 feeds 15/16 of Md's no-tone current into the mirror input, which sits
+* at a fixed voltage, so the replica stays saturated however far raw swings
+XMq1   copy   copy   vdd    vdd  sg13_lv_pmos w=89.6u l=1u ng=64
+XMq2   drain  copy   vdd    vdd  sg13_lv_pmos w=42u l=1u ng=30
+* Mirror of 11/3 sets the rise. L of 1 um holds the ratio within 10 % as raw
+* rises, and Mp2's width keeps it saturated to 0.9 V at 1.08 V.
+XMp1   drain  drain  vdd    vdd  sg13_lv_pmos w=36u l=1u ng=3
+XMp2   raw    drain  vdd    vdd  sg13_lv_pmos w=132u l=1u ng=11
 
 * ------------------------------------------------------------------------------
 * Load and filter
 * ------------------------------------------------------------------------------
 
 * 18 kohm sets the rise, and with C1 and C2 the 20 ns pole. Silicided poly,
-* because its +3100 ppm/K and its corners offset those of the square law, which
-* keeps the rise within about 10 % over the corners (rppd spread it by 1.6).
-* At 17.6 kohm the step missed 5 mV at the ss and ff crossings at 85 C.
+* because its +3100 ppm/K offsets most of the fall of Md's mobility with
+* temperature.
 XR1    raw    vss    vss  rsil w=0.5u l=133.6u b=9
 * 250 fF takes the fundamental before R2
 XC1    raw    vss    cap_cmim w=12.9u l=12.9u
@@ -86,5 +91,6 @@ XW1    gate   vss    cparasitic c=3f
 XW2    drain  vss    cparasitic c=5f
 XW3    raw    vss    cparasitic c=5f
 XW4    vdet   vss    cparasitic c=10f
+XW5    copy   vss    cparasitic c=3f
 
 .ends detector

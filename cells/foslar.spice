@@ -20,10 +20,10 @@ Xbias   iref trim0 trim1 trim2 trim3 pdown vbias vdd vss  bias_mirror
 Xdet    ld enable vdet vdd vss                            detector
 Xcmp    vdet level_f strobe enable decision vdd vss       comparator
 
-* The level gets the detector's last filter section, so the latch kicks both
-* inputs into the same 7.1 kohm and 700 fF and its kickback stays common mode
+* R2 of the detector, so both inputs of the latch see the same last section
 XRlev   level level_f vss   rppd w=0.5u l=13.7u
-XClev   level_f vss         cap_cmim w=21.6u l=21.6u
+* C2 plus vdet's 10 fF of detector wire, so the latch's edge spike stays common mode
+XClev   level_f vss         cap_cmim w=21.75u l=21.75u
 
 * ------------------------------------------------------------------------------
 * Logic buffers
@@ -42,8 +42,7 @@ Xbuft3  trim3    bt3      vdd vss  sg13g2_buf_1
 Xbufpd  pdown    pd       vdd vss  sg13g2_buf_1
 * The detector and the comparator run only with test_en high and pd low
 Xgaten  enable   pdown test_en vdd vss  sg13g2_nor2b_1
-* The strobe stops with enable, so a test clock left running in power-down
-* switches nothing inside the macro
+* Strobe stops with enable, so a clock left running in pd switches nothing
 Xgatck  strobe   clk enable vdd vss  sg13g2_and2_2
 Xbufcm  cmp      decision vdd vss  sg13g2_buf_1
 

@@ -8,9 +8,7 @@
 * Input
 * ------------------------------------------------------------------------------
 
-* 5.4 pF, 15 times the gate's capacitance, so it moves the match little
-* between the trim tone and the band. Bottom plate on rf_in, so its substrate
-* capacitance stays off the gate.
+* 15 times Cgs, bottom plate on rf_in to keep its substrate off the gate
 XCdc   gate   rf_in  cap_cmim w=60u l=60u
 * 10 kohm costs about 0.1 dB of NF at an input Q near 2
 XRb    vbias  gate   vss  rppd w=0.5u l=19u
@@ -19,12 +17,9 @@ XRb    vbias  gate   vss  rppd w=0.5u l=19u
 * Cascode
 * ------------------------------------------------------------------------------
 
-* 25 fingers of 2.4 um, so the 2.4 um replica in bias_mirror is one of
-* them. 60 um keeps Ctot near 300 fF, where the detected peak follows the
-* best code.
+* 25 fingers of 2.4 um, one of which the bias replica copies
 XM1    drain1 gate   src    vss  sg13_lv_nmos w=60u l=0.13u ng=25
-* 25 fingers of 6 um keep M2's Vgs low, so M1 keeps about 70 mV above its
-* saturation voltage at slow_cold
+* Wide for a low Vgs, so M1 stays saturated at slow_cold
 XM2    ld     cg     drain1 vss  sg13_lv_nmos w=150u l=0.13u ng=25
 
 * Cascode gate held at vdd through a 2 kohm, 600 fF low-pass (130 MHz)

@@ -67,7 +67,7 @@ Reference current iref     200 uA                  pushed into iref
 Test clock clk             20 MHz                  test mode only
 Tester level               0.2 to 1.0 V            test mode only
 Trim tone                  -33 dBm at 2.11 GHz     available power from 50 ohm, test mode only
-Coils Lg, Ls, Ld           11.1, 0.33, 7.5 nH      Q of 10 at 2.45 GHz, tolerance in 6.3
+Coils Lg, Ls, Ld           11.1, 0.33, 7.5 nH      Q of 10 at 2.45 GHz, 8.6 at 2.11 GHz
 =========================  ======================  =============================================
 
 4 Performance
@@ -295,7 +295,7 @@ pd low to the first start              >= 2 us               the same gate bias 
 rst_n low                              >= 1 clk cycle        asynchronous reset of trim_ctrl
 test_en high to the first start        >= 0.5 us             detector bias at the slow and cold corner
 start high                             >= 2 clk cycles       two-flop synchroniser, one edge is seen
-start during a sweep                   ignored
+rst_n high to the first start          >= 1 clk cycle        a start at the first edge counts as held
 test_en high through a sweep           whole sweep           one low cycle ends the sweep without done
 level settled before start             >= 100 ns             7.1 kohm and 700 fF inside the macro
 Sweep length                           about 100 clk cycles  96 cycles and the synchroniser latency
@@ -304,6 +304,31 @@ Sweep length                           about 100 clk cycles  96 cycles and the s
 The stage current comes within 1 % of its final value 0.62 us after the supply ramp at slow_hot
 (scratch run of the bias_loop netlist), and a held code reads within 9 uV of the sweep's reading
 1.4 us after it at typ (trim bench deck), so the first start must wait 2 us after power-up.
+
+The controller's outputs around a sweep are listed below, as the controller's own bench shows
+them (logic bench, Icarus, RTL). An edge is a rising edge of clk, and done rises at the ninth
+edge after code 15 appears on bank.
+
+=============================================  ===============================================
+Event                                          Outputs
+=============================================  ===============================================
+start before the first edge after rst_n rises  none, the start counts as held through reset
+start earlier in a sweep                       none, the start is ignored
+start in the two clk cycles before done        a new sweep starts, so done is high for one or
+                                               two cycles only
+start after done                               done, wide and empty stay for two clk cycles
+                                               after the edge that first sees start high
+code 15 ends                                   bank shows bank_code for three clk cycles, then
+                                               kept as done rises
+test_en low or pd high, for any time           the sweep ends without done, and bank shows
+                                               bank_code with the flags low at once and until
+                                               the next sweep ends
+reset, or a sweep ending with empty            kept is 0
+sweep ending with wide                         kept is the centre of the longest run
+sweep aborted before done rises                kept holds its previous value
+test mode with no sweep running                bank shows bank_code unless done is high with
+                                               wide and empty low
+=============================================  ===============================================
 
 At typical the three highest readings are codes 7, 6 and 8 (0.73090, 0.72925 and
 0.72900 V) and the fourth, code 5, reads 0.72487 V (trim bench, typ, extracted core, 15 ps
@@ -320,9 +345,11 @@ network) does not decide the run.
 
 The coils are parts with a tolerance, and the trim is judged over nine coil cases: the gate
 coil at 0.95, 1.00 and 1.05 of its nominal 11.1 nH, each with all three coils at Q 8, 10 and
-12. The table gives the worst in-band S11 in dB at the worst code that the production search
-kept, at the transistors' best code and at code 8, in that order (model_coils bench, 24
-draws of the search on the model, S11 from the extracted core).
+12. A coil's series loss is fixed, so its Q falls in proportion to frequency, and the trim
+tone at 2.11 GHz sees Q 6.9, 8.6 and 10.3 in these cases. The table gives the worst in-band
+S11 in dB at the worst code that the production search kept, at the transistors' best code
+and at code 8, in that order (model_coils bench, 24 draws of the search on the model, S11 from
+the extracted core).
 
 ===========  =====================  =====================  =====================  =====================
 Lg, Q        typ                    slow_hot               slow_cold              fast_cold
@@ -357,11 +384,14 @@ the majority of the three strobes, keeps the longest run of codes that beat the 
 first of equal runs) and reports kept = first + (length - 1) / 2. It raises wide for a run
 over three codes and empty when no code beats the level, and a sweep that ends wide or empty
 keeps bank_code on the bank. pd high acts as test_en low: a sweep ends without done, the flags
-drop and the bank returns to bank_code at once, and a start is ignored.
+drop and the bank returns to bank_code at once, and a start is ignored. Both clear the
+controller's test-mode synchroniser without a clock, and test mode returns two edges after
+test_en rises, once the sweep and the flags are cleared.
 
 The controller passes its self-checking bench around the model (failures 0) and a reset test
 in Icarus (unknown outputs 0), both at the logic bench. It goes through the kit's stock
-OpenROAD flow by ``flow/run_flow.sh``, as the table below gives (flow bench).
+OpenROAD flow by ``flow/run_flow.sh``, with the overrides of ``flow/config.mk``, as the table
+below gives (flow bench).
 
 ===========================  ===============  ======================================
 Figure                       Result           Condition

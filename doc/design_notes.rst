@@ -468,6 +468,22 @@ schematic). XPN and XPN2 are now 5 um, a twentieth of XPD, and with XM2R at 6 um
 draws 15 uA more, and the supply drift of the trimmed current rose from 0.87 to 0.95 % at
 slow_hot, under its 1 % goal (bias bench, extracted mirror and core).
 
+3.9 How the level shift settles
+-------------------------------
+
+vbias sits RS times (Iq - In) under the stack. XQ senses XPO's drain, and its current Iq falls
+steeply as the stack rises, so the loop settles with the stack one XQ source-gate voltage
+under vdd, about 0.4 V. That leaves XM2R 0.1 V or more above saturation, and XPO, one PMOS
+threshold under vdd on its drain, saturated at every corner. The shift runs from about
+-0.1 V at slow_cold to +0.3 V at fast_cold. XQ is wide, so it runs near threshold at 3 to
+11 uA, and 1 um long like XPO, so its threshold follows XPO's. XSN draws Iq from sum, so XPO
+supplies the Iq that leaves the stack through XRS and the replica keeps the legs' current.
+XPN2 feeds sum the same In that XPN gives vbias, so XPO carries In less and the stack gets it
+back through XRS. The reference and leg units run in triode with 0.2 to 0.3 V on their drains,
+so every leg's switch and cascode copy the reference's, at 2 um and 1 um a unit, and the legs'
+switches are in fingers of up to 10 um so that every leg drops the same few millivolts. The
+cascodes are 1 um long, so sum's swing with vdd moves the legs by a few millivolts only.
+
 4 Test mode
 ===========
 
@@ -744,6 +760,19 @@ than with 1.35 pF (design review R34), and a reference of code 7 read 1.2 us aft
 0.730908 V against the sweep's 0.730899 V (scratch run of the reference deck). The references
 are now read 1.2 us after test_en, and the level is 0.72694 V, halfway between the sweep's
 readings of codes 8 (0.729003 V) and 5 (0.724872 V), 4.1 mV apart where they were 0.74 mV apart.
+
+4.18 Flags on the raw test_en
+-----------------------------
+
+The bank multiplexer and the flags were gated by test_en itself, while the sweep, the drain
+counter and done were cleared only by the synchronised copy two edges later. A one-clock drop
+of test_en across either of the last two edges before done still raised done for a clock and
+loaded kept from the aborted sweep (14 instead of 7). A drop after done brought done back for
+up to 1.5 clocks, and a drop mid-sweep put the sweep code back on the bank for a clock. test_en
+low, like pd high, now clears the test-mode synchroniser at once, only its rise passes the two
+flops, and the bank and the flags follow the synchronised copy alone (logic bench, 12 failures
+before the repair and none after). A drop that lands on the very edge that raises done can
+still load kept while done never shows, so the procedure reads kept only with done high.
 
 5 Layout
 ========
@@ -1267,6 +1296,26 @@ empty folder in 3.5 minutes on two threads). The kit's full KLayout deck was run
 GDS of an earlier design of the controller, before the power-down input, outside the bench,
 and found no error. It was not run on this one.
 
+8.3 Stock flow with its overrides in one place
+----------------------------------------------
+
+The flow carried hook scripts for the routing tracks, the global routing adjustment, a timing
+repair after the clock tree and the decaps ahead of detailed routing, and its driver rewrote
+the platform's fill rules at run time. Each was tried against the platform's own setting,
+one at a time, on the controller before the repair of section 4.18 (scratch flow runs from an
+empty folder). The platform's tracks and its global routing adjustment of 0.05 gave 3.035 ns
+of setup and 0.198 ns of hold slack with no violation. Decap and fill cells placed by the
+stock step after routing kept every density rule. The stock repair during clock-tree
+synthesis, with the ports timed from the clock pin, left 0.129 ns of hold slack against
+0.199 ns. The platform's fill rules left seven density violations (Metal2 to Metal5,
+Metal2 and Metal3 fill, TopMetal1). The hooks are gone, the fill rules are a file of the
+project (``flow/fill.json``) that ``flow/config.mk`` points to, and every setting that differs
+from the platform's stands in that file with its reason. The ringless grid stays a script,
+because the platform's grid has no setting for it. With the repaired controller, a hold
+margin of 0.2 ns in the repair gave 2.912 ns of setup and 0.119 ns of hold slack, and with
+the platform's placement density of 0.65 in place of 0.60, 2.902 and 0.121 ns, so that
+setting is gone too.
+
 9 Power-down
 ============
 
@@ -1343,7 +1392,8 @@ two rising clock edges, or one while the clock was stopped, ended no sweep. The 
 went on with the readings of a detector that was still settling, and kept 6 instead of 7 in an
 Icarus case with readings low for 400 ns after pd falls. On the transistors a 20 ns pulse left
 vdet 10.3 mV low 300 ns after pd fell (scratch deck, typ, schematic). pd now clears the
-synchroniser asynchronously, and the controller bench holds both pulses.
+synchroniser asynchronously, and the controller bench holds both pulses. test_en low now
+clears it the same way (section 4.18).
 
 9.8 Power-down deck with the comparator clocked
 -----------------------------------------------

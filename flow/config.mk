@@ -15,9 +15,6 @@ export VERILOG_FILES          = $(TRIM_ROOT)/rtl/trim_ctrl.sv
 export SDC_FILE               = $(TRIM_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND     = slang
 
-# SDC_FILE is unset by the time POST_CTS_TCL runs, so the path travels twice
-export TRIM_SDC_FILE          = $(SDC_FILE)
-
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -27,33 +24,29 @@ export SLOW_LIB_FILES         = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_12
 export FAST_LIB_FILES         = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # ------------------------------------------------------------------------------
-# Floorplan and placement
+# Overrides of the platform
 # ------------------------------------------------------------------------------
 
-# The narrow margin and the ringless grid keep the kit's global density rules
-# within reach on a block this small
-export CORE_UTILIZATION       = 30
-export CORE_MARGIN            = 2.0
+# The platform's core ring needs a 17.5 um margin that holds no Activ or Metal1,
+# and on a block this small that pulls the kit's global density rules under
+# their minimums. The grid is ringless and the margin 2 um.
 export PDN_TCL                = $(TRIM_FLOW_DIR)/pdn.tcl
-export MAKE_TRACKS            = $(TRIM_FLOW_DIR)/make_tracks.tcl
-export PLACE_DENSITY          = 0.60
+export CORE_MARGIN            = 2.0
 
-# ------------------------------------------------------------------------------
-# Clock tree and timing repair
-# ------------------------------------------------------------------------------
+# At 40 % utilisation Metal2 and Metal3 fell under their density minimums
+export CORE_UTILIZATION       = 30
 
-export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(TRIM_FLOW_DIR)/post_cts.tcl
-export SETUP_SLACK_MARGIN     = 0.1
+# Hold is repaired with 0.2 ns to spare, because the stock flow times the ports
+# from the clock pin while the routed check times them from the mean arrival at
+# the registers (constraint.sdc)
 export HOLD_SLACK_MARGIN      = 0.2
 
-# ------------------------------------------------------------------------------
-# Routing and finishing
-# ------------------------------------------------------------------------------
-
-export FASTROUTE_TCL          = $(TRIM_FLOW_DIR)/fastroute.tcl
-export PRE_DETAIL_ROUTE_TCL   = $(TRIM_FLOW_DIR)/pre_detail_route.tcl
-export FILL_CELLS             = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+# Metal fill is off by default, and the kit's density rules need it
 export USE_FILL               = 1
+
+# The platform's fill.json draws 5 by 2 um shapes 1.2 um apart, which leaves
+# Metal2 to Metal5 and TopMetal1 under the kit's minimum densities on a block
+# this small. flow/fill.json adds smaller shapes, packed closer, within the
+# kit's filler rules. The platform sets FILL_CONFIG with = and not ?=, so only
+# an override reaches it.
+override export FILL_CONFIG   = $(TRIM_FLOW_DIR)/fill.json

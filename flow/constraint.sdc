@@ -42,9 +42,9 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# The tester launches every input from clk. That includes test_en, pd, start
-# and cmp, which pass synchronisers, and rst_n, which is timed for recovery and
-# removal at the asynchronous pins.
+# The tester launches every input from clk. That includes start and cmp, which
+# pass synchronisers, and rst_n, test_en and pd, which are also timed for
+# recovery and removal at the asynchronous pins.
 set tester_delay [expr {0.2 * $clk_period}]
 set inputs       [all_inputs -no_clocks]
 

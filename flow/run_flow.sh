@@ -29,36 +29,11 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # ------------------------------------------------------------------------------
-# Fill rules
-# ------------------------------------------------------------------------------
-
-# The platform's metal fill leaves Metal2 to Metal5 and TopMetal1 under the
-# kit's minimum densities on a block this small. A run-time copy packs the
-# shapes closer, still within the kit's filler width and space rules.
-python3 - "$platform_dir/fill.json" "$work/fill.json" <<'PY' || fail "cannot write the fill rules"
-import json, sys
-rules = json.load(open(sys.argv[1]))
-dense = {
-    "Metal2":    ([5.0, 3.0, 2.0, 1.0], 0.5, 0.6),
-    "Metal3":    ([5.0, 3.0, 2.0, 1.0], 0.5, 0.6),
-    "Metal4":    ([3.0, 2.0, 1.0],      1.0, 0.6),
-    "Metal5":    ([3.0, 2.0, 1.0],      1.0, 0.6),
-    "TopMetal1": ([10.0, 5.0],          3.0, 3.5),
-    "TopMetal2": ([10.0, 5.0],          3.0, 3.5),
-}
-for name, (sizes, to_fill, to_other) in dense.items():
-    rules["layers"][name]["non-opc"].update(
-        width=sizes, height=sizes, space_to_fill=to_fill, space_to_non_fill=to_other)
-json.dump(rules, open(sys.argv[2], "w"), indent=2)
-PY
-
-# ------------------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------------------
 
 orfs=(make -C "$work" -f "$FLOW_HOME/Makefile"
-      DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work"
-      NUM_CORES=2 FILL_CONFIG="$work/fill.json")
+      DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES=2)
 
 "${orfs[@]}" > "$work/flow.log" 2>&1 \
     || fail "the flow stopped, see $work/flow.log"

@@ -76,8 +76,9 @@ module foslar_model (
 
     import foslar_model_pkg::*;
 
-    localparam real PI    = 3.14159265358979;
-    localparam int  CODES = 16;
+    localparam real PI         = 3.14159265358979;
+    localparam int  CODES      = 16;
+    localparam int  LAW_POINTS = 16;
 
     // Board and tester
     real r_port, q_coil, f_q;
@@ -97,9 +98,12 @@ module foslar_model (
     real g_bank_g [CODES];
     real g_bank_s [CODES];
 
-    // Detector load on ld, and its law against the amplitude on ld
+    // Detector load on ld, and its reading at the amplitudes on ld that its
+    // own run swept, the no-tone reading first
     real g_det_on, c_det_on, g_det_off, c_det_off;
-    real det_v0, det_k2, det_k4, det_a_max;
+    int  det_points;
+    real det_amplitude [LAW_POINTS];
+    real det_reading   [LAW_POINTS];
 
     // Comparator, input-referred
     real    cmp_offset, cmp_noise;
@@ -160,10 +164,13 @@ module foslar_model (
         c_det_on   = required("c_det_on");
         g_det_off  = required("g_det_off");
         c_det_off  = required("c_det_off");
-        det_v0     = required("det_v0");
-        det_k2     = required("det_k2");
-        det_k4     = required("det_k4");
-        det_a_max  = required("det_a_max");
+        det_points = int'(required("det_points"));
+        if (det_points < 2 || det_points > LAW_POINTS)
+            $fatal(1, "the detector law has %0d points, not 2 to %0d", det_points, LAW_POINTS);
+        for (int point = 0; point < det_points; point++) begin
+            det_amplitude[point] = required($sformatf("det_amplitude%0d", point));
+            det_reading[point]   = required($sformatf("det_reading%0d", point));
+        end
         cmp_offset = required("cmp_offset");
         cmp_noise  = required("cmp_noise");
         noise_seed = int'(required("seed"));
@@ -320,12 +327,24 @@ module foslar_model (
     // Detector
     // ---------------------------------------------------------------------------
 
-    // Square law with its baseline and compression, held at its last value
-    // beyond the amplitudes that the detector's own run swept
+    // Between neighbouring points of the detector's run the reading is a square
+    // law with its own gain,
+    //   v = v_i + k_i (a^2 - a_i^2),  k_i = (v_i+1 - v_i) / (a_i+1^2 - a_i^2).
+    // Nothing was measured above the last amplitude, so the model stops there
+    // rather than clip.
     function automatic real detector_law(real amplitude);
-        real a;
-        a = amplitude < det_a_max ? amplitude : det_a_max;
-        detector_law = det_v0 + det_k2 * a * a + det_k4 * a * a * a * a;
+        int  upper;
+        real gain;
+        if (amplitude > det_amplitude[det_points - 1])
+            $fatal(1, "%.4f V on ld is above the %.4f V that the detector's run swept",
+                   amplitude, det_amplitude[det_points - 1]);
+        upper = 1;
+        while (upper < det_points - 1 && amplitude > det_amplitude[upper])
+            upper++;
+        gain = (det_reading[upper] - det_reading[upper - 1]) /
+               (det_amplitude[upper] ** 2 - det_amplitude[upper - 1] ** 2);
+        detector_law = det_reading[upper - 1] +
+                       gain * (amplitude ** 2 - det_amplitude[upper - 1] ** 2);
     endfunction
 
     function automatic real ld_amplitude(int code);

@@ -48,17 +48,19 @@ module trim_ctrl (
         end
     end
 
-    // pd clears test_sync at once, so a pulse between two clock edges, or
-    // one with the clock stopped, still ends the sweep
+    // test_en low or pd high clears test_sync at once, and only the return of
+    // test mode is synchronised. A drop between two clock edges or with the
+    // clock stopped still ends the sweep, and test mode comes back two edges
+    // later, after the sweep and done have been cleared.
     logic test_clear_n;
 
-    assign test_clear_n = rst_n & ~pd;
+    assign test_clear_n = rst_n & test_request;
 
     always_ff @(posedge clk or negedge test_clear_n) begin
         if (!test_clear_n)
             test_sync <= '0;
         else
-            test_sync <= {test_sync[0], test_en};
+            test_sync <= {test_sync[0], 1'b1};
     end
 
     logic decision;
@@ -231,21 +233,19 @@ module trim_ctrl (
         end
     end
 
-    // The bank and the flags follow test_en and pd themselves, not their
-    // synchronised copy, so the fused code returns at once even if the tester
-    // stops the clock
-    assign done  = done_q & test_request;
-    assign wide  = wide_q & test_request;
-    assign empty = empty_q & test_request;
+    // The bank and the flags follow the synchronised test mode alone. It falls
+    // with test_en or pd at once, so the fused code returns even with the clock
+    // stopped, and it rises only after the flags have been cleared.
+    assign done  = done_q & test_mode;
+    assign wide  = wide_q & test_mode;
+    assign empty = empty_q & test_mode;
 
     logic trimmed;
 
     assign trimmed = done & ~wide & ~empty;
 
     always_comb begin
-        if (!test_request || !test_mode)
-            bank = bank_code;
-        else if (sweeping)
+        if (test_mode && sweeping)
             bank = code;
         else if (trimmed)
             bank = kept;

@@ -17,6 +17,8 @@ from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import ngspice_bench  # noqa: E402
 import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
 import trim  # noqa: E402
@@ -58,12 +60,12 @@ def common_view(paths):
 
 def trim_readings(text):
     """Detector reading at each code in volts, the best code and the kept code."""
-    figures = trim.read_figures(text)
+    figures = ngspice_bench.read_figures(text)
     readings = trim.readings_by_code(figures)
     codes = []
     for name in ("best_code", "kept_code"):
-        value = trim.require(figures, name)
-        if value != int(value) or not 0 <= value < trim.CODES:
+        value = ngspice_bench.require(figures, name)
+        if value != int(value) or not 0 <= value < ngspice_bench.CODES:
             raise ValueError(f"{name} = {value} is not a bank code")
         codes.append(int(value))
     return readings, codes[0], codes[1]

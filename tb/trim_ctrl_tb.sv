@@ -107,6 +107,25 @@ module trim_ctrl_tb;
         check({name, " bank"}, bank == code);
     endtask
 
+    // No flag and the bank on bank_code, checked every nanosecond
+    task automatic fused_only(input string name, input int cycles);
+        bit clean = 1'b1;
+        repeat (cycles * 50) begin
+            #1;
+            if (clean && (done || wide || empty || bank != bank_code)) begin
+                check(name, 1'b0);
+                clean = 1'b0;
+            end
+        end
+    endtask
+
+    // At the falling edge before rising edge count of code 15, edge 0 being
+    // the one that shows code 15
+    task automatic last_code_edge(input int count);
+        wait (dut.sweeping && dut.code == 4'd15);
+        repeat (count) @(negedge clk);
+    endtask
+
     initial begin
         held_code   = 4'd0;
         held_cycles = 0;
@@ -144,6 +163,7 @@ module trim_ctrl_tb;
 
         sweep(16'b0000_0011_1111_0000, -1);
         check("wide flag", done && wide && !empty);
+        check("wide kept", kept == 4'd6);
         check("wide keeps bank_code", bank == bank_code);
 
         sweep(16'b0000_0000_0000_0000, -1);
@@ -245,6 +265,98 @@ module trim_ctrl_tb;
             repeat (3) @(negedge clk);
         end
         expect_kept("run 13..15 after an abort", 16'b1110_0000_0000_0000, -1, 4'd14);
+
+        // Bank on the synchronised test_en: one clock of test_en low, mid-sweep
+        // and across each edge from code 15 to just after done (edge 9). The
+        // bank and the flags stay off from the drop on, and an abort keeps kept.
+        bank_code = 4'd9;
+        expect_kept("run 6..8 before the drops", 16'b0000_0001_1100_0000, -1, 4'd7);
+        beats = 16'b1110_0000_0000_0000;
+        for (int drop = 0; drop <= 11; drop++) begin
+            string name;
+            logic  finished;
+            name = $sformatf("one clock of test_en low across edge %0d of code 15", drop);
+            if (drop == 0)
+                name = "one clock of test_en low at code 8";
+            pulse_start();
+            if (drop == 0) begin
+                wait (dut.sweeping && dut.code == 4'd8);
+                @(negedge clk);
+            end else begin
+                last_code_edge(drop);
+            end
+            finished = done;
+            test_en  = 1'b0;
+            fork
+                @(negedge clk) test_en = 1'b1;
+                fused_only(name, 120);
+            join
+            check({name, ", done only after edge 9"}, finished == (drop >= 10));
+            check({name, ", kept"}, kept == (drop >= 10 ? 4'd14 : 4'd7));
+        end
+
+        // Start in the last clocks before done: rising across edge 7 of code 15
+        // it meets the drain and is lost, across edges 8 and 9 it starts a new
+        // sweep after one or two clocks of done
+        for (int rise = 7; rise <= 9; rise++) begin
+            string name;
+            int    done_cycles;
+            name = $sformatf("start across edge %0d of code 15", rise);
+            expect_kept({name, ", sweep before"}, 16'b0000_0001_1100_0000, -1, 4'd7);
+            pulse_start();
+            last_code_edge(rise);
+            start       = 1'b1;
+            done_cycles = 0;
+            for (int cycle = 0; cycle < 6; cycle++) begin
+                @(negedge clk);
+                if (cycle == 3)
+                    start = 1'b0;
+                if (done) begin
+                    done_cycles++;
+                    beats = 16'b0011_1000_0000_0000;
+                    check({name, ", result with done"}, kept == 4'd7 && bank == 4'd7);
+                end
+            end
+            if (rise == 7) begin
+                repeat (20) @(negedge clk);
+                check({name, ", lost"}, done && kept == 4'd7 && !dut.sweeping);
+            end else begin
+                check({name, ", done cycles"}, done_cycles == rise - 7);
+                check({name, ", new sweep"}, dut.sweeping && !done && kept == 4'd7);
+                wait (done === 1'b1);
+                repeat (2) @(negedge clk);
+                check({name, ", new result"}, kept == 4'd12 && bank == 4'd12 && !wide && !empty);
+            end
+        end
+
+        // Bank in each cycle from code 15 to done: six of code 15, three of
+        // bank_code, then kept
+        beats = 16'b0000_0001_1100_0000;
+        pulse_start();
+        last_code_edge(0);
+        for (int cycle = 1; cycle <= 11; cycle++) begin
+            @(negedge clk);
+            check($sformatf("bank in cycle %0d of code 15", cycle),
+                  bank == (cycle <= 6 ? 4'd15 : cycle <= 9 ? bank_code : 4'd7) && done == (cycle >= 10));
+        end
+
+        // done and the flags stay two cycles past the edge that first sees start
+        sweep(16'b0000_0011_1111_0000, -1);
+        check("wide before a new start", done && wide && kept == 4'd6);
+        start = 1'b1;
+        @(negedge clk) check("flags one cycle after start", done && wide && bank == bank_code);
+        @(negedge clk) check("flags two cycles after start", done && wide && bank == bank_code);
+        @(negedge clk) check("flags cleared three cycles after start", !done && !wide && bank == 4'd0);
+        start = 1'b0;
+        wait (done === 1'b1);
+        repeat (2) @(negedge clk);
+        bank_code = 4'd0;
+
+        // Runs of one code
+        expect_kept("run of one, code 15", 16'b1000_0000_0000_0000, -1, 4'd15);
+        expect_kept("run of one, code 9", 16'b0000_0010_0000_0000, -1, 4'd9);
+        expect_kept("run of one with a wrong strobe", 16'b0000_0010_0000_0000, 1, 4'd9);
+        expect_kept("first of equal runs of one", 16'b0100_0000_0001_0000, -1, 4'd4);
 
         // pd rising mid-sweep aborts without done
         beats       = 16'b0000_0001_1100_0000;
@@ -351,6 +463,28 @@ module trim_ctrl_tb;
         check("start held through reset", !done && bank == 4'd9 && !dut.sweeping);
         start = 1'b0;
         repeat (3) @(negedge clk);
+
+        // A start rising before the first edge after reset is taken as held
+        // through it, and one a clock later sweeps
+        beats = 16'b0000_0001_1100_0000;
+        error_phase = -1;
+        for (int delay = 0; delay <= 1; delay++) begin
+            rst_n = 1'b0;
+            repeat (2) @(negedge clk);
+            @(posedge clk) #5 rst_n = 1'b1;
+            repeat (delay) @(posedge clk);
+            #20 start = 1'b1;
+            repeat (8) @(negedge clk);
+            start = 1'b0;
+            if (delay == 0) begin
+                repeat (120) @(negedge clk);
+                check("start in the first clock after reset", !done && !dut.sweeping && bank == 4'd9);
+            end else begin
+                wait (done === 1'b1);
+                repeat (2) @(negedge clk);
+                check("start in the second clock after reset", done && kept == 4'd7 && bank == 4'd7);
+            end
+        end
         bank_code = 4'd0;
 
         // Reset in the middle of a sweep
@@ -362,7 +496,7 @@ module trim_ctrl_tb;
         rst_n = 1'b0;
         @(negedge clk);
         if ((^{bank, kept, done, wide, empty}) === 1'bx) begin unknowns++; $display("unknown: %b %b %b %b %b", bank, kept, done, wide, empty); end
-        check("reset mid-sweep", !done && bank == bank_code);
+        check("reset mid-sweep", !done && bank == bank_code && kept == 4'd0);
         start = 1'b0;
 
         $display("failures = %0d", failures);

@@ -16,21 +16,105 @@ module trim_model_tb;
     localparam int         DONE_LIMIT   = 8;
     localparam int         SWEEP_LIMIT  = 200;
     localparam int         HOLD_CYCLES  = 12;
-    localparam int         QUIET_CYCLES = 120;
     localparam int         MAX_SWEEPS   = 48;
     localparam int         RUN_LIMIT    = 60000;
     localparam real        FIRST_LEVEL  = 0.0;
     localparam real        FIRST_STEP   = 0.05;
     localparam real        CLEAR_SIGMA  = 6.0;
     localparam real        NOISY_RMS    = 15.0e-3;
-    localparam logic [3:0] HOME_CODE    = 4'd11;
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    // One case a line, run in order: name, stimulus words in time order, and
+    // the expected result. Readings are typical with the comparator quiet
+    // (typical), with its noise as given (noisy) or NOISY_RMS (loud) and the
+    // noise seed (seed=N), with Lg or every bank capacitance scaled (lg*F,
+    // bank*F), or shaped so that the codes set in B take the typical peak's
+    // bank and the others the trough's, the level halfway (shape=B). The level
+    // lies between the readings ranked N and N + 1 (rankN), mV above the peak
+    // (top+mV) or at the mean reading (mean). A sweep is followed code by code,
+    // with a second start at cycle N (restart=N) or as its last code ends
+    // (again), and search is the tester's level search. The tester pulses start
+    // for three cycles (start), waits for a bank code (bank=C), drives a pin
+    // (pin=V), stops or runs the clock (stop, run) and waits N falling edges
+    // (negN), T ns after a rising one (edge+T) or T ns (#T). Unknown outputs
+    // are counted from the first reset on (watch). Checks are made
+    // 1 ns on (idle: outputs as reset leaves them, fused: bank on bank_code and
+    // every flag low, off: detector and comparator off) or at N falling edges
+    // (idleN, quietN: no done and bank on bank_code). A sweep expects the codes
+    // that beat the level, and kept and flags (w wide, e empty) of their
+    // longest run, besides the checks of every sweep (vote). The search expects
+    // kept within one code of the best S11 (near).
+    string cases [] = '{
+    //   case                                     stimulus                                                   expected
+        "first reset                            | neg3 watch idle rst_n=1 neg1                             | idle",
+        "normal mode                            | bank_code=3 fused bank_code=9                            | fused",
+        "typical search                         | bank_code=11 neg1 test_en=1 neg10 noisy search           | near",
+        "three codes on the typical readings    | typical rank3 sweep                                      | 0000_0001_1100_0000 7 -",
+        "wide on the typical readings           | typical rank5 sweep                                      | 0000_0011_1110_0000 7 w",
+        "empty on the typical readings          | typical top+5.0 sweep                                    | 0000_0000_0000_0000 0 e",
+        "empty just above the peak              | bank_code=6 typical top+0.1 sweep bank_code=11           | 0000_0000_0000_0000 0 e",
+        "peak at code 0 by Lg, two codes        | typical lg*1.6 rank2 sweep                               | 0000_0000_0000_0011 0 -",
+        "peak at code 0 by Lg, three codes      | typical lg*1.6 rank3 sweep                               | 0000_0000_0000_0111 1 -",
+        "peak at code 15 by the bank, one code  | typical bank*0.5 rank1 sweep                             | 1000_0000_0000_0000 15 -",
+        "peak at code 15 by the bank, two codes | typical bank*0.5 rank2 sweep                             | 1100_0000_0000_0000 14 -",
+        "single code 0                          | typical shape=0000_0000_0000_0001 sweep                  | 0000_0000_0000_0001 0 -",
+        "single code 15                         | typical shape=1000_0000_0000_0000 sweep                  | 1000_0000_0000_0000 15 -",
+        "three codes at the top                 | typical shape=1110_0000_0000_0000 sweep                  | 1110_0000_0000_0000 14 -",
+        "three codes                            | typical shape=0011_1000_0000_0000 sweep                  | 0011_1000_0000_0000 12 -",
+        "even run of two                        | typical shape=0000_0000_0011_0000 sweep                  | 0000_0000_0011_0000 4 -",
+        "split runs, the later longer           | typical shape=0000_0011_1000_0110 sweep                  | 0000_0011_1000_0110 8 -",
+        "split runs, the earlier longer         | typical shape=0000_0100_0001_1100 sweep                  | 0000_0100_0001_1100 3 -",
+        "equal runs of three                    | typical shape=0000_1110_0000_1110 sweep                  | 0000_1110_0000_1110 2 -",
+        "equal runs of two                      | typical shape=0011_0000_0001_1000 sweep                  | 0011_0000_0001_1000 3 -",
+        "equal single codes                     | typical shape=0000_0100_0010_0000 sweep                  | 0000_0100_0010_0000 5 -",
+        "even wide run of four                  | typical shape=0000_0000_0001_1110 sweep                  | 0000_0000_0001_1110 2 w",
+        "wide run after a short one             | typical shape=1111_1100_0000_0011 sweep                  | 1111_1100_0000_0011 12 w",
+        "every code beats                       | typical shape=1111_1111_1111_1111 sweep                  | 1111_1111_1111_1111 7 w",
+        "no code beats                          | typical shape=0000_0000_0000_0000 sweep                  | 0000_0000_0000_0000 0 e",
+        "noisy comparator, seed 1               | loud mean seed=1 sweep                                   | vote",
+        "noisy comparator, seed 2               | loud mean seed=2 sweep                                   | vote",
+        "noisy comparator, seed 3               | loud mean seed=3 sweep                                   | vote",
+        "noisy comparator, seed 4               | loud mean seed=4 sweep                                   | vote",
+        "noisy comparator, seed 5               | loud mean seed=5 sweep                                   | vote",
+        "noisy comparator, seed 6               | loud mean seed=6 sweep                                   | vote",
+        "start again mid-sweep                  | typical rank3 restart=40 sweep                           | 0000_0001_1100_0000 7 -",
+        "start again as the last code ends      | again sweep                                              | 0000_0001_1100_0000 7 -",
+        "test_en falling mid-sweep              | start bank=7 edge+5 test_en=0 fused neg3 test_en=1       | quiet120",
+        "sweep after test_en returns            | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "pd rising mid-sweep                    | start bank=7 edge+5 pd=1 fused off neg3 pd=0             | quiet120",
+        "sweep after pd falls                   | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "test_en falling after a trim           | edge+5 test_en=0 fused neg3 test_en=1                    | quiet20",
+        "test_en low in cycle 0 of code 15      | start bank=15 neg0 test_en=0 neg1 test_en=1              | quiet120",
+        "test_en low in cycle 1 of code 15      | start bank=15 neg1 test_en=0 neg1 test_en=1              | quiet120",
+        "test_en low in cycle 2 of code 15      | start bank=15 neg2 test_en=0 neg1 test_en=1              | quiet120",
+        "test_en low in cycle 3 of code 15      | start bank=15 neg3 test_en=0 neg1 test_en=1              | quiet120",
+        "test_en low in cycle 4 of code 15      | start bank=15 neg4 test_en=0 neg1 test_en=1              | quiet120",
+        "test_en low in cycle 5 of code 15      | start bank=15 neg5 test_en=0 neg1 test_en=1              | quiet120",
+        "sweep before reset                     | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "rst_n falling mid-sweep                | start bank=9 edge+7 rst_n=0 idle neg2 rst_n=1 idle       | quiet120",
+        "sweep after reset                      | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "start held through reset               | neg1 rst_n=0 start=1 neg2 rst_n=1 quiet20 start=0        | quiet120",
+        "sweep after start was held             | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "reset with the clock running           | edge+10 rst_n=0 idle idle2 edge+10 rst_n=1 idle          | idle3",
+        "sweep before the clock stops           | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "reset with the clock stopped           | stop #100 rst_n=0 idle #100 rst_n=1 idle #100 idle run   | idle3",
+        "sweep after the clock restarts         | sweep                                                    | 0000_0001_1100_0000 7 -",
+        "test_en falling with the clock stopped | stop #100 test_en=0 fused #100 fused run neg3 test_en=1  | quiet20"
+    };
+
+    // -------------------------------------------------------------------------
+    // Controller and model
+    // -------------------------------------------------------------------------
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_en = 1'b0;
     logic       pd = 1'b0;
     logic       start = 1'b0;
-    logic [3:0] bank_code = HOME_CODE;
+    logic [3:0] bank_code = 4'd11;
     logic [3:0] bank, kept;
     logic       done, wide, empty;
     logic       cmp;
@@ -65,18 +149,15 @@ module trim_model_tb;
         end
     end
 
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
     // Checks
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
 
     int    failures = 0;
     int    unknowns = 0;
     string case_name = "start-up";
+    string word = "";
     logic  watching = 1'b0;
-
-    function automatic logic known();
-        return (^{bank, kept, done, wide, empty}) !== 1'bx;
-    endfunction
 
     task automatic check(input logic condition, input string what);
         if (condition !== 1'b1) begin
@@ -86,7 +167,7 @@ module trim_model_tb;
     endtask
 
     task automatic expect_known(input string when);
-        if (!known()) begin
+        if ((^{bank, kept, done, wide, empty}) === 1'bx) begin
             unknowns++;
             $display("unknown output in %s %s: bank %b kept %b done %b wide %b empty %b",
                      case_name, when, bank, kept, done, wide, empty);
@@ -100,97 +181,70 @@ module trim_model_tb;
             expect_known($sformatf("at %0t ps", $time));
     end
 
-    // ---------------------------------------------------------------------------
-    // Model readings
-    // ---------------------------------------------------------------------------
+    task automatic expect_idle();
+        expect_known({"at ", word});
+        check(!done && !wide && !empty && kept === 4'd0 && bank === bank_code,
+              $sformatf("%s, bank %0d kept %0d done %b wide %b empty %b",
+                        word, bank, kept, done, wide, empty));
+    endtask
 
-    real typical_c_bank   [CODES];
-    real typical_r_bank   [CODES];
-    real typical_c_bank_g [CODES];
-    real typical_c_bank_s [CODES];
-    real typical_g_bank_g [CODES];
-    real typical_g_bank_s [CODES];
-    real typical_lg;
-    real typical_noise;
-    real typical_offset;
-    int  high_code;
-    int  low_code;
+    task automatic quiet(input int cycles);
+        for (int cycle = 1; cycle <= cycles; cycle++) begin
+            @(negedge clk);
+            if (done !== 1'b0 || bank !== bank_code) begin
+                check(1'b0, $sformatf("done %b and bank %0d after %0d cycles of %s",
+                                      done, bank, cycle, word));
+                break;
+            end
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Model readings
+    // -------------------------------------------------------------------------
+
+    int high_code = 0;
+    int low_code  = 0;
 
     function automatic real reading(int code);
         return model.detector_law(model.ld_amplitude(code));
     endfunction
 
     function automatic logic [CODES-1:0] reading_pattern();
-        logic [CODES-1:0] pattern;
         for (int code = 0; code < CODES; code++)
-            pattern[code] = reading(code) - level - model.cmp_offset > 0.0;
-        return pattern;
+            reading_pattern[code] = reading(code) - level - model.cmp_offset > 0.0;
     endfunction
 
-    task automatic save_typical();
-        for (int code = 0; code < CODES; code++) begin
-            typical_c_bank[code]   = model.c_bank[code];
-            typical_r_bank[code]   = model.r_bank[code];
-            typical_c_bank_g[code] = model.c_bank_g[code];
-            typical_c_bank_s[code] = model.c_bank_s[code];
-            typical_g_bank_g[code] = model.g_bank_g[code];
-            typical_g_bank_s[code] = model.g_bank_s[code];
-        end
-        typical_lg     = model.lg;
-        typical_noise  = model.cmp_noise;
-        typical_offset = model.cmp_offset;
-        high_code = 0;
-        low_code  = 0;
-        for (int code = 1; code < CODES; code++) begin
-            if (reading(code) > reading(high_code))
-                high_code = code;
-            if (reading(code) < reading(low_code))
-                low_code = code;
-        end
+    // Bank parameters of code as given for source, capacitance scaled
+    task automatic load_code(input int code, input int source, input real scale);
+        model.c_bank[code]   = scale * model.required($sformatf("c_bank%0d", source));
+        model.r_bank[code]   = model.required($sformatf("r_bank%0d", source));
+        model.c_bank_g[code] = model.required($sformatf("c_bank_g%0d", source));
+        model.c_bank_s[code] = model.required($sformatf("c_bank_s%0d", source));
+        model.g_bank_g[code] = model.required($sformatf("g_bank_g%0d", source));
+        model.g_bank_s[code] = model.required($sformatf("g_bank_s%0d", source));
     endtask
 
-    task automatic copy_code(input int code, input int source);
-        model.c_bank[code]   = typical_c_bank[source];
-        model.r_bank[code]   = typical_r_bank[source];
-        model.c_bank_g[code] = typical_c_bank_g[source];
-        model.c_bank_s[code] = typical_c_bank_s[source];
-        model.g_bank_g[code] = typical_g_bank_g[source];
-        model.g_bank_s[code] = typical_g_bank_s[source];
-    endtask
-
-    // Typical parameters with a quiet comparator
     task automatic restore_typical(input real noise);
         for (int code = 0; code < CODES; code++)
-            copy_code(code, code);
-        model.lg         = typical_lg;
-        model.cmp_offset = typical_offset;
+            load_code(code, code, 1.0);
+        model.lg         = model.required("lg");
+        model.cmp_offset = model.required("cmp_offset");
         model.cmp_noise  = noise;
     endtask
 
-    // Give each code the bank of the typical peak or of the typical trough,
-    // and set the level halfway between their readings
-    task automatic shape(input logic [CODES-1:0] pattern);
-        restore_typical(0.0);
-        level = 0.5 * (reading(high_code) + reading(low_code)) - model.cmp_offset;
-        for (int code = 0; code < CODES; code++)
-            copy_code(code, pattern[code] ? high_code : low_code);
-    endtask
-
-    // Level halfway between the readings ranked count and count + 1
-    task automatic level_below(input int count);
-        real ranked [CODES];
-        real swap;
-        for (int code = 0; code < CODES; code++)
-            ranked[code] = reading(code);
-        for (int pass = 0; pass < CODES - 1; pass++)
-            for (int code = 0; code < CODES - 1 - pass; code++)
-                if (ranked[code] < ranked[code + 1]) begin
-                    swap               = ranked[code];
-                    ranked[code]       = ranked[code + 1];
-                    ranked[code + 1]   = swap;
-                end
-        level = 0.5 * (ranked[count - 1] + ranked[count]) - model.cmp_offset;
-    endtask
+    // Reading ranked count, 1 the highest
+    function automatic real ranked(int count);
+        int above;
+        for (int code = 0; code < CODES; code++) begin
+            above = 0;
+            for (int other = 0; other < CODES; other++)
+                above += reading(other) > reading(code);
+            if (above == count - 1)
+                return reading(code);
+        end
+        return 0.0;
+    endfunction
 
     // Worst S11 over 2.40 to 2.48 GHz in 10 MHz steps
     function automatic real worst_s11(int code);
@@ -212,45 +266,33 @@ module trim_model_tb;
         return best;
     endfunction
 
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
     // Expected result
-    // ---------------------------------------------------------------------------
-
-    task automatic longest_run(input logic [CODES-1:0] beats, output int first, output int length);
-        int run_first;
-        int run_length;
-        first      = 0;
-        length     = 0;
-        run_first  = 0;
-        run_length = 0;
-        for (int code = 0; code < CODES; code++) begin
-            if (beats[code]) begin
-                if (run_length == 0)
-                    run_first = code;
-                run_length++;
-                if (run_length > length) begin
-                    length = run_length;
-                    first  = run_first;
-                end
-            end else begin
-                run_length = 0;
-            end
-        end
-    endtask
+    // -------------------------------------------------------------------------
 
     task automatic result_of(input logic [CODES-1:0] beats, output logic [3:0] result_kept,
                              output logic result_wide, output logic result_empty);
-        int first;
-        int length;
-        longest_run(beats, first, length);
+        int first = 0;
+        int length = 0;
+        int run_first = 0;
+        int run_length = 0;
+        for (int code = 0; code < CODES; code++) begin
+            run_length = beats[code] ? run_length + 1 : 0;
+            if (run_length == 1)
+                run_first = code;
+            if (run_length > length) begin
+                length = run_length;
+                first  = run_first;
+            end
+        end
         result_empty = length == 0;
         result_wide  = length > WIDE_RUN;
         result_kept  = result_empty ? 4'd0 : 4'(first + (length - 1) / 2);
     endtask
 
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
     // Strobe recorder
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
 
     // Each model decision is kept with the bank it was taken on and the
     // number of edges that bank had been held. A decision reaches the vote
@@ -304,55 +346,6 @@ module trim_model_tb;
         #3 edge_cmp[slot] = cmp;
     end
 
-    // ---------------------------------------------------------------------------
-    // Sweeps
-    // ---------------------------------------------------------------------------
-
-    // Leave test mode briefly, so the bank returns to bank_code and the model
-    // computes its reading again
-    task automatic refresh();
-        @(negedge clk) test_en = 1'b0;
-        repeat (3) @(negedge clk);
-        test_en = 1'b1;
-        repeat (3) @(negedge clk);
-    endtask
-
-    task automatic pulse_start();
-        @(negedge clk) start = 1'b1;
-        repeat (3) @(negedge clk);
-        start = 1'b0;
-    endtask
-
-    task automatic wait_bank(input logic [3:0] code, input int limit);
-        bit found = 1'b0;
-        for (int cycle = 0; cycle < limit && !found; cycle++) begin
-            @(negedge clk);
-            found = bank === code;
-        end
-        check(found, $sformatf("bank never reached code %0d in %0d cycles", code, limit));
-    endtask
-
-    // No done and the bank on bank_code, cycle after cycle
-    task automatic quiet(input int cycles, input string what);
-        bit clean = 1'b1;
-        for (int cycle = 0; cycle < cycles && clean; cycle++) begin
-            @(negedge clk);
-            if (done !== 1'b0 || bank !== bank_code) begin
-                check(1'b0, $sformatf("%s, done %b and bank %0d after %0d cycles",
-                                      what, done, bank, cycle + 1));
-                clean = 1'b0;
-            end
-        end
-    endtask
-
-    // Outputs as reset leaves them
-    task automatic expect_idle(input string when);
-        expect_known(when);
-        check(!done && !wide && !empty && kept === 4'd0 && bank === bank_code,
-              $sformatf("%s, bank %0d kept %0d done %b wide %b empty %b",
-                        when, bank, kept, done, wide, empty));
-    endtask
-
     // The controller's verdicts against the majority of the decisions it
     // counted, and the result against the longest run of those verdicts
     task automatic evaluate(input logic finished);
@@ -360,8 +353,6 @@ module trim_model_tb;
         logic [3:0]       result_kept;
         logic             result_wide;
         logic             result_empty;
-        logic [3:0]       result_bank;
-        logic             majority;
         real              margin;
         real              clear;
 
@@ -371,449 +362,334 @@ module trim_model_tb;
             clear = 1.0e-9;
 
         for (int code = 0; code < CODES; code++) begin
-            majority    = 2 * ones[code] > strobes[code];
-            beats[code] = majority;
+            beats[code] = 2 * ones[code] > strobes[code];
+            margin      = reading(code) - level - model.cmp_offset;
             check(strobes[code] == STROBES,
                   $sformatf("%0d strobes counted at code %0d", strobes[code], code));
-            check(verdicts[code] == 1 && verdict[code] === majority,
+            check(verdicts[code] == 1 && verdict[code] === beats[code],
                   $sformatf("code %0d voted %b on %0d of %0d strobes beating",
                             code, verdict[code], ones[code], strobes[code]));
-            margin = reading(code) - level - model.cmp_offset;
-            check(!(margin > clear && !majority) && !(margin < -clear && majority),
+            check(!(margin > clear && !beats[code]) && !(margin < -clear && beats[code]),
                   $sformatf("code %0d decided %b at %.3f mV from the level",
-                            code, majority, margin * 1.0e3));
+                            code, beats[code], margin * 1.0e3));
         end
         check(misplaced == 0,
               $sformatf("%0d strobes counted a decision not taken on their settled code",
                         misplaced));
 
         result_of(beats, result_kept, result_wide, result_empty);
-        result_bank = (result_wide || result_empty) ? bank_code : result_kept;
         if (finished) begin
             check(wide === result_wide && empty === result_empty,
                   $sformatf("wide %b empty %b on codes %b, expected %b %b",
                             wide, empty, beats, result_wide, result_empty));
             check(kept === result_kept,
                   $sformatf("kept %0d on codes %b, expected %0d", kept, beats, result_kept));
-            check(bank === result_bank,
-                  $sformatf("bank %0d after the sweep, expected %0d", bank, result_bank));
+            check(bank === (result_wide || result_empty ? bank_code : result_kept),
+                  $sformatf("bank %0d after the sweep", bank));
         end
     endtask
 
-    // One sweep from a start pulse of three cycles, followed code by code.
-    // start is pulsed again restart cycles after the first pulse (never if
-    // negative), and again as the last code ends if again_in_drain is set.
-    task automatic sweep(input int restart, input bit again_in_drain, output logic finished);
-        int         state;
-        int         code;
-        int         held;
-        int         waited;
-        int         limit;
-        int         start_off;
+    // -------------------------------------------------------------------------
+    // Sweep
+    // -------------------------------------------------------------------------
+
+    // start is high for three cycles from cycle 0 of a sweep, and again from
+    // restart_at and again_at where those are set
+    int sweep_cycle = 0;
+    int restart_at  = -1;
+    int again_at    = -1;
+    bit again       = 1'b0;
+
+    function automatic bit start_pulse(int from);
+        return from >= 0 && sweep_cycle >= from && sweep_cycle < from + 3;
+    endfunction
+
+    task automatic tick();
+        @(negedge clk);
+        sweep_cycle++;
+        start = start_pulse(0) || start_pulse(restart_at) || start_pulse(again_at);
+    endtask
+
+    task automatic sweep(output logic finished);
         logic [3:0] previous;
         logic [3:0] final_bank;
         logic [3:0] final_kept;
         logic [2:0] final_flags;
-        bit         order_clean;
-        bit         flags_clean;
-        bit         hold_clean;
+        int         waited = 0;
+        int         limit = DONE_LIMIT;
+        bit         clean = 1'b1;
 
-        // The reading at code 0 is computed again only on a bank change
-        if (bank === 4'd0)
-            refresh();
+        // The model computes a reading again only on a bank change, so a
+        // bank on code 0 leaves test mode briefly to go to bank_code
+        if (bank === 4'd0) begin
+            @(negedge clk) test_en = 1'b0;
+            repeat (3) @(negedge clk);
+            test_en = 1'b1;
+            repeat (3) @(negedge clk);
+        end
 
         clear_records();
         recording   = 1'b1;
-        state       = 0;
-        code        = 0;
-        held        = 0;
-        waited      = 0;
-        limit       = DONE_LIMIT;
-        order_clean = 1'b1;
-        flags_clean = 1'b1;
-        hold_clean  = 1'b1;
         finished    = 1'b0;
-        final_bank  = 'x;
-        final_kept  = 'x;
-        final_flags = 'x;
-
+        sweep_cycle = 0;
+        again_at    = -1;
         @(negedge clk) start = 1'b1;
-        previous  = bank;
-        start_off = 3;
-        for (int cycle = 1; cycle <= SWEEP_LIMIT + HOLD_CYCLES && state < 4; cycle++) begin
-            @(negedge clk);
-            if (cycle == start_off)
-                start = 1'b0;
-            if (cycle == restart) begin
-                start     = 1'b1;
-                start_off = cycle + 3;
+        previous = bank;
+
+        // Start to code 0
+        do begin
+            tick();
+            waited++;
+            if (bank !== 4'd0 && bank !== previous && clean) begin
+                check(1'b0, $sformatf("bank %0d before the sweep", bank));
+                clean = 1'b0;
             end
+        end while (bank !== 4'd0 && waited < START_LIMIT);
 
-            case (state)
-                // Start to code 0
-                0: begin
-                    waited++;
-                    if (bank === 4'd0) begin
-                        state = 1;
-                        held  = 1;
-                    end else begin
-                        if (bank !== previous && order_clean) begin
-                            check(1'b0, $sformatf("bank %0d before the sweep", bank));
-                            order_clean = 1'b0;
-                        end
-                        if (waited >= START_LIMIT)
-                            break;
-                    end
+        if (bank === 4'd0) begin
+            // Codes 0 to 15, DWELL cycles each, then the last votes to done
+            clean = 1'b1;
+            for (int step = 1; step <= CODES * DWELL; step++) begin
+                tick();
+                if (clean && (done !== 1'b0 || wide !== 1'b0 || empty !== 1'b0)) begin
+                    check(1'b0, $sformatf("done %b wide %b empty %b during the sweep at code %0d",
+                                          done, wide, empty, step / DWELL));
+                    clean = 1'b0;
                 end
-
-                // Codes 0 to 15, DWELL cycles each
-                1: begin
-                    if (flags_clean && (done !== 1'b0 || wide !== 1'b0 || empty !== 1'b0)) begin
-                        check(1'b0, $sformatf("done %b wide %b empty %b during the sweep at code %0d",
-                                              done, wide, empty, code));
-                        flags_clean = 1'b0;
-                    end
-                    if (bank === 4'(code) && held < DWELL) begin
-                        held++;
-                    end else if (held == DWELL && code < CODES - 1 && bank === 4'(code + 1)) begin
-                        code++;
-                        held = 1;
-                    end else if (held == DWELL && code == CODES - 1) begin
-                        state  = 2;
-                        waited = 0;
-                        if (again_in_drain) begin
-                            start     = 1'b1;
-                            start_off = cycle + 3;
-                        end
-                    end else begin
-                        check(1'b0, $sformatf("bank %0d after %0d cycles at code %0d",
-                                              bank, held, code));
-                        order_clean = 1'b0;
-                        state       = 2;
-                        waited      = 0;
-                        limit       = SWEEP_LIMIT;
-                    end
+                if (step < CODES * DWELL && bank !== 4'(step / DWELL)) begin
+                    check(1'b0, $sformatf("bank %0d in cycle %0d of the sweep", bank, step));
+                    limit = SWEEP_LIMIT;
+                    break;
                 end
-
-                // Last votes to done
-                2: begin
-                    waited++;
-                    if (done === 1'b1) begin
-                        finished    = 1'b1;
-                        state       = 3;
-                        waited      = 0;
-                        final_bank  = bank;
-                        final_kept  = kept;
-                        final_flags = {done, wide, empty};
-                    end else if (waited >= limit) begin
-                        break;
-                    end
-                end
-
-                // Result held
-                3: begin
-                    waited++;
-                    if (hold_clean && (bank !== final_bank || kept !== final_kept ||
-                                       {done, wide, empty} !== final_flags)) begin
-                        check(1'b0, $sformatf("result changed %0d cycles after done", waited));
-                        hold_clean = 1'b0;
-                    end
-                    if (waited >= HOLD_CYCLES)
-                        state = 4;
-                end
-
-                default: ;
-            endcase
-        end
-        start     = 1'b0;
-        recording = 1'b0;
-
-        if (state == 0)
+            end
+            if (again && limit == DONE_LIMIT) begin
+                again_at = sweep_cycle;
+                start    = 1'b1;
+            end
+            waited = 0;
+            do begin
+                tick();
+                waited++;
+            end while (done !== 1'b1 && waited < limit);
+            finished = done === 1'b1;
+            check(finished, $sformatf("no done within %0d cycles of the last code", limit));
+        end else begin
             check(1'b0, $sformatf("bank never left code %0d within %0d cycles of start",
                                   previous, START_LIMIT));
-        else if (state < 3)
-            check(1'b0, $sformatf("no done within %0d cycles of the last code", limit));
+        end
+
+        // Result held
+        final_bank  = bank;
+        final_kept  = kept;
+        final_flags = {done, wide, empty};
+        clean       = 1'b1;
+        for (int cycle = 1; finished && clean && cycle <= HOLD_CYCLES; cycle++) begin
+            tick();
+            clean = bank === final_bank && kept === final_kept && {done, wide, empty} === final_flags;
+            check(clean, $sformatf("result changed %0d cycles after done", cycle));
+        end
+        start      = 1'b0;
+        recording  = 1'b0;
+        restart_at = -1;
+        again      = 1'b0;
         evaluate(finished);
     endtask
 
-    // A sweep whose readings must beat the level at the codes of pattern,
-    // and whose longest run must give the answer
-    task automatic expect_sweep(input string name, input logic [CODES-1:0] pattern,
-                                input logic [3:0] answer_kept, input logic answer_wide,
-                                input logic answer_empty);
-        logic       finished;
-        logic [3:0] result_kept;
-        logic       result_wide;
-        logic       result_empty;
-        case_name = name;
-        check(reading_pattern() === pattern,
-              $sformatf("the readings beat the level at codes %b, not %b", reading_pattern(), pattern));
-        result_of(pattern, result_kept, result_wide, result_empty);
-        check(result_kept == answer_kept && result_wide == answer_wide && result_empty == answer_empty,
-              "the case's own answer disagrees with the longest run");
-        sweep(-1, 1'b0, finished);
-    endtask
-
-    // The tester's search: raise the level while the run is wide, step back
-    // with half the step when a sweep is empty, and stop on a clean trim
-    task automatic search(output int sweeps, output logic trimmed);
-        real  step;
-        logic finished;
-        level   = FIRST_LEVEL;
-        step    = FIRST_STEP;
-        trimmed = 1'b0;
-        sweeps  = 0;
-        while (sweeps < MAX_SWEEPS && !trimmed) begin
-            sweep(-1, 1'b0, finished);
+    // Raise the level while the run is wide, step back with half the step
+    // when a sweep is empty, and stop on a clean trim
+    task automatic search();
+        real  step = FIRST_STEP;
+        int   sweeps = 0;
+        logic finished = 1'b1;
+        logic trimmed = 1'b0;
+        level = FIRST_LEVEL;
+        while (sweeps < MAX_SWEEPS && finished && !trimmed) begin
+            sweep(finished);
             sweeps++;
-            if (!finished)
-                break;
             if (wide) begin
                 level += step;
             end else if (empty) begin
                 step  /= 2.0;
                 level -= step;
             end else begin
-                trimmed = 1'b1;
+                trimmed = finished;
             end
         end
+        check(trimmed, $sformatf("no clean trim after %0d sweeps", sweeps));
     endtask
 
-    // ---------------------------------------------------------------------------
-    // Cases
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
+    // Case words
+    // -------------------------------------------------------------------------
 
-    int   sweeps;
-    logic trimmed;
-    logic finished;
-    int   best;
-    int   distance;
-    real  top;
+    logic [CODES-1:0] codes;
+    int               answer_kept;
+    string            answer_flag;
+
+    task automatic act();
+        int               number;
+        real              value;
+        logic             finished;
+        bit               found = 1'b0;
+        logic [CODES-1:0] shape;
+
+        // Readings and level
+        if (word == "typical" || word == "noisy" || word == "loud")
+            restore_typical(word == "noisy" ? model.required("cmp_noise") :
+                            word == "loud" ? NOISY_RMS : 0.0);
+        else if ($sscanf(word, "lg*%f", value) == 1)
+            model.lg *= value;
+        else if ($sscanf(word, "bank*%f", value) == 1)
+            for (int code = 0; code < CODES; code++)
+                load_code(code, code, value);
+        else if ($sscanf(word, "shape=%b", shape) == 1) begin
+            level = 0.5 * (reading(high_code) + reading(low_code)) - model.cmp_offset;
+            for (int code = 0; code < CODES; code++)
+                load_code(code, shape[code] ? high_code : low_code, 1.0);
+        end else if ($sscanf(word, "rank%d", number) == 1)
+            level = 0.5 * (ranked(number) + ranked(number + 1)) - model.cmp_offset;
+        else if ($sscanf(word, "top+%f", value) == 1)
+            level = reading(high_code) + value * 1.0e-3;
+        else if (word == "mean") begin
+            level = 0.0;
+            for (int code = 0; code < CODES; code++)
+                level += reading(code) / CODES;
+        end else if ($sscanf(word, "seed=%d", number) == 1)
+            model.noise_seed = number;
+
+        // Sweeps
+        else if (word == "sweep")
+            sweep(finished);
+        else if (word == "search")
+            search();
+        else if ($sscanf(word, "restart=%d", number) == 1)
+            restart_at = number;
+        else if (word == "again")
+            again = 1'b1;
+
+        // Tester
+        else if (word == "start") begin
+            @(negedge clk) start = 1'b1;
+            repeat (3) @(negedge clk);
+            start = 1'b0;
+        end else if ($sscanf(word, "bank=%d", number) == 1) begin
+            for (int cycle = 0; cycle < START_LIMIT + DWELL * (number + 1) && !found; cycle++) begin
+                @(negedge clk);
+                found = bank === 4'(number);
+            end
+            check(found, $sformatf("bank never reached code %0d", number));
+        end else if ($sscanf(word, "test_en=%d", number) == 1)
+            test_en = number;
+        else if ($sscanf(word, "pd=%d", number) == 1)
+            pd = number;
+        else if ($sscanf(word, "rst_n=%d", number) == 1)
+            rst_n = number;
+        else if ($sscanf(word, "start=%d", number) == 1)
+            start = number;
+        else if ($sscanf(word, "bank_code=%d", number) == 1)
+            bank_code = number;
+        else if (word == "stop")
+            @(negedge clk) clock_run = 1'b0;
+        else if (word == "run")
+            clock_run = 1'b1;
+        else if (word == "watch")
+            watching = 1'b1;
+        else if ($sscanf(word, "neg%d", number) == 1)
+            repeat (number) @(negedge clk);
+        else if ($sscanf(word, "edge+%d", number) == 1)
+            @(posedge clk) #(number);
+        else if ($sscanf(word, "#%d", number) == 1)
+            #(number);
+
+        // Checks
+        else if (word == "idle")
+            #1 expect_idle();
+        else if ($sscanf(word, "idle%d", number) == 1)
+            repeat (number) @(negedge clk) expect_idle();
+        else if (word == "fused")
+            #1 check(bank === bank_code && !done && !wide && !empty,
+                     $sformatf("bank %0d done %b wide %b empty %b", bank, done, wide, empty));
+        else if (word == "off")
+            #1 check(vdet == 0.0 && cmp === 1'b0, $sformatf("vdet %.3f V cmp %b", vdet, cmp));
+        else if ($sscanf(word, "quiet%d", number) == 1)
+            quiet(number);
+        else if (word == "near") begin
+            number = best_s11_code();
+            check(int'(kept) >= number - 1 && int'(kept) <= number + 1,
+                  $sformatf("kept %0d, best S11 at code %0d", kept, number));
+        end else if (word == "vote")
+            ;
+        else if (word.len() == 19 && $sscanf(word, "%b", codes) == 1)
+            check(reading_pattern() === codes,
+                  $sformatf("the readings beat the level at codes %b", reading_pattern()));
+        else if (word.len() <= 2 && $sscanf(word, "%d", number) == 1)
+            answer_kept = number;
+        else if (word == "w" || word == "e" || word == "-")
+            answer_flag = word;
+        else
+            $fatal(1, "unknown word %s in case %s", word, case_name);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Case loop
+    // -------------------------------------------------------------------------
+
+    // Each word of line from position from up to position to
+    task automatic run(input string line, input int from, input int to);
+        int first = -1;
+        for (int position = from; position <= to; position++)
+            if (position == to || line[position] == " ") begin
+                if (first >= 0) begin
+                    word = line.substr(first, position - 1);
+                    act();
+                end
+                first = -1;
+            end else if (first < 0) begin
+                first = position;
+            end
+    endtask
 
     initial begin
-        #1 save_typical();
+        string      line;
+        int         bar [2];
+        int         last;
+        logic [3:0] result_kept;
+        logic       result_wide;
+        logic       result_empty;
 
-        // First reset, clock running
-        repeat (3) @(negedge clk);
-        watching = 1'b1;
-        expect_idle("during the first reset");
-        rst_n = 1'b1;
-        @(negedge clk);
-        expect_idle("after the first reset");
-
-        // Normal mode follows the fused code at once
-        case_name = "normal mode";
-        bank_code = 4'd3;
-        #1 check(bank === 4'd3, $sformatf("bank %0d with bank_code 3", bank));
-        bank_code = 4'd9;
-        #1 check(bank === 4'd9, $sformatf("bank %0d with bank_code 9", bank));
-        bank_code = HOME_CODE;
-        @(negedge clk) test_en = 1'b1;
-        // The detector's bias settles before the first start
-        repeat (10) @(negedge clk);
-
-        // Production search on the typical readings
-        case_name = "typical search";
-        restore_typical(typical_noise);
-        best = best_s11_code();
-        search(sweeps, trimmed);
-        check(trimmed, $sformatf("no clean trim after %0d sweeps", sweeps));
-        distance = int'(kept) - best;
-        check(distance >= -1 && distance <= 1,
-              $sformatf("kept %0d, best S11 at code %0d", kept, best));
-
-        // Typical readings, quiet comparator
-        restore_typical(0.0);
-        top = reading(high_code);
-        level_below(3);
-        expect_sweep("three codes on the typical readings", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-        level_below(5);
-        expect_sweep("wide on the typical readings", 16'b0000_0011_1110_0000, 4'd7, 1'b1, 1'b0);
-        level = top + 5.0e-3;
-        expect_sweep("empty on the typical readings", 16'h0000, 4'd0, 1'b0, 1'b1);
-        bank_code = 4'd6;
-        level = top + 0.1e-3;
-        expect_sweep("empty just above the peak", 16'h0000, 4'd0, 1'b0, 1'b1);
-        bank_code = HOME_CODE;
-
-        // Peak moved to the ends of the bank
-        restore_typical(0.0);
-        model.lg = 1.6 * typical_lg;
-        level_below(2);
-        expect_sweep("peak at code 0 by Lg, two codes", 16'b0000_0000_0000_0011, 4'd0, 1'b0, 1'b0);
-        level_below(3);
-        expect_sweep("peak at code 0 by Lg, three codes", 16'b0000_0000_0000_0111, 4'd1, 1'b0, 1'b0);
-        restore_typical(0.0);
-        for (int code = 0; code < CODES; code++)
-            model.c_bank[code] = 0.5 * typical_c_bank[code];
-        level_below(1);
-        expect_sweep("peak at code 15 by the bank, one code", 16'b1000_0000_0000_0000, 4'd15, 1'b0, 1'b0);
-        level_below(2);
-        expect_sweep("peak at code 15 by the bank, two codes", 16'b1100_0000_0000_0000, 4'd14, 1'b0, 1'b0);
-
-        // Shaped readings
-        shape(16'b0000_0000_0000_0001);
-        expect_sweep("single code 0", 16'b0000_0000_0000_0001, 4'd0, 1'b0, 1'b0);
-        shape(16'b1000_0000_0000_0000);
-        expect_sweep("single code 15", 16'b1000_0000_0000_0000, 4'd15, 1'b0, 1'b0);
-        shape(16'b1110_0000_0000_0000);
-        expect_sweep("three codes at the top", 16'b1110_0000_0000_0000, 4'd14, 1'b0, 1'b0);
-        shape(16'b0011_1000_0000_0000);
-        expect_sweep("three codes", 16'b0011_1000_0000_0000, 4'd12, 1'b0, 1'b0);
-        shape(16'b0000_0000_0011_0000);
-        expect_sweep("even run of two", 16'b0000_0000_0011_0000, 4'd4, 1'b0, 1'b0);
-        shape(16'b0000_0011_1000_0110);
-        expect_sweep("split runs, the later longer", 16'b0000_0011_1000_0110, 4'd8, 1'b0, 1'b0);
-        shape(16'b0000_0100_0001_1100);
-        expect_sweep("split runs, the earlier longer", 16'b0000_0100_0001_1100, 4'd3, 1'b0, 1'b0);
-        shape(16'b0000_1110_0000_1110);
-        expect_sweep("equal runs of three", 16'b0000_1110_0000_1110, 4'd2, 1'b0, 1'b0);
-        shape(16'b0011_0000_0001_1000);
-        expect_sweep("equal runs of two", 16'b0011_0000_0001_1000, 4'd3, 1'b0, 1'b0);
-        shape(16'b0000_0100_0010_0000);
-        expect_sweep("equal single codes", 16'b0000_0100_0010_0000, 4'd5, 1'b0, 1'b0);
-        shape(16'b0000_0000_0001_1110);
-        expect_sweep("even wide run of four", 16'b0000_0000_0001_1110, 4'd2, 1'b1, 1'b0);
-        shape(16'b1111_1100_0000_0011);
-        expect_sweep("wide run after a short one", 16'b1111_1100_0000_0011, 4'd12, 1'b1, 1'b0);
-        shape(16'hffff);
-        expect_sweep("every code beats", 16'hffff, 4'd7, 1'b1, 1'b0);
-        shape(16'h0000);
-        expect_sweep("no code beats", 16'h0000, 4'd0, 1'b0, 1'b1);
-
-        // Majority vote under a loud comparator
-        restore_typical(NOISY_RMS);
-        level = 0.0;
-        for (int code = 0; code < CODES; code++)
-            level += reading(code) / CODES;
-        for (int seed = 1; seed <= 6; seed++) begin
-            case_name = $sformatf("noisy comparator, seed %0d", seed);
-            model.noise_seed = seed;
-            sweep(-1, 1'b0, finished);
+        #1;
+        for (int code = 1; code < CODES; code++) begin
+            high_code = reading(code) > reading(high_code) ? code : high_code;
+            low_code  = reading(code) < reading(low_code) ? code : low_code;
         end
 
-        // Start again during a sweep
-        restore_typical(0.0);
-        level_below(3);
-        case_name = "start again mid-sweep";
-        sweep(40, 1'b0, finished);
-        case_name = "start again as the last code ends";
-        sweep(-1, 1'b1, finished);
+        foreach (cases[index]) begin
+            line = cases[index];
+            bar[0] = line.len();
+            bar[1] = line.len();
+            for (int position = line.len() - 1; position >= 0; position--)
+                if (line[position] == "|") begin
+                    bar[0] = position;
+                    if (bar[1] == line.len())
+                        bar[1] = position;
+                end
+            last = bar[0] - 1;
+            while (line[last] == " ")
+                last--;
+            case_name = line.substr(0, last);
+            word      = "";
+            codes     = 'x;
+            run(line, bar[0] + 1, bar[1]);
+            run(line, bar[1] + 1, line.len());
 
-        // test_en falling mid-sweep
-        case_name = "test_en falling mid-sweep";
-        pulse_start();
-        wait_bank(4'd7, 80);
-        @(posedge clk) #5 test_en = 1'b0;
-        #1 check(bank === bank_code && !done && !wide && !empty,
-                 $sformatf("bank %0d done %b as test_en falls", bank, done));
-        repeat (3) @(negedge clk);
-        test_en = 1'b1;
-        quiet(QUIET_CYCLES, "after the aborted sweep");
-        expect_sweep("sweep after test_en returns", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-
-        // pd rising mid-sweep
-        case_name = "pd rising mid-sweep";
-        pulse_start();
-        wait_bank(4'd7, 80);
-        @(posedge clk) #5 pd = 1'b1;
-        #1 check(bank === bank_code && !done && !wide && !empty,
-                 $sformatf("bank %0d done %b as pd rises", bank, done));
-        #1 check(vdet == 0.0 && cmp === 1'b0,
-                 $sformatf("vdet %.3f V cmp %b with pd high", vdet, cmp));
-        repeat (3) @(negedge clk);
-        pd = 1'b0;
-        quiet(QUIET_CYCLES, "after the aborted sweep");
-        expect_sweep("sweep after pd falls", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-
-        case_name = "test_en falling after a trim";
-        @(posedge clk) #5 test_en = 1'b0;
-        #1 check(bank === bank_code && !done && !wide && !empty,
-                 $sformatf("bank %0d done %b as test_en falls", bank, done));
-        repeat (3) @(negedge clk);
-        test_en = 1'b1;
-        quiet(20, "after test_en returns");
-
-        // test_en low for one cycle in each cycle of the last code
-        for (int drop = 0; drop < DWELL; drop++) begin
-            case_name = $sformatf("test_en low in cycle %0d of code 15", drop);
-            pulse_start();
-            wait_bank(4'd15, 120);
-            repeat (drop) @(negedge clk);
-            test_en = 1'b0;
-            @(negedge clk) test_en = 1'b1;
-            quiet(QUIET_CYCLES, "after the aborted sweep");
+            // A sweep's codes must give its own kept and flags
+            if (!$isunknown(codes)) begin
+                result_of(codes, result_kept, result_wide, result_empty);
+                check(result_kept == answer_kept && result_wide == (answer_flag == "w") &&
+                      result_empty == (answer_flag == "e"),
+                      "the case's own answer disagrees with the longest run");
+            end
         end
-
-        // rst_n falling mid-sweep
-        expect_sweep("sweep before reset", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-        case_name = "rst_n falling mid-sweep";
-        pulse_start();
-        wait_bank(4'd9, 80);
-        @(posedge clk) #7 rst_n = 1'b0;
-        #1 expect_idle("as reset asserts");
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
-        #1 expect_idle("as reset releases");
-        quiet(QUIET_CYCLES, "after reset");
-        expect_sweep("sweep after reset", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-
-        // Start held high through reset
-        case_name = "start held through reset";
-        @(negedge clk) begin
-            rst_n = 1'b0;
-            start = 1'b1;
-        end
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
-        quiet(20, "with start high");
-        start = 1'b0;
-        quiet(QUIET_CYCLES, "after start falls");
-        expect_sweep("sweep after start was held", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-
-        // Reset with the clock running
-        case_name = "reset with the clock running";
-        @(posedge clk) #10 rst_n = 1'b0;
-        #1 expect_idle("as reset asserts");
-        repeat (2) begin
-            @(negedge clk);
-            expect_idle("during reset");
-        end
-        @(posedge clk) #10 rst_n = 1'b1;
-        #1 expect_idle("as reset releases");
-        repeat (3) begin
-            @(negedge clk);
-            expect_idle("after reset");
-        end
-        expect_sweep("sweep before the clock stops", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-
-        // Reset with the clock stopped
-        case_name = "reset with the clock stopped";
-        @(negedge clk) clock_run = 1'b0;
-        #100 rst_n = 1'b0;
-        #1 expect_idle("as reset asserts");
-        #100 rst_n = 1'b1;
-        #1 expect_idle("as reset releases");
-        #100 expect_idle("with the clock still stopped");
-        clock_run = 1'b1;
-        repeat (3) begin
-            @(negedge clk);
-            expect_idle("as the clock restarts");
-        end
-        expect_sweep("sweep after the clock restarts", 16'b0000_0001_1100_0000, 4'd7, 1'b0, 1'b0);
-
-        // test_en falling with the clock stopped
-        case_name = "test_en falling with the clock stopped";
-        @(negedge clk) clock_run = 1'b0;
-        #100 test_en = 1'b0;
-        #1 check(bank === bank_code && !done && !wide && !empty,
-                 $sformatf("bank %0d done %b as test_en falls", bank, done));
-        #100 check(bank === bank_code && !done,
-                   $sformatf("bank %0d done %b with the clock still stopped", bank, done));
-        clock_run = 1'b1;
-        repeat (3) @(negedge clk);
-        test_en = 1'b1;
-        quiet(20, "after the clock restarts");
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknowns);

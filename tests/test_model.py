@@ -129,18 +129,57 @@ def test_inductive_bank_fails():
 
 
 def test_detector_law_recovered():
-    amplitudes = np.array([0.0, 0.02, 0.04, 0.06, 0.08, 0.1])
-    readings = 0.3 + 25.0 * amplitudes**2 - 400.0 * amplitudes**4
+    amplitudes = [0.06, 0.0, 0.12, 0.03, 0.09]
+    readings = [0.3 + 25.0 * a**2 for a in amplitudes]
     law = model.detector_law(amplitudes, readings)
-    assert law["det_v0"] == pytest.approx(0.3)
-    assert law["det_k2"] == pytest.approx(25.0)
-    assert law["det_k4"] == pytest.approx(-400.0)
-    assert law["det_a_max"] == pytest.approx(0.1)
+    assert law["det_points"] == 5
+    assert [law[f"det_amplitude{index}"] for index in range(5)] == [0.0, 0.03, 0.06, 0.09, 0.12]
+    assert law["det_reading0"] == pytest.approx(0.3)
+    assert law["det_reading4"] == pytest.approx(0.3 + 25.0 * 0.12**2)
+
+
+def test_dead_detector_keeps_its_law():
+    law = model.detector_law([0.0, 0.03, 0.06, 0.09], [0.29, 0.29, 0.29, 0.29])
+    assert law["det_reading3"] == pytest.approx(0.29)
 
 
 def test_detector_law_needs_points():
     with pytest.raises(ValueError):
         model.detector_law([0.0, 0.1, 0.2], [0.3, 0.5, 0.9])
+
+
+def test_detector_law_needs_a_silent_point():
+    with pytest.raises(ValueError):
+        model.detector_law([0.03, 0.06, 0.09, 0.12], [0.32, 0.39, 0.5, 0.66])
+
+
+def test_detector_law_needs_distinct_amplitudes():
+    with pytest.raises(ValueError):
+        model.detector_law([0.0, 0.03, 0.06, 0.06], [0.3, 0.32, 0.39, 0.4])
+
+
+def test_law_exponent_of_known_laws():
+    amplitudes = [0.0, 0.03, 0.06, 0.09, 0.12, 0.15]
+    square = model.detector_law(amplitudes, [0.3 + 25.0 * a**2 for a in amplitudes])
+    cube = model.detector_law(amplitudes, [0.3 + 200.0 * a**3 for a in amplitudes])
+    assert model.law_exponent(square, 0.05, 0.16) == pytest.approx(2.0)
+    assert model.law_exponent(cube, 0.0, 1.0) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        model.law_exponent(square, 0.10, 0.14)
+
+
+def test_law_exponent_needs_a_rise():
+    amplitudes = [0.0, 0.03, 0.06, 0.09]
+    flat = model.detector_law(amplitudes, [0.29, 0.29, 0.29, 0.29])
+    with pytest.raises(ValueError):
+        model.law_exponent(flat, 0.0, 0.1)
+
+
+def test_tone_margin_takes_the_worse_level():
+    assert model.tone_margin({"tone_low": 0, "tone_high": 3}) == 3
+    assert model.tone_margin({"tone_high": 0, "tone_low": 3}) == 3
+    with pytest.raises(ValueError):
+        model.tone_margin({"tone_low": 0})
 
 
 def test_comparator_offset_in_either_order():

@@ -2,59 +2,15 @@
 # test_trim.py   Tests of the trim bench's measurement code
 # ==============================================================================
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
-
-
-# ------------------------------------------------------------------------------
-# Figures
-# ------------------------------------------------------------------------------
-
-def test_figures_read_from_log():
-    log = "Circuit: x\ns11_code3 = -12.5\nNo. of Data Rows : 9\nkept_code = 7\n"
-    assert trim.read_figures(log) == {"s11_code3": -12.5, "kept_code": 7.0}
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(ValueError):
-        trim.read_figures("kept_code = seven\n")
-
-
-def test_missing_code_fails():
-    figures = {f"s11_code{code}": -10.0 for code in range(16) if code != 9}
-    with pytest.raises(ValueError):
-        trim.s11_by_code(figures)
-
-
-# ------------------------------------------------------------------------------
-# Best code
-# ------------------------------------------------------------------------------
-
-def test_best_code_is_lowest_s11():
-    values = [-5.0 - code for code in range(16)]
-    assert trim.best_code(values) == 15
-    assert trim.best_code(values[::-1]) == 0
-
-
-def test_best_code_inside_the_range():
-    values = [-8.0] * 16
-    values[6] = -19.0
-    values[7] = -18.5
-    assert trim.best_code(values) == 6
-    values[6], values[7] = values[7], values[6]
-    assert trim.best_code(values) == 7
-
-
-def test_best_code_needs_sixteen():
-    with pytest.raises(ValueError):
-        trim.best_code([-10.0] * 15)
 
 
 # ------------------------------------------------------------------------------
@@ -86,50 +42,6 @@ def test_missing_reading_fails():
 
 
 # ------------------------------------------------------------------------------
-# Code error
-# ------------------------------------------------------------------------------
-
-def test_code_error_both_sides():
-    assert trim.code_error(9, 7, True, False, False) == 2
-    assert trim.code_error(7, 9, True, False, False) == 2
-    assert trim.code_error(8, 8, True, False, False) == 0
-
-
-@pytest.mark.parametrize("done, wide, empty", [
-    (False, False, False),
-    (True, True, False),
-    (True, False, True),
-])
-def test_code_error_without_a_clean_trim(done, wide, empty):
-    assert trim.code_error(8, 8, done, wide, empty) == 16
-
-
-def test_logic_levels():
-    assert trim.logic_level(1.19, 1.2) is True
-    assert trim.logic_level(0.01, 1.2) is False
-    with pytest.raises(ValueError):
-        trim.logic_level(0.6, 1.2)
-    with pytest.raises(ValueError):
-        trim.logic_level(2.0, 1.2)
-
-
-# ------------------------------------------------------------------------------
-# Kit cells
-# ------------------------------------------------------------------------------
-
-def test_kit_cells_only_where_missing():
-    text = trim.kit_cells(".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n",
-                          ["sg13g2_buf_1", "sg13g2_buf_2"])
-    assert ".subckt sg13g2_buf_1 " in text
-    assert "sg13g2_buf_2" not in text
-
-
-def test_unknown_kit_cell_fails():
-    with pytest.raises(ValueError):
-        trim.kit_cells("", ["sg13g2_nokit_1"])
-
-
-# ------------------------------------------------------------------------------
 # Controller outputs
 # ------------------------------------------------------------------------------
 
@@ -141,6 +53,15 @@ def test_longest_run():
     assert trim.longest_run(decisions[::-1]) == 3
     assert trim.longest_run([False] * 16) == 0
     assert trim.longest_run([True] * 16) == 16
+
+
+def test_logic_levels():
+    assert trim.logic_level(1.19, 1.2) is True
+    assert trim.logic_level(0.01, 1.2) is False
+    with pytest.raises(ValueError):
+        trim.logic_level(0.6, 1.2)
+    with pytest.raises(ValueError):
+        trim.logic_level(2.0, 1.2)
 
 
 def test_code_from_bits():
@@ -155,22 +76,6 @@ def test_code_with_a_missing_or_stuck_bit_fails():
         trim.code_of({"kp0": 1.2, "kp1": 0.0, "kp2": 1.2}, "kp", 1.2)
     with pytest.raises(ValueError):
         trim.code_of({"kp0": 1.2, "kp1": 0.6, "kp2": 1.2, "kp3": 0.0}, "kp", 1.2)
-
-
-# ------------------------------------------------------------------------------
-# Kit
-# ------------------------------------------------------------------------------
-
-def test_unset_kit_fails(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KeyError):
-        trim.kit_folder()
-
-
-def test_missing_kit_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(FileNotFoundError):
-        trim.kit_folder()
 
 
 # ------------------------------------------------------------------------------
@@ -226,6 +131,31 @@ def test_reference_reading():
         trim.reference_reading({"reference_code8": 0.6982}, 7)
 
 
+def test_decision_offset_against_the_mean():
+    figures = {"reference_flip": 0.727420, "reference_mean": 0.727479,
+               "reference_search_edge": 0.0}
+    assert trim.decision_offset(figures, 7) == pytest.approx(-0.059e-3)
+    figures["reference_flip"] = 0.727579
+    assert trim.decision_offset(figures, 7) == pytest.approx(0.1e-3)
+
+
+def test_decision_offset_fails_at_the_window_edge():
+    figures = {"reference_flip": 0.729476, "reference_mean": 0.727479,
+               "reference_search_edge": 1.0}
+    with pytest.raises(ValueError):
+        trim.decision_offset(figures, 7)
+
+
+def test_decision_offset_needs_a_flip_and_a_mean():
+    with pytest.raises(ValueError):
+        trim.decision_offset({"reference_mean": 0.7275, "reference_search_edge": 0.0}, 7)
+    with pytest.raises(ValueError):
+        trim.decision_offset({"reference_flip": -1.0, "reference_mean": 0.7275,
+                              "reference_search_edge": 0.0}, 7)
+    with pytest.raises(ValueError):
+        trim.decision_offset({"reference_flip": 0.7275, "reference_mean": 0.7275}, 7)
+
+
 def test_step_share():
     assert trim.step_share({"full_step_share": 0.9954}, "cosim") == 0.9954
     with pytest.raises(ValueError):
@@ -241,7 +171,7 @@ def test_step_share():
 # ------------------------------------------------------------------------------
 
 def sweep_deck():
-    return (trim.ROOT / "benches/trim_cosim.sp").read_text()
+    return (ROOT / "benches/trim_cosim.sp").read_text()
 
 
 def test_deck_step():
@@ -254,13 +184,26 @@ def test_deck_step():
 def test_reference_deck_holds_the_code():
     text = trim.reference_deck(sweep_deck(), 5)
     assert re.search(r"^Vstart\s+start_src 0\s+0$", text, re.M)
-    assert re.search(r"^Vbc0\s+bc0 0\s+\{vdd\}$", text, re.M)
-    assert re.search(r"^Vbc1\s+bc1 0\s+0$", text, re.M)
-    assert re.search(r"^Vbc2\s+bc2 0\s+\{vdd\}$", text, re.M)
-    assert re.search(r"^Vbc3\s+bc3 0\s+0$", text, re.M)
+    assert re.search(r"^Vcode\s+code_level 0\s+5$", text, re.M)
     assert re.search(r"^\.csparam\s+held_code\s*=\s*5$", text, re.M)
     assert "pwl(0 0 700n" not in text
     assert trim.deck_step(text) == pytest.approx(15e-12)
+
+
+def test_only_the_reference_deck_searches():
+    sweep = sweep_deck()
+    assert re.search(r"^\.param\s+search\s*=\s*0$", sweep, re.M)
+    text = trim.reference_deck(sweep, 7)
+    assert re.search(r"^\.param\s+search\s*=\s*1$", text, re.M)
+    assert re.search(r"^\.csparam\s+t_stop\s*=\s*1940n$", text, re.M)
+
+
+def test_search_ends_before_the_reference_run():
+    text = trim.reference_deck(sweep_deck(), 7)
+    value = {name: float(re.search(rf"^\.param\s+{name}\s*=\s*([\d.]+)", text, re.M).group(1))
+             for name in ("t_search", "search_steps")}
+    t_flip = value["t_search"] * 1e-9 + (value["search_steps"] + 0.4) * 50e-9
+    assert t_flip < 1940e-9
 
 
 def test_reference_deck_step_and_tolerance():
@@ -276,48 +219,6 @@ def test_reference_deck_fails_on_a_changed_template():
     with pytest.raises(ValueError):
         trim.reference_deck(sweep.replace("Vstart", "Vgo"), 7)
     with pytest.raises(ValueError):
-        trim.reference_deck(sweep + "Vbc2    bc2 0  0\n", 7)
+        trim.reference_deck(sweep + "Vcode   code_level 0  3\n", 7)
     with pytest.raises(ValueError):
         trim.reference_deck(sweep, 16)
-
-
-# ------------------------------------------------------------------------------
-# Runs side by side
-# ------------------------------------------------------------------------------
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice that prints the deck's own figure lines, or fails on a deck that asks."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\ngrep -q '^fail' \"$2\" && exit 1\nsed -n 's/^echo //p' \"$2\"\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    monkeypatch.setattr(trim, "POLL_SECONDS", 0.01)
-    return tmp_path
-
-
-def test_runs_give_every_figure(fake_ngspice):
-    runs = trim.Runs(fake_ngspice, limit=2)
-    for code in range(5):
-        runs.add(f"reference_code{code}", f"echo reference_code{code} = 0.69{code}\n")
-    assert len(runs.running) == 2
-    first, = runs.wait("reference_code3")
-    assert first == {"reference_code3": 0.693}
-    runs.finish()
-    assert runs.figures["reference_code4"] == {"reference_code4": 0.694}
-    assert not runs.running and not runs.queued
-
-
-def test_runs_fail_on_a_failed_run(fake_ngspice):
-    runs = trim.Runs(fake_ngspice)
-    runs.add("good", "echo x = 1\n")
-    runs.add("bad", "fail\n")
-    with pytest.raises(ValueError):
-        runs.add("good", "echo x = 2\n")
-    with pytest.raises(RuntimeError):
-        runs.finish()
-    runs.stop()
-    with pytest.raises(ValueError):
-        runs.wait("unknown")

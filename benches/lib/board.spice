@@ -28,10 +28,10 @@
 .param f_rf          = 2.45e9
 .param f_trim        = 2.11e9
 .param p_trim_dbm    = -33
-* Halfway between the third and fourth highest readings of the sweep (trim
-* bench, typ, extracted core, 15 ps with pre-warped tones), code 8 at
-* 0.729003 V and code 5 at 0.724872 V
-.param level_trim    = 0.72694
+* Halfway between the third and fourth highest readings (held-code reference
+* runs of the trim deck, typ, extracted core, 15 ps with pre-warped tones),
+* code 8 at 0.550035 V and code 5 at 0.546438 V
+.param level_trim    = 0.54824
 
 * ------------------------------------------------------------------------------
 * Fused bank code of the whole-macro benches
@@ -45,9 +45,3 @@
 .param bank_code_slow_hot  = 6
 .param bank_code_slow_cold = 6
 .param bank_code_fast_cold = 8
-
-* Bits of the typical code, for the benches that run at typical only
-.param bank_fused_b0       = {bank_code_typ - 2*floor(bank_code_typ/2)}
-.param bank_fused_b1       = {floor(bank_code_typ/2) - 2*floor(bank_code_typ/4)}
-.param bank_fused_b2       = {floor(bank_code_typ/4) - 2*floor(bank_code_typ/8)}
-.param bank_fused_b3       = {floor(bank_code_typ/8)}

@@ -278,9 +278,10 @@ a smaller bank capacitance than the best match at the same frequency.
 4. Set level to 0.2 V and raise start for at least two clk cycles. A sweep takes about 100 clk
    cycles (5 us), after which done is high.
 5. While done is high and wide is high, raise level by 10 mV and pulse start again.
-6. At the first sweep that ends with empty high, step level back by 10 mV and go on raising
-   it in steps of 0.25 mV, because neighbouring codes differ by about a millivolt near the
-   top. At each later empty sweep, step level back by the last step and halve the step.
+6. At the first sweep that ends with wide low, whether empty is high or not, step level back
+   by 10 mV and go on raising it in steps of 0.25 mV, because neighbouring codes differ by
+   about a millivolt near the top. At each later empty sweep, step level back by the last step
+   and halve the step.
 7. Stop when done is high and wide and empty are both low. Fuse kept into bank_code and clear
    test_en. The bank returns to bank_code as soon as test_en is low, with or without clk.
 

@@ -55,8 +55,10 @@ module model_trim_tb;
     endtask
 
     // Raise the level by the coarse step while the run is wide. At the first
-    // empty sweep, step back and go on with the fine step, and at each later
-    // one step back and halve it. Stop on done with neither flag.
+    // sweep that is not wide, step back and go on with the fine step, and at
+    // each later empty one step back and halve it. Stop on done with neither
+    // flag. A coarse step that ends on a narrow run is not kept, because the
+    // level may then sit between the top readings.
     task automatic search(input real first_level, input real coarse_step, input real fine_step,
                           output int sweeps, output logic trimmed);
         real  step;
@@ -74,7 +76,7 @@ module model_trim_tb;
                 break;
             if (wide) begin
                 level += step;
-            end else if (empty) begin
+            end else if (empty || coarse) begin
                 level -= step;
                 step   = coarse ? fine_step : step / 2.0;
                 coarse = 1'b0;

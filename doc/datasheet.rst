@@ -298,7 +298,7 @@ test_en high to the first start        >= 0.5 us             detector bias at th
 start high                             >= 2 clk cycles       two-flop synchroniser, one edge is seen
 rst_n high to the first start          >= 1 clk cycle        a start at the first edge counts as held
 test_en high through a sweep           whole sweep           one low cycle ends the sweep without done
-level settled before start             >= 100 ns             7.1 kohm and 700 fF inside the macro
+level settled before start             >= 100 ns             7.1 kohm and 710 fF inside the macro
 Sweep length                           about 100 clk cycles  96 cycles and the synchroniser latency
 =====================================  ====================  ======================================
 
@@ -331,13 +331,13 @@ test mode with no sweep running                bank shows bank_code unless done 
                                                wide and empty low
 =============================================  ===============================================
 
-At typical the three highest readings are codes 7, 6 and 8 (0.73090, 0.72925 and
-0.72900 V) and the fourth, code 5, reads 0.72487 V (trim bench, typ, extracted core, 15 ps
-converged step). The level of 0.72694 V between the third and fourth keeps code 7, the best
-code, in the trim bench's run at that level, with codes 6, 7 and 8 above the level. The
-second neighbours of the peak read 6.03 mV below it, and the third and fourth readings lie
-4.1 mV apart, so the comparator's offset from its kickback (0.3 to 0.6 mV before this input
-network) does not decide the run.
+At typical the three highest readings are codes 7, 6 and 8 (0.55175, 0.55030 and
+0.55004 V) and the fourth, code 5, reads 0.54644 V (held-code reference runs of the trim
+deck, typ, extracted core, 15 ps converged step). The level of 0.54824 V between the third and
+fourth is the trim bench's level, and the third and fourth readings lie 3.6 mV apart. The
+latch's decision flips within 0.1 mV of each of the four highest readings (decision_offset,
+trim bench), so the comparator compares the readings and its kickback does not decide the
+run.
 
 .. image:: trim_readings.png
 
@@ -397,11 +397,11 @@ below gives (flow bench).
 ===========================  ===============  ======================================
 Figure                       Result           Condition
 ===========================  ===============  ======================================
-Worst setup slack            3.03 ns          slow Liberty corner, 5 % derate
-Worst hold slack             0.20 ns          fast Liberty corner, 5 % derate
+Worst setup slack            2.90 ns          slow Liberty corner, 5 % derate
+Worst hold slack             0.12 ns          fast Liberty corner, 5 % derate
 Violations                   0                router DRC, antennas, KLayout DRC
-Cells                        438              60 flip-flops, 6893 um2 of cell area
-Die                          138.8 um square  30 % core utilisation target
+Cells                        436              60 flip-flops, 7200 um2 of cell area
+Die                          140.0 um square  30 % core utilisation target
 Clock                        50 ns            20 MHz tester clock
 ===========================  ===============  ======================================
 
@@ -417,8 +417,10 @@ series loss, Cdc with its own loss, the gate's capacitance and conductance to gr
 series R and C at each code, and gm with its transit delay, so the real part at the gate is
 gm Ls / C. The gate-to-drain coupling of the layout enters as a Miller term. The output is the
 drain tank (Ld with its loss, the de-Q resistor and the cascode's output conductance) with
-the detector's load and Cout into 50 ohm. The detector is a square law with its baseline and
-compression, and the comparator has its offset and its noise, an estimate from ``.noise``,
+the detector's load and Cout into 50 ohm. The detector reads its measured law, a table of
+readings from 0 to 199 mV on ld, as a square law between neighbouring points, and the model
+stops with an error for an amplitude above the table. The comparator has its offset and its
+noise, an estimate from ``.noise``,
 drawn from a seeded generator at each strobe. With pd high the detector reads 0 and the
 comparator's output is held low.
 

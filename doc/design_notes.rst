@@ -774,6 +774,119 @@ flops, and the bank and the flags follow the synchronised copy alone (logic benc
 before the repair and none after). A drop that lands on the very edge that raises done can
 still load kept while done never shows, so the procedure reads kept only with done high.
 
+4.19 Detector not square law
+----------------------------
+
+Md sat 47 mV over threshold at typ while the trim tone put about 95 mV on its gate, so the
+rise followed an exponent of 2.2 at 50 mV on ld and 1.3 at 150 mV (scratch amplitude sweep,
+typ, schematic), and the model's fit of v0 + k2 a^2 + k4 a^4 hid it. Md is now 9 by 0.5 um
+near 0.1 V over threshold, with about 70 % of the tone on its gate. Its bias is a diode
+through its cascode, with vc from a long weak diode, so the stack fits at 1.08 V (the stacked
+diodes left Md 18 mV over threshold at slow_cold). The exponent over 49.5 to 170 mV on ld is
+1.85 to 1.95 at the four corners (detector bench, schematic). The detector's load on ld is
+12.0 uS with 27.5 fF when on and 13.5 uS with 17.5 fF when off, against 28.0 uS with 18.7 fF
+and 17.1 uS with 13.4 fF before, and S21 moved by at most 0.02 dB (sparam bench, slow_hot and
+fast_cold, extracted core).
+
+4.20 Replica cascode out of saturation
+--------------------------------------
+
+With the replica sinking its current from raw, its cascode needed raw above about 0.4 V,
+which left no room for the reading with the tone 3 dB high at fast_cold. The replica now
+reaches the mirror input through a PMOS copy of 15/16 of Md's no-tone current, at a node that
+sits at a fixed voltage.
+
+4.21 Baseline mismatch of the first square-law cut
+--------------------------------------------------
+
+The first square-law cut (Md of 4 um, half the tone on the gate, a mirror of 15) had a sigma
+of 245 mV on its no-tone reading over 30 mismatch samples at typ, and 3 of the 30 read under
+50 mV, against 39 mV for the old detector (scratch operating points, schematic). A gate share
+of 0.7, 4.5 um2 of Md, a replica of twice Md and a mirror of 11 to 3 give 66 mV at typ and
+55 mV at slow_cold. No sign-off row covers this spread, because the tester's level follows
+each part's own readings.
+
+4.22 Ripple from Md's fundamental
+---------------------------------
+
+The ripple was 0.085 mV at fast_cold, because Md's fundamental reached raw through Mp2's
+gate-drain capacitance. 200 fF at the mirror input took it only to 0.073 mV, and 500 fF on
+Md's drain gives 0.014 mV (detector bench, schematic).
+
+4.23 Model law and its range
+----------------------------
+
+The model clipped the detector's amplitude at the largest amplitude of its block run, 149 mV
+at fast_cold. With the tone 3 dB above its level every code there passed that edge, every code
+read the same, and the search kept codes 0 to 14. The model now reads the measured table from
+0 to 199 mV as a square law between neighbouring points and stops with an error above it. A
+first version that refused a law whose readings do not rise turned the planted silent
+detector into a bench error instead of a caught fault, so the table is kept as measured. The
+model bench prints tone_margin, the search's code error with the tone 3 dB below and above
+its level.
+
+4.24 Coarse step of the search
+------------------------------
+
+With the square-law detector, 2 of the 9 coil cases at slow_cold and at fast_cold kept a code
+two steps off (model_coils bench, extracted core). The search stopped on the first coarse
+10 mV step that was not wide, and there the level had landed between the top readings, so the
+run was one or two codes long instead of three. Which readings land there is luck, and the old
+detector had the same exposure. The search now steps back to the fine steps after any coarse
+sweep that is not wide, and every case of typ, slow_cold and fast_cold then kept a code within
+one step (scratch reruns of the saved cases on the model). The production procedure
+(datasheet, section 6.2) says the same.
+
+4.25 Reading at 6 dB over the tone level
+----------------------------------------
+
+With the tone 6 dB above its level at fast_cold the output clips at 1.25 V, although Md stays
+square to 240 mV on ld. The 5 mV step for a power 1.5 % lower needs at least 333 mV of rise,
+and a square law quadruples it at 6 dB, about 1.9 V against a 1.32 V supply, so that case
+stays open. At 3 dB over the level the fast_cold reading is 1.05 V. The step also falls under
+its 5 mV goal at the crossings with best-case passives (4.23 mV at ss and 85 C, detector bench
+at the crossings, schematic), because the rise follows R1 and its rsil corner comes straight
+through. A 20 % larger mirror would push slow_cold's reading 3 dB over the level into clipping.
+
+4.26 Kickback left at the strobe
+--------------------------------
+
+Held-code runs with a level search found each of the four highest codes flipping 2.92 to
+2.95 mV above the mean of vdet before its read, and 0.48 to 0.50 mV below its reading (trim
+bench deck, typ, extracted core, 15 ps). The pair drew its channel charge from each input at
+the rising clock edge and returned it through precharge as the tail crept up. The detector's
+20 ns section still held 4.3 mV of it at the next strobe and the level's 5 ns section 0.4 mV
+(comparator bench, typ, schematic). Copies of the input pair, with source and drain shorted
+and driven against the pair by an inverter of their own, now hold each input's gate charge
+the same in both clock phases, and the tail is precharged to vdd. They leave 0.010 to 0.022 mV
+at the next strobe at the four corners (comparator bench, kick_offset_mv, schematic). Copies
+of 12 um with the tail left floating had left 0.06 to 0.24 mV, because the tail's slow return
+cannot be cancelled at a clock edge. A copy of the detector's R1 and C1 in the level's path
+was not taken, because raw also carries the detector mirror's output conductance and drain
+capacitance, which a copy cannot follow, and it would have left about 4 mV in every reading.
+The repair did not move the mean of vdet (code 7, 0.727475 V before and 0.727479 V after), and
+every reading fell 3.3 to 3.4 mV, the kickback's former share at the read.
+
+4.27 Edge spike against unequal input capacitance
+-------------------------------------------------
+
+With the kickback cancelled, the flips still lay 0.063 mV below the mean at a 0.537 V level
+(trim bench, typ, extracted core). The copies and the pair switch a few tens of ps apart, and
+vdet carried 10 fF more wire than level_f. A scratch deck of the latch and its two filters
+gave 0.055 mV with the 10 fF and -0.001 mV without it. XClev is now 21.75 um, about 710 fF, and
+the flips of the four highest codes lie 0.007 to 0.008 mV below their means, and move 0.010 mV
+at half the step and not at all at a relative tolerance of 1e-5 (scratch run of the trim
+bench, typ, extracted core). The bench finds each flip by a ten-step bisection of the level
+over 2 mV either side of the read, one strobe a step, in the held-code reference runs, which
+then run 1.94 us instead of 1.5 us, about 2.7 CPU minutes more each.
+
+4.28 Decision time and the latch's starting state
+-------------------------------------------------
+
+With the tail precharged, the latch's starting state at slow_cold left cmp high from the first
+strobe, so the comparator bench never found cmp's second rise. Each output edge is now searched
+from its own clock edge.
+
 5 Layout
 ========
 
@@ -1287,14 +1400,14 @@ core is at 30 %.
 8.2 Result
 ----------
 
-The routed controller holds 438 standard cells (60 flip-flops, fill and decap cells left
-out, counted from the routed DEF) with 6893 um2 of cell area on a 138.8 um square die. With the slow
-and fast Liberty corners, a 5 % derate and the 50 ns tester clock, the worst setup slack is
-3.03 ns at the slow corner and the worst hold slack 0.20 ns at the fast corner, with no
-router, antenna or KLayout DRC violation (flow bench in the CI run of section 1.12, from an
-empty folder in 3.5 minutes on two threads). The kit's full KLayout deck was run on the final
-GDS of an earlier design of the controller, before the power-down input, outside the bench,
-and found no error. It was not run on this one.
+The routed controller holds 436 standard cells (60 flip-flops, fill and decap cells left
+out, counted from the routed DEF) with 7200 um2 of cell area on a 140.0 um square die. With the
+slow and fast Liberty corners, a 5 % derate and the 50 ns tester clock, the worst setup slack
+is 2.90 ns at the slow corner and the worst hold slack 0.12 ns at the fast corner, with no
+router, antenna or KLayout DRC violation (flow bench in the CI run of section 1.12, stock flow
+of section 8.3, from an empty folder on two threads). The kit's full KLayout deck was run on
+the final GDS of an earlier design of the controller, before the power-down input, outside
+the bench, and found no error. It was not run on this one.
 
 8.3 Stock flow with its overrides in one place
 ----------------------------------------------

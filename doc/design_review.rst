@@ -17,7 +17,9 @@ against the specification and the coil rows by a reviewer who had no part in it,
 measurement at the corners, at the crossings of the specification's ranges and over the coil
 cases, with the findings R33 to R38. The power-down mode was read the same way, by
 measurement on the schematic at the corners and crossings and in Icarus, with the findings
-R39 to R45.
+R39 to R45. Reviews of the detector, the comparator and the controller on the whole design,
+by measurement on the schematic, on the model and with a bench of 6423 random sweeps and
+test_en and reset sequences in Icarus, added R46 to R50.
 Each finding below has a failing case, a fix and the run that covers it. A covering run
 named here is part of ``signoff run signoff/foslar.toml`` unless it says otherwise.
 
@@ -146,8 +148,8 @@ The table lists every finding with its severity and present state.
        kept the test code for two edges after test_en fell, and for good if the tester
        stopped the clock with it.
      - serious
-     - The bank multiplexer and the flags follow test_en itself. The synchronised copy
-       still gates the sweep.
+     - The bank multiplexer and the flags followed test_en itself, and now follow the
+       synchronised test mode, which test_en low and pd high clear at once (R46).
      - controller bench cases with test_en falling while trimmed, clock running and
        stopped
    * - R13
@@ -466,3 +468,58 @@ The table lists every finding with its severity and present state.
      - note
      - None. The datasheet now says that pd, not iref alone, turns the macro off.
      - scratch pd decks at slow_cold and typ, outside CI; the planted faults of pd_current
+   * - R46
+     - A one-clock drop of test_en across either of the last two edges before done still
+       raised done for a clock and loaded kept from the aborted sweep (14 instead of 7). After
+       a finished sweep a one-clock drop brought done back for up to 1.5 clocks, because the
+       flags were gated by the raw test_en and cleared by its synchronised copy, and a drop
+       mid-sweep put the sweep code back on the bank for a clock.
+     - serious
+     - test_en low, like pd high, clears the test-mode synchroniser at once, only its rise
+       passes the two flops, and the bank and the flags follow the synchronised copy alone.
+       The logic bench gained the bank following only the synchronised test_en mid-sweep, a
+       start in the last clocks before done and runs of one code (12 failures on the earlier
+       RTL, all in the test_en drops), and the datasheet's procedure gained the controller's
+       outputs around a sweep.
+     - logic bench, the one-clock test_en drops at code 8 and across each edge from code 15
+       to done, the starts before done and the runs of one code
+   * - R47
+     - The detector was not square law. Md sat 47 mV over threshold with about 95 mV of tone
+       on its gate, and the rise followed an exponent of 2.2 at 50 mV on ld and 1.3 at
+       150 mV, which the model's fit hid.
+     - serious
+     - Md near 0.1 V over threshold with about 70 % of the tone on its gate, a cascoded
+       diode bias, and the replica fed to the mirror input (design notes, section 4.19). The
+       exponent is 1.85 to 1.95 at the four corners.
+     - detector bench, exponent at every corner (goal 1.8 to 2.2)
+   * - R48
+     - The model clipped the detector's amplitude at the largest amplitude of its block run
+       without a word. With the tone 3 dB high at fast_cold every code read the same and the
+       search kept codes 0 to 14.
+     - serious
+     - The model reads the measured law from 0 to 199 mV and stops with an error above it.
+       The model bench prints tone_margin, the search's code error with the tone 3 dB below
+       and above its level.
+     - model bench, tone_margin at every corner (goal 1 code)
+   * - R49
+     - The latch's kick at each rising clock edge, about 17 mV of common mode, recovered on
+       level_f through 5 ns and on vdet through 20 ns. At the next strobe vdet still held
+       4.3 mV of it and the level 0.4 mV, and the held decisions of the four highest codes
+       flipped 2.92 to 2.95 mV above the mean of vdet (trim bench deck, typ, extracted core).
+     - serious
+     - Copies of the input pair, with source and drain shorted and swung against the pair's
+       tail at each clock edge, cancel most of the charge that the pair's gates take from
+       the inputs. The comparator bench prints what is left at the next strobe
+       (kick_offset_mv, 0.010 to 0.022 mV). XClev grew to 710 fF to match vdet's wire, and
+       the trim bench prints decision_offset_mv, the level at which each of the four highest
+       codes' held decision flips less its mean reading.
+     - trim bench, decision_offset at typ (goal 0.1 mV), with the half-step and fine-tolerance
+       reruns of the highest code
+   * - R50
+     - With the square-law detector the tester's search kept a code two steps off in 2 of 9
+       coil cases at slow_cold and fast_cold, because it stopped on a coarse step whose level
+       fell between the top readings.
+     - serious
+     - After any coarse sweep that is not wide the search steps back and goes on in fine
+       steps, in the model's search and in the datasheet's procedure.
+     - model_coils bench, trim_coils at every corner

@@ -77,8 +77,8 @@ named in each row.
 | Model S21 against transistors | at most 1 dB | 0.077 dB | model | fast_cold | model against extracted core |
 | Controller bench around the model, failures | 0 | 0 | logic | Icarus | RTL and model |
 | Controller reset, unknown outputs | 0 | 0 | logic | Icarus | RTL and model |
-| Controller setup slack, slow Liberty, 5 % derate | at least 0 ns | 3.03 ns | flow | slow | routed |
-| Controller hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.20 ns | flow | fast | routed |
+| Controller setup slack, slow Liberty, 5 % derate | at least 0 ns | 2.90 ns | flow | slow | routed |
+| Controller hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.12 ns | flow | fast | routed |
 | Controller routing, antenna and KLayout DRC violations | 0 | 0 | flow | | routed |
 | IIP3 (stretch) | at least -10 dBm | -2.93 dBm | linearity | typ | extracted core |
 | Input P1dB (stretch) | at least -20 dBm | -13.78 dBm | linearity | typ | extracted core |
@@ -92,12 +92,15 @@ sweep's readings within 0.009 mV (reading_error, at most 0.2 mV). Each drawn blo
 own: the core's S21 with a stand-in bank, the bank's step error and the mirror's current error,
 all extracted.
 
-The design-review bounds of the test mode are held as goals. The detector rises 434 mV at its
-worst corner (slow_hot) and steps 5.99 mV for a power 1.5 % below the peak, its ripple is
-0.054 mV (fast_cold), and the comparator's noise, an estimate from .noise, is 429 uV
-(slow_hot), all from the detector and comparator benches on the schematic. On the whole macro
-the second neighbours of the detected peak read 6.03 mV below it at typical (trim bench),
-over the 5 mV goal. Every open item is listed in `signoff/pending`.
+The design-review bounds of the test mode are held as goals. The detector is square law over
+the amplitudes that the trim meets, with an exponent of 1.85 to 1.95 at the four corners
+(goal 1.8 to 2.2). It rises 382 mV at its worst corner (fast_cold) and steps 5.58 mV for a
+power 1.5 % below the peak, its ripple is 0.014 mV (fast_cold), and the comparator's noise,
+an estimate from .noise, is 429 uV (slow_hot), all from the detector and comparator benches
+on the schematic. The latch's decision flips within 0.1 mV of each of the four highest
+readings at typical (decision_offset, trim bench), and the search on the model keeps a code
+within one step of the best with the tone 3 dB below or above its level (tone_margin, model
+bench). Every open item is listed in `signoff/pending`.
 
 With pd high the stage, the mirror, the detector and the comparator are off, whatever test_en
 says, and trim_ctrl treats pd as test_en low. The supply current with pd high is 0.139 uA or

@@ -83,13 +83,7 @@ Xcoff  vdet_off  lev clk en_off cmp_off vdd 0 comparator
 * Law over the trim's amplitudes, in seven equal steps of dB
 * ------------------------------------------------------------------------------
 
-* The idle comparator loads vdet with its 12 fF of input capacitance
-.subckt tone_detector en vdd amplitude=0
-Vtone  source 0 SIN({vdd} {amplitude} {f_trim})
-Rtank  source sense {r_ld}
-Xdet   sense en vdet vdd 0 detector
-Ccmp   vdet   0     12f
-.ends tone_detector
+.include benches/lib/tone_detector.spice
 
 Xlaw0  en vdd tone_detector amplitude={a_weak}
 Xlaw1  en vdd tone_detector amplitude={a_weak*a_ratio}

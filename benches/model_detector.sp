@@ -32,16 +32,7 @@ Xbufof en_off off_in vdd 0 sg13g2_buf_1
 * Swept amplitude, each detector with the comparator's input as load
 * ------------------------------------------------------------------------------
 
-* The comparator's clock is low here, so it loads vdet with only its input
-* capacitance, 12 fF at 0.3 to 1.0 V (AC run at typ). A capacitor takes its
-* place because eight idle latches took three quarters of the run, and the
-* law read the same within 2 uV (typ).
-.subckt tone_detector en vdd amplitude=0
-Vtone  source 0 SIN({vdd} {amplitude} {f_trim})
-Rtank  source sense {r_ld}
-Xdet   sense en vdet vdd 0 detector
-Ccmp   vdet   0     12f
-.ends tone_detector
+.include benches/lib/tone_detector.spice
 
 * Up to 200 mV, past the strongest code at fast_cold with the tone 3 dB high,
 * because the model stops at an amplitude that this run did not reach

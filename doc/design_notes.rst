@@ -102,42 +102,47 @@ model_coils the nine coil cases in 2.8 (typ, extracted core).
 1.12 CI run time
 ----------------
 
-With the power-down mode of section 9, ``.ci/run`` took 42.0 minutes and 181.1 CPU minutes
-(179.4 user and 1.7 system, as ``time`` prints them) on a clean clone with 8 cores, with a
-Python that held no packages beforehand, over the 30 minutes aimed at. The spec check of
-``signoff/foslar.toml`` took 34.7 minutes, its six planted faults 6.4 minutes, and the three
-block configurations, the controller bench and the measurement tests under two minutes
-together. The run was not repeated on 2 cores, where its CPU time alone gives at least 90
-minutes. Two earlier CI runs of the power-down design came first: one failed at the planted
-faults (section 9.8), and one passed in 45.8 minutes and 196.1 CPU minutes with the pd deck's
-transients 3 us long. The run before the power-down mode took 42.1 minutes and 170.8 CPU
-minutes, and the pd and wake benches now add about 22 CPU minutes to it.
+With the square-law detector, the kickback repair, the controller's repair and the stock flow
+of section 8.3, ``.ci/run`` took 53.5 minutes and 233.1 CPU minutes (231.2 user and
+1.9 system, as ``time`` prints them) on a clean clone with 8 cores, with a Python that held no
+packages beforehand, over the 30 minutes aimed at. Other runs shared the machine through its
+first half. The spec check of ``signoff/foslar.toml`` took 40.2 minutes and its
+planted faults 12.3 minutes. The run was not repeated on 2 cores. The last run
+before these changes, with the power-down mode, took 42.0 minutes and 181.1 CPU minutes, and a
+CI run of these changes with the earlier tester search was stopped part way, once the search
+was found to keep a code two steps off in two coil cases (section 4.24). The run ended in
+SIGNOFF FAIL for ``signoff/foslar.toml`` with every row, goal and planted fault passing,
+because the planted fault detector_replica_open is caught again with the square-law detector
+and its row in ``signoff/pending`` stood over nothing that failed. That row is now removed,
+and CI has not been run again since. The run is 11.5 minutes and 52 CPU minutes slower than
+the last one, about 18 CPU minutes of it from the trim bench's level searches (section 4.27),
+and the rest at least partly from the other runs that shared the machine. On 2 cores its CPU
+time alone gives about 117 minutes, near the 120-minute limit.
 
 The table gives each bench of the spec check in the last run. Minutes run from the first run
 of the bench to the end of its last. CPU minutes are printed by the trim and model benches for
 the runs they start, and for a deck bench they are the sum of its runs' times, each one
-ngspice thread, which overstates them where the 8 cores were shared by more runs, as they
-were through most of this run.
+ngspice thread, which overstates them where the 8 cores were shared by more runs.
 
 ===========  ====  =======  ============
 Bench        Runs  Minutes  CPU minutes
 ===========  ====  =======  ============
-trim         1     33.8     79.0
-tran         4     7.7      22.2
-wake         4     6.9      18.4
-model_coils  4     5.4      16.0
-bias         64    8.0      13.3
-linearity    1     9.1      9.1
-model        4     3.0      6.7
-detector     4     2.7      5.6
-pd           4     2.5      3.4
-flow         1     3.5      not measured
-comparator   4     1.1      1.9
-bias_loop    4     0.6      1.8
-sparam       4     0.5      1.6
-noise        4     0.4      1.2
-power        1     0.2      0.2
-logic        1     0.0      0.0
+trim         1     38.2     100.4
+tran         4     11.3     27.5
+wake         4     8.2      22.5
+bias         64    11.3     20.0
+model_coils  4     6.7      19.3
+detector     4     4.9      11.4
+model        4     5.6      10.9
+linearity    1     10.5     10.5
+flow         1     6.1      not measured
+pd           4     2.8      3.7
+sparam       4     1.1      3.6
+bias_loop    4     1.0      3.5
+comparator   4     1.2      3.4
+noise        4     0.9      2.7
+power        1     0.3      0.3
+logic        1     0.1      0.1
 ===========  ====  =======  ============
 
 ``make typical`` was last run on a clean clone before section 2.7 (32.7 minutes, kept code 7

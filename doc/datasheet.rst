@@ -366,12 +366,14 @@ Lg, Q        typ                    slow_hot               slow_cold            
 1.05, 12     -19.3 / -19.3 / -11.5  -16.0 / -18.2 / -9.7   -15.6 / -20.0 / -9.5   -18.7 / -18.9 / -13.9
 ===========  =====================  =====================  =====================  =====================
 
-The procedure keeps every draw within one code of the best in every case at every corner,
-and the S11 at the kept code is -14.3 dB or better. Code 8 left untrimmed reaches -9.5 dB
-with the gate coil 5 % high and Q 12, so the trim is needed to hold the match over the coils'
-tolerance. The coil cases were run at the four sign-off corners. At ss with best-case passives,
-1.08 V and 85 C, a gate coil 5 % low at Q 8 makes some draws keep a code two steps off (design
-review R33).
+With the comparator's noise alone, the procedure keeps every draw within one code of the best
+in every case at every corner, and the S11 at the kept code is -14.3 dB or better. The model
+leaves out the detector's own noise, which is larger than the comparator's. With it, some draws
+keep a code more than one step off with the gate coil 5 % low at Q 8. Code 8 left untrimmed
+reaches -9.5 dB with the gate coil 5 % high and Q 12, so the trim is needed to hold the match
+over the coils' tolerance. The coil cases were run at the four sign-off corners. At ss with
+best-case passives, 1.08 V and 85 C, a gate coil 5 % low at Q 8 makes some draws keep a code
+two steps off (design review R33).
 
 With the coils at Q 10, every gate coil from 3 % low to 3 % high keeps every draw within one
 code at every corner (``make lg-window``, model_coils bench, extracted core), and so does every
@@ -420,8 +422,8 @@ drain tank (Ld with its loss, the de-Q resistor and the cascode's output conduct
 the detector's load and Cout into 50 ohm. The detector reads its measured law, a table of
 readings from 0 to 199 mV on ld, as a square law between neighbouring points, and the model
 stops with an error for an amplitude above the table. The comparator has its offset and its
-noise, an estimate from ``.noise``,
-drawn from a seeded generator at each strobe. With pd high the detector reads 0 and the
+noise, an estimate from ``.noise``, drawn from a seeded generator at each strobe. The
+detector's own noise is not modelled. With pd high the detector reads 0 and the
 comparator's output is held low.
 
 Every parameter comes from runs of the blocks alone at the same corner in the model bench:

@@ -1386,6 +1386,24 @@ admittance matrix with the board's coils gave 14.98 dB at code 7 (typ), the mode
 and its equations give 14.86 dB. The S21 error is 0.036 to 0.077 dB at every corner (model
 bench, extracted core). With the 1.35 pF Cdc the error had stayed under 0.08 dB.
 
+7.11 Detector noise left out of the model
+-----------------------------------------
+
+The datasheet and the README stated without a condition that every draw of the search keeps
+a code within one step of the best over the nine coil cases. The model draws the comparator's
+noise at each strobe and no other noise, and the detector's own noise at vdet is larger. Most
+of it is the thermal noise of XRg on XMd's gate, which the replica XMr does not share, so the
+subtraction keeps it, and the output pole leaves strobes 50 ns apart close to independent. A
+``.noise`` estimate at the detector's operating point and the search of the datasheet's
+section 6.2 with that noise added at each strobe, both run outside the project's benches and
+not repeated here, kept some draws more than one step off with the gate coil 5 % low at Q 8.
+With the nominal coils every draw stayed within one code. The project's benches cannot show
+it, because ngspice's devices are silent in transient and the model's noise term is the
+comparator's ``.noise`` alone. The datasheet (sections 6.3 and 8.1) and the README now give
+the condition and say that the detector's noise is not modelled. The circuit, the model, the
+benches and the rows are unchanged (design review R51).
+
+
 8 Controller flow
 =================
 

@@ -523,3 +523,9 @@ The table lists every finding with its severity and present state.
      - After any coarse sweep that is not wide the search steps back and goes on in fine
        steps, in the model's search and in the datasheet's procedure.
      - model_coils bench, trim_coils at every corner
+   * - R51
+     - The model draws comparator noise alone. The detector's larger noise, mostly XRg's, makes
+       some draws keep a code over one step off with the gate coil 5 % low at Q 8.
+     - minor
+     - The datasheet and README say so.
+     - none

@@ -112,12 +112,14 @@ bench).
 The real-number model (`model/foslar_model.sv`) takes its parameters from runs of the blocks
 alone at each corner and agrees with the extracted transistors within 0.08 dB on S21 at
 2.45 GHz over all sixteen codes. The production search on the model with trim_ctrl in Icarus,
-24 times with seeded comparator noise, keeps a code within one step of the best at every
-corner, over nine coil cases (Lg 5 % low, nominal and 5 % high, each at a coil Q of 8, 10 and
-12), and the S11 at the kept code is -14.25 dB or better (rows trim_coils and s11_kept_coils,
-model_coils bench). The controller goes through the kit's stock OpenROAD flow
-(`flow/run_flow.sh`) at the slow and fast Liberty corners with a 5 % derate. The datasheet
-(`doc/datasheet.rst`) gives every figure at every corner and the production trim procedure.
+24 times with seeded comparator noise (the detector's own noise is not modelled, and with it
+some draws keep a code more than one step off with the gate coil 5 % low at Q 8), keeps a code
+within one step of the best at every corner, over nine coil cases (Lg 5 % low, nominal and
+5 % high, each at a coil Q of 8, 10 and 12), and the S11 at the kept code is -14.25 dB or
+better (rows trim_coils and s11_kept_coils, model_coils bench). The controller goes through
+the kit's stock OpenROAD flow (`flow/run_flow.sh`) at the slow and fast Liberty corners with
+a 5 % derate. The datasheet (`doc/datasheet.rst`) gives every figure at every corner and the
+production trim procedure.
 
 ## Use
 

@@ -102,45 +102,51 @@ model_coils the nine coil cases in 2.8 (typ, extracted core).
 1.12 CI run time
 ----------------
 
-With the square-law detector, the kickback repair, the controller's repair and the stock flow
-of section 8.3, ``.ci/run`` took 53.5 minutes and 233.1 CPU minutes (231.2 user and
-1.9 system, as ``time`` prints them) on a clean clone with 8 cores, with a Python that held no
-packages beforehand, over the 30 minutes aimed at. Other runs shared the machine through its
-first half. The spec check of ``signoff/foslar.toml`` took 40.2 minutes and its
-planted faults 12.3 minutes. The run was not repeated on 2 cores. The last run
-before these changes, with the power-down mode, took 42.0 minutes and 181.1 CPU minutes, and a
-CI run of these changes with the earlier tester search was stopped part way, once the search
-was found to keep a code two steps off in two coil cases (section 4.24). The run ended in
-SIGNOFF FAIL for ``signoff/foslar.toml`` with every row, goal and planted fault passing,
-because the planted fault detector_replica_open is caught again with the square-law detector
-and its row in ``signoff/pending`` stood over nothing that failed. That row is now removed,
-and CI has not been run again since. The run is 11.5 minutes and 52 CPU minutes slower than
-the last one, about 18 CPU minutes of it from the trim bench's level searches (section 4.27),
-and the rest at least partly from the other runs that shared the machine. On 2 cores its CPU
-time alone gives about 117 minutes, near the 120-minute limit.
+``.ci/run`` took 53.3 minutes and 245.3 CPU minutes (244.1 user and 1.3 system, as ``time``
+prints them) on a clean clone with 8 cores and no other runs on the machine, over the
+30 minutes aimed at. Every configuration ended SIGNOFF PASS, ``signoff/foslar.toml`` with
+30 of 30 rows, 17 of 17 goals and 6 of 6 planted faults. Its spec check took 39.1 minutes and
+its planted faults 13.4 minutes. The run was not repeated on 2 cores, where its CPU time alone
+gives about 123 minutes, over the 120-minute limit. The run before it, of the same circuits
+with the planted fault detector_replica_open still listed in ``signoff/pending``, took
+53.5 minutes and 233.1 CPU minutes with other runs on the machine, and ended SIGNOFF FAIL
+for that listed row alone. The last run before the square-law detector, with the power-down
+mode, took 42.0 minutes and 181.1 CPU minutes. About 18 CPU minutes of the difference come
+from the trim bench's level searches (section 4.27).
 
-The table gives each bench of the spec check in the last run. Minutes run from the first run
-of the bench to the end of its last. CPU minutes are printed by the trim and model benches for
+The datasheet's and the README's figures were not redrawn from this run. Those of the detector,
+the comparator, the decision offset and the tone margin agree with it. Most others, and those
+that name the CI run of this section elsewhere in these notes, come from the run with the
+power-down mode. Against the README's results table this run differs in most rows by small
+amounts, with every row met in both. The larger differences, with the README's figure in
+parentheses, are S21 at slow_hot 13.50 dB (13.52), the mismatch samples' worst error 1.34 % at
+typ (1.29) and 1.60 % at slow_cold (1.72), the tone gain at the kept code 14.78 dB (14.81), the
+supply current with pd high 0.065 uA at slow_hot (0.139), the wake time 430 ns at slow_cold
+(420), the S11 at the kept code over the coil cases -14.98 dB at slow_hot (-14.25) and
+reading_error 0.011 mV (0.009).
+
+The table gives each bench of the spec check in this run. Minutes run from the first run of
+the bench to the end of its last. CPU minutes are printed by the trim and model benches for
 the runs they start, and for a deck bench they are the sum of its runs' times, each one
 ngspice thread, which overstates them where the 8 cores were shared by more runs.
 
 ===========  ====  =======  ============
 Bench        Runs  Minutes  CPU minutes
 ===========  ====  =======  ============
-trim         1     38.2     100.4
-tran         4     11.3     27.5
-wake         4     8.2      22.5
-bias         64    11.3     20.0
-model_coils  4     6.7      19.3
-detector     4     4.9      11.4
-model        4     5.6      10.9
-linearity    1     10.5     10.5
-flow         1     6.1      not measured
-pd           4     2.8      3.7
-sparam       4     1.1      3.6
-bias_loop    4     1.0      3.5
-comparator   4     1.2      3.4
-noise        4     0.9      2.7
+trim         1     38.1     104.8
+tran         4     10.2     23.6
+wake         4     8.1      23.3
+model_coils  4     7.4      21.5
+bias         64    9.0      14.4
+detector     4     5.2      12.1
+model        4     4.7      11.3
+linearity    1     10.8     10.8
+flow         1     6.3      not measured
+pd           4     2.0      3.9
+comparator   4     1.0      3.2
+sparam       4     0.5      1.7
+bias_loop    4     0.5      1.7
+noise        4     0.4      1.3
 power        1     0.3      0.3
 logic        1     0.1      0.1
 ===========  ====  =======  ============

@@ -112,7 +112,7 @@ with the planted fault detector_replica_open still listed in ``signoff/pending``
 53.5 minutes and 233.1 CPU minutes with other runs on the machine, and ended SIGNOFF FAIL
 for that listed row alone. The last run before the square-law detector, with the power-down
 mode, took 42.0 minutes and 181.1 CPU minutes. About 18 CPU minutes of the difference come
-from the trim bench's level searches (section 4.27).
+from the trim bench's level searches (section 4.27), and the rest was not broken down.
 
 The datasheet's and the README's figures were not redrawn from this run. Those of the detector,
 the comparator, the decision offset and the tone margin agree with it. Most others, and those
